@@ -51,10 +51,10 @@ XMIN1A X1 FB TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58
 XMIN1B X1 FB TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN2A X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN2B X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* folding sinks: 6 x the VBNW diode, 6.4 uA each; 96 um^2 so their offset counts little against the pair
-* (gm/ID 17)
-XMS1 X1 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMS2 X2 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* folding sinks: 9 x the VBNW diode, 9.6 uA each, so the cascodes carry about 6 uA and the X2 pole (gm of
+* XMNC2 over X2's capacitance) sits well above the loop's crossover at 20 mA; 144 um^2 for matching
+XMS1 X1 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMS2 X2 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * NMOS cascodes: 2.7 uA (3.6 uA on the VG side, with the pull-down's 0.9 uA), L = 0.5 for gain, gm/ID 20, so X1,
 * X2 sit near 0.25 V and VG can reach 0.35 V
 XMNC1 PG VCN X1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,8 +66,9 @@ XMP2 Y2 PG VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=
 XMPC1 PG VCP Y1 VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC2 VG VCP Y2 VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --- Ahuja compensation: top plate on X2, bottom plate (the larger parasitic) on VOUT; 32 x 32 um, about 2.1 pF
-XCC X2 VOUT sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+* --- Ahuja compensation: top plate on X2, bottom plate (the larger parasitic) on VOUT; 28 x 28 um, about 1.6 pF,
+* small enough to keep 10 dB of gain margin at 20 mA, large enough to hold the load step's undershoot
+XCC X2 VOUT sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 
 * --- QFG detectors
 * fall detector reference: 1 uA from a unit sink into five lvt diodes, each the detector's size, so the detectors
@@ -160,15 +161,16 @@ XMHR QR QFG_HOLD HQN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 * fall detector (pull-down path) and tail booster: one reference unit each, 0.2 uA at rest
 XMFD GN QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFT TAIL QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* pull-down mirror 1:4 into X2 (the cascode carries it to VG without loading VG's high impedance): 0.8 uA at rest,
-* tens of uA when VOUT dips 100 mV or more
+* pull-down mirror 1:2 into X2 (the cascode carries it to VG without loading VG's high impedance): 0.4 uA at rest,
+* tens of uA when VOUT dips 100 mV or more.  1:4 made the detector path outweigh the divider path at 0.1 mA and
+* the loop rebounded 25 to 32% after a small load step
 XMND GN GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNPD X2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+XMNPD X2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 * rise detector: one MQN unit, 0.2 uA at rest, the same current as MFD by construction
 XMRD GP QR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pull-up mirror 1:4 into Y2 (source of the VG-side PMOS cascode), 0.8 uA at rest, the same as the pull-down
+* pull-up mirror 1:2 into Y2 (source of the VG-side PMOS cascode), 0.4 uA at rest, the same as the pull-down
 XMPD GP GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPPU Y2 GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+XMPPU Y2 GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
 * --- estimated wire loads (estimates, to be replaced by extraction once drawn)
 CW_VG VG VSS 30f
