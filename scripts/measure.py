@@ -201,11 +201,9 @@ def reg_error(t, v, target, windows):
     return max(np.max(np.abs(segment(t, v, a, b)[1] - target)) for a, b in windows) * 1e3
 
 
-def phase_margin(f, lg):
-    """Phase margin, deg: 180 + phase of the loop gain (return ratio) LG, unwrapped from the
-    lowest frequency, at each frequency where |LG| crosses 1 (log |LG| against log f, linear
-    between the bracketing points; the phase linear in log f there). The smallest over all
-    crossings. LG at the lowest frequency must exceed 1 and be positive real (|phase| < 90)."""
+def loop_response(f, lg):
+    """log |LG| and its phase in degrees unwrapped from the lowest frequency, where LG must
+    exceed 1 and be positive real (|phase| < 90)."""
     if not (f[0] > 0 and np.all(np.diff(f) > 0)):
         raise MeasureError("frequency is not positive and increasing")
     mag = np.abs(lg)
@@ -217,12 +215,122 @@ def phase_margin(f, lg):
     if abs(phase[0]) >= 90:
         raise MeasureError(f"LG phase is {phase[0]:g} deg at the lowest frequency: "
                            "not positive real (check the sign of the return ratio)")
-    lm = np.log(mag)
+    return np.log(mag), phase
+
+
+def phase_margin(f, lg):
+    """Phase margin, deg: 180 + phase of the loop gain (return ratio) LG, unwrapped from the
+    lowest frequency, at each frequency where |LG| crosses 1 (log |LG| against log f, linear
+    between the bracketing points; the phase linear in log f there). The smallest over all
+    crossings. LG at the lowest frequency must exceed 1 and be positive real (|phase| < 90)."""
+    lm, phase = loop_response(f, lg)
     cross = np.nonzero((lm[:-1] > 0) != (lm[1:] > 0))[0]
     if not cross.size:
         raise MeasureError(f"|LG| never falls below 1 up to {f[-1]:g}")
     x = lm[cross] / (lm[cross] - lm[cross + 1])
     return np.min(180 + phase[cross] + x * (phase[cross + 1] - phase[cross]))
+
+
+def phase_crossing(f, lg):
+    """log |LG| at each point, the crossover's segment, and the first point above the
+    crossover where the phase reaches an odd multiple of 180 deg as (segment, fraction), or
+    None when it reaches none."""
+    lm, phase = loop_response(f, lg)
+    falls = np.nonzero((lm[:-1] > 0) & (lm[1:] <= 0))[0]
+    if not falls.size:
+        raise MeasureError(f"|LG| never falls below 1 up to {f[-1]:g}")
+    c = falls[0]
+    x_cross = lm[c] / (lm[c] - lm[c + 1])
+
+    # Count half turns: the phase meets 180 + 360 k between points that differ in turn.
+    turn = np.floor((phase - 180) / 360)
+    for i in range(c, len(f) - 1):
+        if turn[i + 1] == turn[i]:
+            continue
+        level = 180 + 360 * (turn[i] + (turn[i + 1] > turn[i]))
+        x = (level - phase[i]) / (phase[i + 1] - phase[i])
+        if i > c or x >= x_cross:
+            return lm, c, (i, x)
+    return lm, c, None
+
+
+def gain_margin(f, lg):
+    """Gain margin, dB: -20 log10 |LG| at the first frequency above the crossover (where |LG|
+    first falls through 1) at which LG is negative real, that is where its phase, unwrapped
+    from the lowest frequency, meets an odd multiple of 180 deg (-180 for an ordinary loop; a
+    phase that climbs through +180 counts too). Log |LG| and the phase are linear in log f
+    between the bracketing points. When the phase meets none up to the top of the sweep, the
+    figure is -20 log10 of the largest |LG| of the points above the crossover: then it only
+    bounds the margin from below. The smallest over all files. LG at the lowest frequency must
+    exceed 1 and be positive real (|phase| < 90)."""
+    lm, c, found = phase_crossing(f, lg)
+    if found is None:
+        return -20 / math.log(10) * lm[c + 1:].max()
+    i, x = found
+    return -20 / math.log(10) * (lm[i] + x * (lm[i + 1] - lm[i]))
+
+
+def hf_peak(f, lg):
+    """High-frequency peak, dB: 20 log10 of the largest |LG| of the points above the frequency
+    where gm measures (above the crossover when the phase meets no odd multiple of 180 deg).
+    The largest over all files."""
+    lm, c, found = phase_crossing(f, lg)
+    first = c + 1 if found is None else found[0] + 1
+    return 20 / math.log(10) * lm[first:].max()
+
+
+def peaking(f, z, f_ref):
+    """Peaking, dB: the largest 20 log10 |Z| over the sweep minus 20 log10 |Z| at F (linear
+    in log f between the bracketing points). Z is complex. The largest over all files."""
+    if not (f[0] > 0 and np.all(np.diff(f) > 0)):
+        raise MeasureError("frequency is not positive and increasing")
+    if not f[0] <= f_ref <= f[-1]:
+        raise MeasureError(f"reference frequency {f_ref:g} is outside the sweep {f[0]:g}..{f[-1]:g}")
+    mag = np.abs(z)
+    if np.any(mag == 0):
+        raise MeasureError("|Z| is zero at some frequency")
+    db = 20 * np.log10(mag)
+    return db.max() - np.interp(math.log(f_ref), np.log(f), db)
+
+
+def settling(t, v, t_edge, t_a, t_b, band):
+    """Settling time, us: final = time average of v over [T_A, T_B]; the last time in
+    [T_E, T_A] at which |v - final| > B (the band crossing linearly interpolated), minus T_E.
+    0 when v stays within the band from T_E on. An error when v is outside the band at T_A."""
+    if not t_edge < t_a:
+        raise MeasureError(f"T_E = {t_edge:g} must precede T_A = {t_a:g}")
+    final = mean(t, v, t_a, t_b)
+    tt, dev = segment(t, v - final, t_edge, t_a)
+    if abs(dev[-1]) > band:
+        raise MeasureError(f"v is {dev[-1]:+g} from its final {final:g} at T_A = {t_a:g}: "
+                           f"not settled within {band:g}")
+    outside = np.nonzero(np.abs(dev) > band)[0]
+    if not outside.size:
+        return 0.0
+    j = outside[-1]
+    edge = math.copysign(band, dev[j])
+    t_in = tt[j] + (edge - dev[j]) / (dev[j + 1] - dev[j]) * (tt[j + 1] - tt[j])
+    return (t_in - t_edge) * 1e6
+
+
+def overshoot(t, v, ref, window):
+    """Overshoot, mV: the largest v over [T_S, T_E] minus the time average of v over
+    [T_A, T_B]. Negative when v stays below that level, and printed so."""
+    return (segment(t, v, *window)[1].max() - mean(t, v, *ref)) * 1e3
+
+
+def rebound(t, v, ref, window, final):
+    """Rebound, percent of the dip: dip = time average of v over [T_A, T_B] minus the smallest
+    v in [T_S, T_E]; rebound = the largest v after that minimum, within [T_S, T_E], minus the
+    time average over [T_C, T_D]. The figure is 100 * rebound / dip, and 0 when the rebound is
+    negative. An error when the dip is not positive."""
+    tt, vv = segment(t, v, *window)
+    low = np.argmin(vv)
+    dip = mean(t, v, *ref) - vv[low]
+    if dip <= 0:
+        raise MeasureError(f"no dip: the smallest v in the window is {-dip:+g} from the reference")
+    rise = vv[low:].max() - mean(t, v, *final)
+    return 100 * max(rise, 0.0) / dip
 
 
 def measure(args, table):
@@ -233,7 +341,21 @@ def measure(args, table):
         return wake(t, table.vector(args.en_col), table.vector(args.out_col), args.tol, *args.final)
     if args.cmd == "err":
         return reg_error(table.scale, table.vector(args.col), args.target, args.window)
-    return phase_margin(table.need_scale("frequency"), table.vector(args.col, complex_wanted=True))
+    if args.cmd == "settle":
+        return settling(table.need_scale("time"), table.vector(args.col), args.edge_end, *args.final, args.band)
+    if args.cmd == "overshoot":
+        return overshoot(table.need_scale("time"), table.vector(args.col), args.ref, args.window)
+    if args.cmd == "rebound":
+        return rebound(table.need_scale("time"), table.vector(args.col), args.ref, args.window, args.final)
+    f = table.need_scale("frequency")
+    if args.cmd == "peaking":
+        return peaking(f, table.vector(args.col, complex_wanted=True), args.ref_freq)
+    loop = {"pm": phase_margin, "gm": gain_margin, "hfpeak": hf_peak}[args.cmd]
+    return loop(f, table.vector(args.col, complex_wanted=True))
+
+
+# The worst of several files: the smallest margin, the largest peak.
+WORST = {"pm": min, "gm": min, "hfpeak": max, "peaking": max}
 
 
 def run(args):
@@ -244,7 +366,7 @@ def run(args):
             values.append(measure(args, table))
         except MeasureError as e:
             raise MeasureError(f"{table.path}: {e}") from None
-    return min(values)  # only pm takes several files, and its worst is the smallest margin
+    return WORST.get(args.cmd, min)(values)
 
 
 class Parser(argparse.ArgumentParser):
@@ -288,6 +410,55 @@ def parser():
                    help="wrdata AC files (or under $SIGNOFF_DIR); the smallest margin of all")
     s.add_argument("--col", required=True, help="complex loop-gain vector (two columns of that name)")
     s.add_argument("--name", default="pm_deg")
+
+    s = sub.add_parser("gm", help=gain_margin.__doc__.split(":")[0], description=gain_margin.__doc__)
+    s.add_argument("file", nargs="+", metavar="FILE",
+                   help="wrdata AC files (or under $SIGNOFF_DIR); the smallest margin of all")
+    s.add_argument("--col", required=True, help="complex loop-gain vector (two columns of that name)")
+    s.add_argument("--name", default="gm_db")
+
+    s = sub.add_parser("hfpeak", help=hf_peak.__doc__.split(":")[0], description=hf_peak.__doc__)
+    s.add_argument("file", nargs="+", metavar="FILE",
+                   help="wrdata AC files (or under $SIGNOFF_DIR); the largest peak of all")
+    s.add_argument("--col", required=True, help="complex loop-gain vector (two columns of that name)")
+    s.add_argument("--name", default="hfpeak_db")
+
+    s = sub.add_parser("settle", help=settling.__doc__.split(":")[0], description=settling.__doc__)
+    s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
+    s.add_argument("--col", required=True, help="output vector")
+    s.add_argument("--edge-end", type=num, required=True, metavar="T_E",
+                   help="seconds; the end of the edge that disturbs v, where the clock starts")
+    s.add_argument("--final", nargs=2, type=num, required=True, metavar=("T_A", "T_B"),
+                   help="seconds; v must be settled here")
+    s.add_argument("--band", type=num, required=True, metavar="B", help="volts, either side of the final value")
+    s.add_argument("--name", default="t_settle_us")
+
+    s = sub.add_parser("overshoot", help=overshoot.__doc__.split(":")[0], description=overshoot.__doc__)
+    s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
+    s.add_argument("--col", required=True, help="output vector")
+    s.add_argument("--ref", nargs=2, type=num, required=True, metavar=("T_A", "T_B"),
+                   help="seconds; the reference level")
+    s.add_argument("--window", nargs=2, type=num, required=True, metavar=("T_S", "T_E"),
+                   help="seconds; where the peak is looked for")
+    s.add_argument("--name", default="overshoot_mv")
+
+    s = sub.add_parser("rebound", help=rebound.__doc__.split(":")[0], description=rebound.__doc__)
+    s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
+    s.add_argument("--col", required=True, help="output vector")
+    s.add_argument("--ref", nargs=2, type=num, required=True, metavar=("T_A", "T_B"),
+                   help="seconds; the level before the dip")
+    s.add_argument("--window", nargs=2, type=num, required=True, metavar=("T_S", "T_E"),
+                   help="seconds; the dip and its recovery")
+    s.add_argument("--final", nargs=2, type=num, required=True, metavar=("T_C", "T_D"),
+                   help="seconds; the level after the recovery")
+    s.add_argument("--name", default="rebound_pct")
+
+    s = sub.add_parser("peaking", help=peaking.__doc__.split(":")[0], description=peaking.__doc__)
+    s.add_argument("file", nargs="+", metavar="FILE",
+                   help="wrdata AC files (or under $SIGNOFF_DIR); the largest peaking of all")
+    s.add_argument("--col", required=True, help="complex vector (two columns of that name)")
+    s.add_argument("--ref-freq", type=num, required=True, metavar="F", help="hertz; within the sweep")
+    s.add_argument("--name", default="peaking_db")
     return p
 
 
@@ -308,6 +479,8 @@ def main(argv):
         for args in jobs:
             if getattr(args, "tol", 0.02) <= 0:
                 raise MeasureError("--tol must be positive")
+            if getattr(args, "band", 1) <= 0:
+                raise MeasureError("--band must be positive")
             with np.errstate(all="ignore"):
                 value = run(args)
             if not math.isfinite(value):

@@ -278,6 +278,293 @@ def test_pm_fails_if_any_file_fails():
     fails("pm", C + "lg_1pole.txt", C + "lg_short.txt", "--col", "lg")
 
 
+# --- gm and hfpeak: where the loop gain turns negative real above its crossover ----------------
+
+AC_GRID = np.logspace(2, 10, 8 * 20 + 1)      # the generator's sweep, for figures taken at its points
+
+
+def response(f, a0, poles, zeros, resonances=()):
+    """|LG| and its phase in degrees, each factor's angle summed: unwrapped by nature."""
+    mag, phase = gain_phase(f, a0, poles, zeros)
+    for f0, q in resonances:
+        mag = mag / np.hypot(1 - (f / f0) ** 2, f / (f0 * q))
+        phase = phase - np.degrees(np.arctan2(f / (f0 * q), 1 - (f / f0) ** 2))
+    return mag, phase
+
+
+def bisect(test, lo, hi):
+    """The point in log f where test(f) changes, test(lo) being true."""
+    lo, hi = math.log(lo), math.log(hi)
+    for _ in range(100):
+        mid = (lo + hi) / 2
+        if test(math.exp(mid)):
+            lo = mid
+        else:
+            hi = mid
+    return math.exp(lo)
+
+
+def exact_gain_margin(case):
+    """The crossover, then the first point above it where the phase meets 180 + 360 k, by
+    bisection on the closed form: (f_180, its margin in dB), or (crossover, None) when the phase
+    meets none up to 10 GHz."""
+    f = np.logspace(2, 10, 80001)
+    mag, phase = response(f, **case)
+    i = np.nonzero((mag[:-1] > 1) & (mag[1:] <= 1))[0][0]
+    f_cross = bisect(lambda x: response(x, **case)[0] > 1, f[i], f[i + 1])
+    turn = np.floor((phase - 180) / 360)
+    for j in np.nonzero(turn[1:] != turn[:-1])[0]:
+        if f[j + 1] <= f_cross:
+            continue
+        start = turn[j]
+        f_180 = bisect(lambda x: np.floor((response(x, **case)[1] - 180) / 360) == start, f[j], f[j + 1])
+        assert f_180 > f_cross
+        return f_180, -20 * math.log10(response(f_180, **case)[0])
+    return f_cross, None
+
+
+def peak_above(case, f0):
+    """The largest |LG| in dB of the generator's points above f0."""
+    return 20 * math.log10(response(AC_GRID[AC_GRID > f0], **case)[0].max())
+
+
+GM = ["gm", C + "lg_gm.txt", "--col"]
+
+
+def test_gm_through_minus_180():
+    f_180, exact = exact_gain_margin(mc.LG_GM)
+    assert 5 < exact < 7 and f_180 == pytest.approx(1e7, rel=0.01)
+    assert figure(*GM, "lg") == pytest.approx(exact, abs=0.02)
+
+
+def test_gm_through_plus_180():
+    f_180, exact = exact_gain_margin(mc.LG_UP)
+    assert response(f_180, **mc.LG_UP)[1] == pytest.approx(180, abs=1e-6) and exact > 50
+    assert figure(*GM, "lg_up") == pytest.approx(exact, abs=0.1)      # 100 dB a decade there
+
+
+def test_gm_skips_the_crossings_below_the_crossover():
+    # The phase passes -180 twice where |LG| is 67 and 31 dB: those belong to a conditionally stable loop.
+    f_180, exact = exact_gain_margin(mc.LG_COND)
+    assert f_180 > 1e6 and exact > 30
+    assert figure(*GM, "lg_cond", "--name", "gm_db") == pytest.approx(exact, abs=0.05)
+
+
+def test_gm_without_a_crossing_bounds_it_from_the_largest_gain_above_the_crossover():
+    f_cross, exact = exact_gain_margin(mc.LG_2POLE)
+    assert exact is None
+    bound = -peak_above(mc.LG_2POLE, f_cross)
+    assert 0.1 < bound < 1.5
+    assert figure("gm", C + "lg_2pole.txt", "--col", "lg") == pytest.approx(bound, abs=1e-4)
+
+
+@pytest.mark.parametrize("files", [["lg_gm.txt", "lg_gm_b.txt"], ["lg_gm_b.txt", "lg_gm.txt"]])
+def test_gm_worst_of_several_files_in_either_order(files):
+    low, high = exact_gain_margin(mc.LG_GM)[1], exact_gain_margin(mc.LG_GM_B)[1]
+    assert high - low > 10
+    assert figure("gm", *[C + f for f in files], "--col", "lg") == pytest.approx(low, abs=0.02)
+
+
+def test_hfpeak_finds_a_resonance_above_the_minus_180_point():
+    f_180, margin = exact_gain_margin(mc.LG_RES)
+    exact = peak_above(mc.LG_RES, f_180)
+    assert exact > -margin + 3                     # the resonance stands well above |LG| at f_180
+    assert figure("hfpeak", C + "lg_gm.txt", "--col", "lg_res") == pytest.approx(exact, abs=1e-4)
+
+
+def test_hfpeak_without_a_crossing_starts_at_the_crossover():
+    f_cross, _ = exact_gain_margin(mc.LG_2POLE)
+    got = figures("hfpeak", C + "lg_2pole.txt", "--col", "lg", "+", "gm", C + "lg_2pole.txt", "--col", "lg")
+    assert got["hfpeak_db"] == pytest.approx(peak_above(mc.LG_2POLE, f_cross), abs=1e-4)
+    assert got["hfpeak_db"] == pytest.approx(-got["gm_db"], abs=1e-9)
+
+
+@pytest.mark.parametrize("files", [["lg_gm.txt", "lg_gm_b.txt"], ["lg_gm_b.txt", "lg_gm.txt"]])
+def test_hfpeak_worst_of_several_files_in_either_order(files):
+    peaks = [peak_above(case, exact_gain_margin(case)[0]) for case in (mc.LG_GM, mc.LG_GM_B)]
+    assert peaks[0] - peaks[1] > 10
+    assert figure("hfpeak", *[C + f for f in files], "--col", "lg") == pytest.approx(max(peaks), abs=1e-4)
+
+
+@pytest.mark.parametrize("command", ["gm", "hfpeak"])
+@pytest.mark.parametrize("case, message", [
+    ("lg_short.txt", "never falls below 1"),
+    ("lg_low.txt", "not above 1"),
+    ("lg_inverted.txt", "not positive real"),
+])
+def test_loop_figures_fail_without_a_valid_crossover(command, case, message):
+    assert message in fails(command, C + case, "--col", "lg")
+
+
+@pytest.mark.parametrize("command", ["gm", "hfpeak", "peaking"])
+def test_ac_figures_fail_on_a_real_column_or_a_transient(command):
+    extra = ["--ref-freq", "1k"] if command == "peaking" else []
+    assert "not complex" in fails(command, C + "lg_1pole.txt", "--col", "mag(lg)", *extra)
+    assert "not 'frequency'" in fails(command, C + "step.txt", "--col", "v(out)", *extra)
+
+
+# --- peaking: the top of |Z| above its level at a reference frequency -------------------------
+
+F_REF = 3.3e4            # on the rising slope, between two points of the sweep
+
+
+def exact_peaking(case):
+    mag, _ = response(AC_GRID, **case)
+    return 20 * math.log10(mag.max()) - 20 * math.log10(response(F_REF, **case)[0])
+
+
+def test_peaking_one_file():
+    exact = exact_peaking(mc.Z_A)
+    assert 30 < exact < 40
+    assert figure("peaking", C + "z_a.txt", "--col", "z", "--ref-freq", "33k") == pytest.approx(exact, abs=0.02)
+
+
+@pytest.mark.parametrize("files", [["z_a.txt", "z_b.txt"], ["z_b.txt", "z_a.txt"]])
+def test_peaking_worst_of_several_files_in_either_order(files):
+    high, low = exact_peaking(mc.Z_A), exact_peaking(mc.Z_B)
+    assert high - low > 5
+    got = figure("peaking", *[C + f for f in files], "--col", "z", "--ref-freq", F_REF, "--name", "z_peak_db")
+    assert got == pytest.approx(high, abs=0.02)
+
+
+@pytest.mark.parametrize("f_ref", ["50", "20g"])
+def test_peaking_fails_on_a_reference_outside_the_sweep(f_ref):
+    assert "outside the sweep" in fails("peaking", C + "z_a.txt", "--col", "z", "--ref-freq", f_ref)
+
+
+@pytest.mark.parametrize("command", [["gm"], ["hfpeak"], ["peaking", "--ref-freq", "1k"]])
+@pytest.mark.parametrize("case, message", [("lg_truncated.txt", "truncated"), ("lg_garbled.txt", "not a number")])
+def test_ac_figures_fail_on_a_broken_file(command, case, message):
+    name, *extra = command
+    figure(name, C + "lg_gm_b.txt", "--col", "lg", *extra)            # the intact file measures
+    assert message in fails(name, C + case, "--col", "lg", *extra)
+    assert message in fails(name, C + "lg_gm.txt", C + case, "--col", "lg", *extra)
+
+
+# --- settle, overshoot, rebound: a load step's recovery ----------------------------------------
+
+REC = C + "recovery.txt"
+REF = ["--ref", "1.5u", "1.9u"]            # 1.35 V before the step
+
+
+def recovery(t):
+    """recovery.txt's closed form."""
+    def bump(t0, depth, tau=mc.TAU_DIP):
+        x = max(t - t0, 0) / tau
+        return depth * x * math.exp(1 - x)
+    load = (mc.L0 - mc.L_LOADED) * min(max((t - mc.T_LOAD) / (mc.T_LOAD_END - mc.T_LOAD), 0), 1)
+    return (mc.L0 - load + bump(mc.T_SPIKE, mc.SPIKE, mc.TAU_SPIKE) - bump(mc.T_DIP_R, mc.DIP_R)
+            + bump(mc.T_BUMP_R, mc.BUMP_R))
+
+
+def crossing_time(level, lo, hi):
+    """Where recovery(t) - level changes sign in [lo, hi], by bisection."""
+    above = recovery(lo) > level
+    for _ in range(100):
+        mid = (lo + hi) / 2
+        if (recovery(mid) > level) == above:
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
+T_DIP_BOTTOM = mc.T_DIP_R + mc.TAU_DIP
+T_BUMP_TOP = mc.T_BUMP_R + mc.TAU_DIP
+
+
+def test_recovery_closed_form():
+    assert recovery(T_DIP_BOTTOM) == pytest.approx(mc.L_LOADED - mc.DIP_R, abs=1e-6)
+    assert recovery(T_BUMP_TOP) == pytest.approx(mc.L_LOADED + mc.BUMP_R, abs=1e-6)
+
+
+SETTLE = ["settle", REC, "--col", "v(out)", "--edge-end", "2.1u", "--final", "9u", "11u"]
+
+
+def test_settle_times_the_last_exit_from_the_band():
+    # A 5 mV band: VOUT comes back into it from below at about 3 us, leaves on the rebound and settles from above.
+    exact = crossing_time(mc.L_LOADED + 0.005, T_BUMP_TOP, 9e-6) - mc.T_LOAD_END
+    first = crossing_time(mc.L_LOADED - 0.005, T_DIP_BOTTOM, mc.T_BUMP_R) - mc.T_LOAD_END
+    assert exact - first > 2e-6
+    assert figure(*SETTLE, "--band", "5m") == pytest.approx(exact * 1e6, abs=2e-3)
+
+
+def test_settle_from_below():
+    # A 25 mV band holds the 20 mV rebound: VOUT settles on its way up out of the dip.
+    exact = crossing_time(mc.L_LOADED - 0.025, T_DIP_BOTTOM, mc.T_BUMP_R) - mc.T_LOAD_END
+    assert figure(*SETTLE, "--band", "25m", "--name", "t_settle_us") == pytest.approx(exact * 1e6, abs=2e-3)
+
+
+def test_settle_is_zero_when_within_the_band_throughout():
+    assert figure("settle", REC, "--col", "v(out)", "--edge-end", "9u", "--final", "10u", "11u",
+                  "--band", "5m") == 0
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--edge-end", "2.1u", "--final", "5u", "6u", "--band", "1m"], "not settled"),
+    (["--edge-end", "9u", "--final", "5u", "6u", "--band", "1m"], "must precede"),
+    (["--edge-end", "2.1u", "--final", "9u", "13u", "--band", "5m"], "outside the data"),
+    (["--edge-end", "2.1u", "--final", "9u", "11u", "--band", "0"], "must be positive"),
+])
+def test_settle_fails(args, message):
+    assert message in fails("settle", REC, "--col", "v(out)", *args)
+
+
+def test_overshoot_above_the_reference():
+    exact = (recovery(T_BUMP_TOP) - mc.L0) * 1e3                  # 10 mV: from 1.35 V, not from 1.34 V
+    assert figure("overshoot", REC, "--col", "v(out)", *REF, "--window", "4u", "8u") == pytest.approx(exact, abs=1e-3)
+
+
+def test_overshoot_takes_the_largest_in_the_window():
+    got = figure("overshoot", REC, "--col", "v(out)", *REF, "--window", "0.4u", "8u", "--name", "overshoot_mv")
+    assert got == pytest.approx(mc.SPIKE * 1e3, abs=1e-3)
+
+
+def test_overshoot_below_the_reference_is_negative():
+    exact = (recovery(4e-6) - mc.L0) * 1e3                        # still climbing out of the dip at 4 us
+    assert exact < -9
+    assert figure("overshoot", REC, "--col", "v(out)", *REF, "--window", "2.1u", "4u") == pytest.approx(exact, abs=1e-3)
+
+
+def test_overshoot_fails_on_a_window_past_the_data():
+    assert "outside the data" in fails("overshoot", REC, "--col", "v(out)", *REF, "--window", "4u", "13u")
+
+
+REBOUND = ["rebound", REC, "--col", "v(out)", *REF, "--final", "9u", "11u"]
+
+
+def test_rebound_counts_only_what_follows_the_minimum():
+    # The 30 mV spike before the dip is higher than the rebound, and is in the window too.
+    dip = mc.L0 - recovery(T_DIP_BOTTOM)
+    exact = 100 * (recovery(T_BUMP_TOP) - mc.L_LOADED) / dip
+    assert exact == pytest.approx(100 * 0.02 / 0.09, abs=0.01)
+    assert figure(*REBOUND, "--window", "0.4u", "8u") == pytest.approx(exact, abs=1e-3)
+
+
+def test_rebound_is_zero_without_one():
+    assert figure(*REBOUND, "--window", "0.4u", "4u", "--name", "rebound_pct") == 0
+
+
+def test_rebound_fails_without_a_dip():
+    assert "no dip" in fails("rebound", REC, "--col", "v(out)", "--ref", "2.15u", "2.25u", "--window", "9u", "11u",
+                             "--final", "9u", "11u")
+
+
+TRAN = [
+    ["settle", "--edge-end", "2u", "--final", "2.8u", "2.9u", "--band", "50m"],
+    ["overshoot", "--ref", "0", "1u", "--window", "1u", "2.9u"],
+    ["rebound", "--ref", "0", "1u", "--window", "1.5u", "2.9u", "--final", "2.8u", "2.9u"],
+]
+
+
+@pytest.mark.parametrize("command", TRAN, ids=[c[0] for c in TRAN])
+@pytest.mark.parametrize("case, message", [("truncated.txt", "truncated"), ("garbled.txt", "not a number")])
+def test_transient_figures_fail_on_a_broken_file(command, case, message):
+    name, *args = command
+    figure(name, C + "short.txt", "--col", "v(out)", *args)         # the intact file measures
+    assert message in fails(name, C + case, "--col", "v(out)", *args)
+
+
 # --- broken files: each would give 60 mV intact ---------------------------------------------
 
 SHORT = ["--col", "v(out)", "--window", "1u", "2u", "2.9u"]

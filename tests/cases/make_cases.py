@@ -39,6 +39,15 @@ DIP_B, T_DIP_B = 0.100, 8e-6
 RIPPLE_SPANS = ((0.0, 2e-6), (7e-6, 8e-6))
 T_STEP_END = 10e-6
 
+# recovery.txt: 1.35 V with a 30 mV spike at 0.5 us (TAU_SPIKE); at 2 us the load steps, VOUT moves to 1.34 V
+# over 100 ns and dips 80 mV below it (bottom at 2.2 us), then rebounds 20 mV above it at 5 us (top at 5.2 us).
+# The dip and the rebound have the shape of step.txt's dips; 10 ns points.
+SPIKE, T_SPIKE, TAU_SPIKE = 0.030, 0.5e-6, 50e-9
+T_LOAD, T_LOAD_END, L_LOADED = 2e-6, 2.1e-6, 1.34
+DIP_R, T_DIP_R = 0.080, 2e-6
+BUMP_R, T_BUMP_R = 0.020, 5e-6
+T_REC_END = 12e-6
+
 # dc_sweep.txt: a nested dc sweep (VIN inner, load outer), its scale restarting for each load.
 DC_VIN = (1.62, 1.8, 1.98)
 DC_VOUT = ((1.351, 1.352, 1.353), (1.338, 1.340, 1.341))
@@ -50,6 +59,17 @@ LG_3POLE = dict(a0=1000.0, poles=(1e4, 2e6, 2e6), zeros=())          # beyond -1
 # Three crossings each (down, up, down): the first is the worst in lg_a, the last in lg_b.
 LG_A = dict(a0=1000.0, poles=(1e3, 1e5, 5e7, 5e7, 5e7), zeros=(1e6, 1e6, 1e6))
 LG_B = dict(a0=1000.0, poles=(1e3, 3e5, 1e8, 1e8, 1e8), zeros=(1e6, 1e6, 1e6))
+# Gain margins: through -180 deg above the crossover (6 dB in lg_gm, 16.5 dB in lg_gm_b); through +180 deg on
+# right-half-plane poles (lg_up); through -180 deg twice below the crossover and once above it (lg_cond); a
+# resonance (f0, Q) above the -180 deg point that stands above |LG| there (lg_res).
+LG_GM = dict(a0=1000.0, poles=(1e4, 1e7, 1e7), zeros=())
+LG_GM_B = dict(a0=300.0, poles=(1e4, 1e7, 1e7), zeros=())
+LG_UP = dict(a0=1000.0, poles=(1e3, -1e7, -1e7, -1e7, -1e7), zeros=())
+LG_COND = dict(a0=1e5, poles=(1e2, 1e3, 1e3, 1e6, 1e7, 1e7), zeros=(1e4, 1e4))
+LG_RES = dict(a0=100.0, poles=(1e4, 1e7, 1e7), zeros=(), resonances=((1.5e7, 8.0),))
+# Impedances with a resonant peak above a rising slope, 0.5 Ohm at DC.
+Z_A = dict(a0=0.5, poles=(), zeros=(1e4,), resonances=((1e6, 2.0),))
+Z_B = dict(a0=0.5, poles=(), zeros=(1e4,), resonances=((1e6, 0.8),))
 
 
 def wrdata(path, names, columns):
@@ -59,8 +79,8 @@ def wrdata(path, names, columns):
     path.write_text(header + rows)
 
 
-def dip(t, t0, depth):
-    x = np.clip((t - t0) / TAU_DIP, 0, None)
+def dip(t, t0, depth, tau=TAU_DIP):
+    x = np.clip((t - t0) / tau, 0, None)
     return depth * x * np.exp(1 - x)
 
 
@@ -71,9 +91,12 @@ def en_wave(t, edges):
     return level
 
 
-def loop_gain(f, a0, poles, zeros):
+def loop_gain(f, a0, poles, zeros, resonances=()):
     s = 1j * f
-    return a0 * np.prod([1 + s / z for z in zeros], axis=0) / np.prod([1 + s / p for p in poles], axis=0)
+    gain = a0 * np.prod([1 + s / z for z in zeros], axis=0) / np.prod([1 + s / p for p in poles], axis=0)
+    for f0, q in resonances:
+        gain = gain / (1 - (f / f0) ** 2 + s / (f0 * q))
+    return gain
 
 
 def wake_case(out):
@@ -100,6 +123,13 @@ def step_case(out):
                  for a, b in RIPPLE_SPANS)
     v = base + ripple - dip(t, T_DIP_A, DIP_A) + dip(t, T_OVER_A, OVER_A) - dip(t, T_DIP_B, DIP_B)
     wrdata(out / "step.txt", ["time", "v(out)"], [t, v])
+
+
+def recovery_case(out):
+    t = np.arange(0, round(T_REC_END / 10e-9) + 1) * 10e-9
+    load = (L0 - L_LOADED) * np.clip((t - T_LOAD) / (T_LOAD_END - T_LOAD), 0, 1)
+    v = (L0 - load + dip(t, T_SPIKE, SPIKE, TAU_SPIKE) - dip(t, T_DIP_R, DIP_R) + dip(t, T_BUMP_R, BUMP_R))
+    wrdata(out / "recovery.txt", ["time", "v(out)"], [t, v])
 
 
 def dc_case(out):
@@ -130,6 +160,20 @@ def ac_cases(out):
     keep = f <= 1e6
     wrdata(out / "lg_short.txt", ["frequency", "lg", "lg"], [f[keep], lg1.real[keep], lg1.imag[keep]])
 
+    ac("lg_gm.txt", ("lg", loop_gain(f, **LG_GM)), ("lg_up", loop_gain(f, **LG_UP)),
+       ("lg_cond", loop_gain(f, **LG_COND)), ("lg_res", loop_gain(f, **LG_RES)))
+    ac("lg_gm_b.txt", ("lg", loop_gain(f, **LG_GM_B)))
+    ac("z_a.txt", ("z", loop_gain(f, **Z_A)))
+    ac("z_b.txt", ("z", loop_gain(f, **Z_B)))
+
+    # Broken AC files, from lg_gm_b.txt: cut in its last row, and a number garbled in row 100.
+    lines = (out / "lg_gm_b.txt").read_text().splitlines(keepends=True)
+    (out / "lg_truncated.txt").write_text("".join(lines)[:-10])
+    fields = lines[100].split()
+    fields[1] = fields[1][:4] + "x" + fields[1][5:]
+    lines[100] = "".join(f"{x:>15} " for x in fields) + "\n"
+    (out / "lg_garbled.txt").write_text("".join(lines))
+
 
 def broken_cases(out):
     """Faults a signoff run can leave behind, each made from short.txt: step.txt up to 3 us."""
@@ -159,9 +203,11 @@ def main(out):
     out.mkdir(parents=True, exist_ok=True)
     wake_case(out)
     step_case(out)
+    recovery_case(out)
     dc_case(out)
     ac_cases(out)
     broken_cases(out)    # from step.txt
+    print(f"make_cases.py: wrote {len(list(out.glob('*.txt')))} case files in {out}")
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ sequencer is synthesised onto the kit's standard cells and simulated on their tr
 | `rtl/ldo_seq.sv` | the wake sequencer (OFF, BIAS, RUN, READY), one kit clock gate; `make seq` writes `build/ldo_seq.sp` |
 | `spice/ldo_analog.sp`, `spice/ldo.sp` | the five analog leaves wired; the macro (analog and sequencer) |
 | `benches/*.sp` | plain ngspice decks, one a figure family |
-| `scripts/measure.py` | undershoot, wake time, regulation error and broken-loop phase margin from the benches' waveforms |
+| `scripts/measure.py` | undershoot, wake time, regulation error, settling time, overshoot, rebound, broken-loop phase and gain margins, high-frequency loop-gain peak and impedance peaking from the benches' waveforms |
 | `scripts/gmid.py` | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt from ngspice sweeps (tt, ss, ff) |
 | `docs/design-notes.md` | each design failure met, with its cause and fix |
 | `docs/review.md` | the design review's findings and the second review's cases, each with what shows it handled |
