@@ -1,14 +1,9 @@
-linestep: VIN steps while the detectors are live, at 0.1 mA and at 20 mA
-* Two copies of ldo_analog with their controls at their READY levels (kit conb_1), one at 0.1 mA and one at 20 mA
-* (ideal loads: VOUT stays regulated), each with 100 pF cap_mim_m3_1 and VREF 0.4 V behind 20 kOhm res_high_po.
-* They start from the operating point at VIN 1.62 V, so the detectors' gates hold the charge of that steady state;
-* VIN then rises to 1.98 V over 10 us (5-15 us) and falls back over 10 us (40-50 us).  A detector whose
-* gate-source voltage carried the VIN step would shift VOUT until its pseudo-resistors recover (milliseconds).
-* linestep_light_mv and linestep_full_mv (scripts/measure.py on linestep.dat): each copy's worst |VOUT - 1.35 V|
-* over the windows from 10 us after each step to the next change (25-40 us and 60-70 us).
+linestep: VIN edges and ramps with the detectors live, at 0.1 mA and 20 mA
 .include $ROOT/spice/ldo_analog.sp
 .option num_threads=1 gmin=1e-15 method=gear
-VIN vin 0 PWL(0 1.62 5u 1.62 15u 1.98 40u 1.98 50u 1.62)
+* step VIN from the operating point at 1.62 V: 1 us edges up and down, then 10 us ramps. A detector gate that
+* lags VIN shifts VOUT until its pseudo-resistor catches up (milliseconds if it could not).
+VIN vin 0 PWL(0 1.62 2u 1.62 3u 1.98 18u 1.98 19u 1.62 34u 1.62 44u 1.98 59u 1.98 69u 1.62)
 VREFS vrefs 0 {vref}
 XTIE 0 0 vin vin hi lo sky130_fd_sc_hd__conb_1
 XRREF vrefs vref 0 sky130_fd_pr__res_high_po W=1 L=56
@@ -23,7 +18,7 @@ IFULL vfull 0 20m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 70u
+tran 10n 84u
 wrdata linestep.dat v(vlight) v(vfull)
 .endc
 .end

@@ -1,7 +1,7 @@
 psrr: rejection of VIN ripple at VOUT, 20 mA
 * ldo_analog with its controls at their READY levels (kit conb_1), VREF 0.4 V behind 20 kOhm res_high_po (VREF's
 * source is quiet), 100 pF cap_mim_m3_1, 20 mA ideal load.  AC of 1 V on VIN; psrr_100k_db = -20 log10 |VOUT/VIN|
-* at 100 kHz.
+* at 100 kHz, and the same at 1 kHz, 10 kHz and 1 MHz; psrr_worst_db is the lowest from 1 kHz to 100 MHz.
 .include $ROOT/spice/ldo_analog.sp
 .option num_threads=1 gmin=1e-15
 VIN vin 0 dc {vdd} ac 1
@@ -13,9 +13,21 @@ XCL vout 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 ILOAD vout 0 20m
 .control
 set num_threads=1
-ac dec 10 1k 10meg
-meas ac m_g find vdb(vout) at=100k
-let p = -m_g
-echo "psrr_100k_db = $&p"
+ac dec 20 1k 100meg
+meas ac m_g1k find vdb(vout) at=1k
+meas ac m_g10k find vdb(vout) at=10k
+meas ac m_g100k find vdb(vout) at=100k
+meas ac m_g1m find vdb(vout) at=1meg
+meas ac m_gmax max vdb(vout) from=1k to=100meg
+let p1k = -m_g1k
+let p10k = -m_g10k
+let p100k = -m_g100k
+let p1m = -m_g1m
+let pworst = -m_gmax
+echo "psrr_1k_db = $&p1k"
+echo "psrr_10k_db = $&p10k"
+echo "psrr_100k_db = $&p100k"
+echo "psrr_1m_db = $&p1m"
+echo "psrr_worst_db = $&pworst"
 .endc
 .end

@@ -1,0 +1,51 @@
+zout: closed-loop output impedance
+.include $ROOT/spice/ldo_analog.sp
+.option num_threads=1 gmin=1e-15
+VIN vin 0 {vdd}
+VREFS vrefs 0 {vref}
+XTIE 0 0 vin vin hi lo sky130_fd_sc_hd__conb_1
+
+* wire the circuit with its detectors
+XRREF vrefs vref 0 sky130_fd_pr__res_high_po W=1 L=56
+XDUT vin 0 vout vref hi lo lo ldo_analog
+XCL vout 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
+ILOAD vout 0 100u
+IZ 0 vout dc 0 ac 1
+
+* wire a copy with Cq on VSS
+XRREF2 vrefs vref2 0 sky130_fd_pr__res_high_po W=1 L=56
+XBIAS2 vin 0 hi vbn2 vbp2 ldo_bias
+XEA2 vin 0 vref2 fb2 vg2 vout2 0 vbn2 vbp2 lo qhb2 pg2 gn2 gp2 hqp2 hqn2 vqp2 vqn2 ldo_ea
+XPU2 vin 0 lo lo hi preb2 qhb2 vg2 pg2 gn2 gp2 hqp2 hqn2 vqp2 vqn2 ldo_pullup
+XPASS2 vin vg2 vout2 ldo_pass
+XDIV2 vout2 fb2 0 ldo_div
+XCL2 vout2 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
+ILOAD2 vout2 0 100u
+IZ2 0 vout2 dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* Zout times f is flat where VOUT is a bare capacitance (1 GHz), so its peak over that value is the output
+* resonance's own peaking, apart from the loop gain's fall that Zout over its 1 kHz value also holds.
+
+* sweep at 0.1 mA
+ac dec 20 100 1g
+let zl = v(vout)
+let zlq = v(vout2)
+let rl = zl*frequency
+let rlq = zlq*frequency
+wrdata zout_light.dat zl zlq rl rlq
+
+* sweep at 20 mA
+alter iload dc = 20m
+alter iload2 dc = 20m
+ac dec 20 100 1g
+let zf = v(vout)
+let zfq = v(vout2)
+let rf = zf*frequency
+let rfq = zfq*frequency
+wrdata zout_full.dat zf zfq rf rfq
+.endc
+.end
