@@ -2,7 +2,8 @@
 #
 #   make seq           wake sequencer: synthesis, SPICE netlist, clock check
 #   make tables        gm/ID tables of the kit's 1.8 V devices (build/gmid)
-#   make characterise  every bench of signoff/ldo.toml at the typical corner (signoff sim)
+#   make characterise  every bench of signoff/ldo.toml at the typical corner, side by side (signoff sim)
+#   make crossings     each block's shortest bench at the crossings of the ranges, once outside CI
 #   make test          the test command: everything built, pytest, then signoff run on each signoff/*.toml
 #   make plots         the PNGs in docs/ from the last signoff run (needs matplotlib)
 #   make clean
@@ -14,7 +15,7 @@ export PDK_ROOT
 
 BUILD    := build
 
-.PHONY: all clean seq tables characterise test pytest signoff plots
+.PHONY: all clean seq tables characterise crossings test pytest signoff plots
 
 all: seq
 
@@ -47,22 +48,24 @@ $(SEQ_CHECK): $(SEQ_NETLIST) $(SEQ_SPICE) scripts/check_clock.py scripts/netlist
 # ---------------------------------------------------------------------------
 # gm/ID tables, characterisation at typical, tests
 # ---------------------------------------------------------------------------
-BENCH_LIST := func dc line iq shutdown loop startup load wake psrr linestep wakeload noload passleak
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 tables:
 	$(PYTHON) scripts/gmid.py tables --out $(BUILD)/gmid
 
+# ngspice runs one thread a run; JOBS of them run at once (every core by default)
+JOBS ?= $(shell nproc)
+
 characterise: seq
-	@for b in $(BENCH_LIST); do \
-	    echo "== $$b"; signoff sim signoff/ldo.toml $$b --corner tt --samples 0 || exit 1; done
+	$(PYTHON) scripts/characterise.py -j $(JOBS)
+
+# writes docs/crossings.md; not part of the test command
+crossings: seq
+	$(PYTHON) scripts/crossings.py -j $(JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
-
-# ngspice runs one thread a run; signoff runs JOBS of them at once (every core by default)
-JOBS ?= $(shell nproc)
 
 signoff: seq
 	@for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || exit 1; done

@@ -46,6 +46,8 @@ sequencer is synthesised onto the kit's standard cells and simulated on their tr
 | `doc/design_review.rst` | the second review's cases that held for the plan, and how each was mended |
 | `signoff/pending` | the one list of what is open: rows not met and parts not built yet, with reasons (CI prints it) |
 | `scripts/plot_docs.py`, `scripts/results_table.py` | the generators of the plots in `docs/` and of the table below, from a run folder |
+| `scripts/characterise.py` | `make characterise`: every bench at one corner, side by side, with one table of the rows signoff wrote |
+| `scripts/crossings.py`, `crossings/crossings.toml` | `make crossings`: the blocks' shortest benches at the crossings of the ranges, recorded in `docs/crossings.md` |
 
 ## Results
 
@@ -106,7 +108,19 @@ without the detectors (tt); `docs/loop.png`, the broken-loop gain at 0.1 and 20 
 ## Commands
 
     make characterise    # builds the sequencer netlist and runs every bench at the typical corner (signoff sim)
+    make crossings       # the blocks' shortest benches at the crossings of the ranges, into docs/crossings.md
     make test            # the test command: builds everything, runs pytest, then signoff run on signoff/*.toml
+
+`make characterise` takes its benches from `signoff/ldo.toml` and runs them side by side, one ngspice thread each
+and `JOBS` at a time (every core by default, `make characterise JOBS=4`). It prints a line as each bench starts
+and ends, then one table of every row with its figure and status as signoff wrote them in the run folders
+(`build/signoff/ldo.sim.BENCH/spec/table.md`), and the figures each bench printed. The table is also kept in
+`build/characterise/summary.md`, with each bench's log beside it. A missed row shows as missed. The exit status
+is non-zero only when a bench could not run (a simulator error, a crash or a missing figure).
+
+`make crossings` runs once outside CI. Its corners live in `crossings/crossings.toml`, which includes
+`signoff/ldo.toml` and lies outside `signoff/`, so `make test` never picks it up. A bench that the configuration
+does not have is reported as not run and fails the exit status.
 
 `signoff` is a tool this project needs (installed on the machine, not in this repository): it runs the benches at
 the locked corners and mismatch samples and holds each figure to the specification. Its last line decides: only
