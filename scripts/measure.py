@@ -260,12 +260,18 @@ def gain_margin(f, lg):
     from the lowest frequency, meets an odd multiple of 180 deg (-180 for an ordinary loop; a
     phase that climbs through +180 counts too). Log |LG| and the phase are linear in log f
     between the bracketing points. When the phase meets none up to the top of the sweep, the
-    figure is -20 log10 of the largest |LG| of the points above the crossover: then it only
-    bounds the margin from below. The smallest over all files. LG at the lowest frequency must
-    exceed 1 and be positive real (|phase| < 90)."""
+    figure is -20 log10 (1 - m), m being the least |1 + LG| of the points above the crossover:
+    LG meets the negative real axis there nowhere nearer to 0 than 1 - m, so the figure bounds
+    the margin from below; where m >= 1 no bound follows, and that is an error. The smallest
+    over all files. LG at the lowest frequency must exceed 1 and be positive real
+    (|phase| < 90)."""
     lm, c, found = phase_crossing(f, lg)
     if found is None:
-        return -20 / math.log(10) * lm[c + 1:].max()
+        nearest = np.abs(1 + lg[c + 1:]).min()
+        if nearest >= 1:
+            raise MeasureError("LG meets no odd multiple of 180 deg above the crossover and stays at least "
+                               "1 from -1: no gain margin can be bounded in this sweep")
+        return -20 * math.log10(1 - nearest)
     i, x = found
     return -20 / math.log(10) * (lm[i] + x * (lm[i + 1] - lm[i]))
 

@@ -350,12 +350,22 @@ def test_gm_skips_the_crossings_below_the_crossover():
     assert figure(*GM, "lg_cond", "--name", "gm_db") == pytest.approx(exact, abs=0.05)
 
 
-def test_gm_without_a_crossing_bounds_it_from_the_largest_gain_above_the_crossover():
+def test_gm_without_a_crossing_bounds_it_by_the_nearest_approach_to_minus_one():
+    # Two real poles: the phase tends to -180 and never meets it, so the margin is unbounded;
+    # the figure is the bound from the least |1 + LG| of the generator's points above the crossover.
     f_cross, exact = exact_gain_margin(mc.LG_2POLE)
     assert exact is None
-    bound = -peak_above(mc.LG_2POLE, f_cross)
-    assert 0.1 < bound < 1.5
-    assert figure("gm", C + "lg_2pole.txt", "--col", "lg") == pytest.approx(bound, abs=1e-4)
+    above = AC_GRID[AC_GRID > f_cross]
+    mag, phase = response(above, **mc.LG_2POLE)
+    nearest = np.abs(1 + mag * np.exp(1j * np.radians(phase))).min()
+    bound = -20 * math.log10(1 - nearest)
+    assert 9 < bound < 11 and -peak_above(mc.LG_2POLE, f_cross) < 0.2     # |LG| alone would bound it near 0 dB
+    assert figure("gm", C + "lg_2pole.txt", "--col", "lg") == pytest.approx(bound, abs=1e-3)
+
+
+def test_gm_fails_where_no_bound_follows():
+    # One pole: LG stays in the right half plane, |1 + LG| > 1 everywhere.
+    assert "no gain margin can be bounded" in fails("gm", C + "lg_1pole.txt", "--col", "lg")
 
 
 @pytest.mark.parametrize("files", [["lg_gm.txt", "lg_gm_b.txt"], ["lg_gm_b.txt", "lg_gm.txt"]])
@@ -376,7 +386,7 @@ def test_hfpeak_without_a_crossing_starts_at_the_crossover():
     f_cross, _ = exact_gain_margin(mc.LG_2POLE)
     got = figures("hfpeak", C + "lg_2pole.txt", "--col", "lg", "+", "gm", C + "lg_2pole.txt", "--col", "lg")
     assert got["hfpeak_db"] == pytest.approx(peak_above(mc.LG_2POLE, f_cross), abs=1e-4)
-    assert got["hfpeak_db"] == pytest.approx(-got["gm_db"], abs=1e-9)
+    assert got["gm_db"] > -got["hfpeak_db"] + 9       # gm's bound comes from |1 + LG|, not from this peak
 
 
 @pytest.mark.parametrize("files", [["lg_gm.txt", "lg_gm_b.txt"], ["lg_gm_b.txt", "lg_gm.txt"]])
