@@ -1,10 +1,12 @@
 # hasty-rail build.
 #
 #   make seq           wake sequencer: synthesis, SPICE netlist, clock check
+#   make layout        the error amplifier's GDS (build/layout/ldo_ea.gds, gdstk)
 #   make tables        gm/ID tables of the kit's 1.8 V devices (build/gmid)
 #   make characterise  every bench of signoff/ldo.toml at the typical corner (signoff sim)
 #   make test          the test command: everything built, pytest, then signoff run on each signoff/*.toml
 #   make plots         the PNGs in docs/ from the last signoff run (needs matplotlib)
+#   make layout-png    docs/ea_core.png from the GDS (needs KLayout's Python module, $PYTHON_EXE)
 #   make clean
 
 PYTHON   ?= python3
@@ -14,9 +16,9 @@ export PDK_ROOT
 
 BUILD    := build
 
-.PHONY: all clean seq tables characterise test pytest signoff plots
+.PHONY: all clean seq layout layout-png tables characterise test pytest signoff plots
 
-all: seq
+all: seq layout
 
 # ---------------------------------------------------------------------------
 # ldo_seq: wake sequencer, synthesised onto sky130_fd_sc_hd (tt_025C_1v80)
@@ -45,6 +47,21 @@ $(SEQ_CHECK): $(SEQ_NETLIST) $(SEQ_SPICE) scripts/check_clock.py scripts/netlist
 	touch $@
 
 # ---------------------------------------------------------------------------
+# ldo_ea: the error amplifier drawn by a gdstk script
+# ---------------------------------------------------------------------------
+EA_GDS := $(BUILD)/layout/ldo_ea.gds
+
+layout: $(EA_GDS)
+
+$(EA_GDS): layout/ea_core.py
+	$(PYTHON) layout/ea_core.py
+
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-png: $(EA_GDS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(EA_GDS) docs/ea_core.png
+
+# ---------------------------------------------------------------------------
 # gm/ID tables, characterisation at typical, tests
 # ---------------------------------------------------------------------------
 BENCH_LIST := func dc line iq shutdown loop startup load wake psrr linestep wakeload noload passleak
@@ -64,10 +81,10 @@ pytest:
 # ngspice runs one thread a run; signoff runs JOBS of them at once (every core by default)
 JOBS ?= $(shell nproc)
 
-signoff: seq
+signoff: seq layout
 	@for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || exit 1; done
 
-test: seq pytest signoff
+test: seq layout pytest signoff
 
 # the PNGs in docs/ from the last signoff run's waveforms (needs matplotlib; not part of the test command)
 plots:
@@ -78,4 +95,4 @@ $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(SEQ_NETLIST) $(SEQ_SPICE) $(SEQ_CHECK) $(BUILD)/ldo_seq.synth.log
+	rm -f $(SEQ_NETLIST) $(SEQ_SPICE) $(SEQ_CHECK) $(BUILD)/ldo_seq.synth.log $(EA_GDS)

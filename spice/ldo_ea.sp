@@ -169,16 +169,4 @@ XMRD GP QR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 * pull-up mirror 1:4 into Y2 (source of the VG-side PMOS cascode), 0.8 uA at rest, the same as the pull-down
 XMPD GP GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPPU Y2 GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
-
-* --- estimated wire loads (estimates, to be replaced by extraction once drawn)
-CW_VG VG VSS 30f
-CW_X2 X2 VSS 10f
-CW_X1 X1 VSS 10f
-CW_PG PG VSS 10f
-CW_TAIL TAIL VSS 10f
-CW_QF QF VSS 5f
-CW_QR QR VSS 5f
-CW_HQP HQP VSS 10f
-CW_HQN HQN VSS 10f
-CW_FB FB VSS 10f
 .ends ldo_ea
