@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # ldo_ea layout
 
-import math
 import os
 import re
 import sys
@@ -17,71 +16,71 @@ LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/
 # Fingers split W into equal fingers; copies are the netlist's m.  DUM is the input pair's end dummy
 # (every terminal on TAIL), drawn but not in the netlist.
 DEVICES = """
-name     device    W     L     fingers copies  D      G          S     B
-XMB4     nfet      1     2     1       1       VBPW   VBN        VSS   VSS
-XMBPW    pfet      8     2     1       1       VBPW   VBPW       VIN   VIN
-XMB5     pfet      2     2     1       1       VBNW   VBP        VIN   VIN
-XMBNW    nfet      4     4     1       1       VBNW   VBNW       VSS   VSS
-XMB1     pfet      2     2     1       1       VCN    VBP        VIN   VIN
-XMCN     nfet      0.42  8     1       1       VCN    VCN        VSS   VSS
-XMB2     nfet      1     2     1       1       VCP    VBN        VSS   VSS
-XMCP     pfet      0.5   4     1       1       VCP    VCP        VIN   VIN
-XMT      pfet      64    2     8       1       TAIL   VBPW       VIN   VIN
-XMIN1A   pfet      30    0.5   4       1       X1     FB         TAIL  TAIL
-XMIN1B   pfet      30    0.5   4       1       X1     FB         TAIL  TAIL
-XMIN2A   pfet      30    0.5   4       1       X2     VREF       TAIL  TAIL
-XMIN2B   pfet      30    0.5   4       1       X2     VREF       TAIL  TAIL
-DUM      pfet      7.5   0.5   1       2       TAIL   TAIL       TAIL  TAIL
-XMS1     nfet      24    4     4       1       X1     VBNW       VSS   VSS
-XMS2     nfet      24    4     4       1       X2     VBNW       VSS   VSS
-XMNC1    nfet      4     0.5   1       1       PG     VCN        X1    VSS
-XMNC2    nfet      4     0.5   1       1       VG     VCN        X2    VSS
-XMP1     pfet      16    2     4       1       Y1     PG         VIN   VIN
-XMP2     pfet      16    2     4       1       Y2     PG         VIN   VIN
-XMPC1    pfet      4     0.5   1       1       PG     VCP        Y1    VIN
-XMPC2    pfet      4     0.5   1       1       VG     VCP        Y2    VIN
-XMB3     nfet      1     2     1       1       VQP    VBN        VSS   VSS
-XMFREF   pfet_lvt  8     4     1       5       VQP    VQP        VIN   VIN
-XMFREF2  pfet_lvt  8     4     1       5       VQN    VQP        VIN   VIN
-XMQN     nfet      4     2     1       5       VQN    VQN        VSS   VSS
-XMB6A    nfet      0.42  8     1       1       VRF    VBN        N6    VSS
-XMB6B    nfet      0.42  8     1       1       N6     VBN        VSS   VSS
-XMRFD    pfet_lvt  0.42  1     1       1       VRF    VRF        VQP   VIN
-XMRF     pfet_lvt  0.42  1     1       1       QF     VRF        VQP   VIN
-XMB7A    pfet      0.42  8     1       1       VRR    VBP        N7    VIN
-XMB7B    pfet      0.42  8     1       1       N7     VBP        VIN   VIN
-XMRRD    nfet      0.42  1     1       1       VRR    VRR        VQN   VSS
-XMRR     nfet      0.42  1     1       8       QR     VRR        VQN   VSS
-XMB8A    nfet      0.42  8     1       1       VQN    VBN        N8    VSS
-XMB8B    nfet      0.42  8     1       1       N8     VBN        VSS   VSS
-XMHPG    nfet      0.42  0.15  1       1       VBNH   QFG_HOLD   VBN   VSS
-XMHPO    nfet      0.42  0.15  1       1       VBNH   QFG_HOLDB  VSS   VSS
-XMHPT    nfet      1     2     1       20      HPS    VBNH       VSS   VSS
-XMHPA    nfet      40    1     8       1       HPD    VQP        HPS   VSS
-XMHPB    nfet      40    1     8       1       HQP    HQP        HPS   VSS
-XMHPLA   pfet_lvt  40    0.5   8       1       HPD    HPD        HPV   VIN
-XMHPLB   pfet_lvt  40    0.5   8       1       HQP    HPD        HPV   VIN
-XMHPH    pfet      8     0.5   2       1       HPV    QFG_HOLDB  VIN   VIN
-XMHNG    nfet      0.42  0.15  1       1       VBPH   QFG_HOLD   VBP   VSS
-XMHNO    pfet      0.42  0.15  1       1       VBPH   QFG_HOLD   VIN   VIN
-XMHNT    pfet      2     2     1       40      HNS    VBPH       VIN   VIN
-XMHNA    pfet_lvt  80    1     10      1       HND    VQN        HNS   HNS
-XMHNB    pfet_lvt  80    1     10      1       HQN    HQN        HNS   HNS
-XMHNLA   nfet_lvt  16    1     4       1       HND    HND        HNV   VSS
-XMHNLB   nfet_lvt  16    1     4       1       HQN    HND        HNV   VSS
-XMHNF    nfet      4     0.5   1       1       HNV    QFG_HOLD   VSS   VSS
-XMHPK    pfet      0.42  0.15  1       1       HQP    QFG_HOLD   VQP   VIN
-XMHNK    nfet      0.42  0.15  1       1       HQN    QFG_HOLDB  VQN   VSS
-XMHF     pfet_lvt  4     0.35  1       1       QF     QFG_HOLDB  HQP   VIN
-XMHFN    nfet_lvt  2     0.15  1       1       QF     QFG_HOLD   HQP   VSS
-XMHR     nfet      2     0.15  1       1       QR     QFG_HOLD   HQN   VSS
-XMFD     pfet_lvt  8     4     1       1       GN     QF         VIN   VIN
-XMFT     pfet_lvt  8     4     1       1       TAIL   QF         VIN   VIN
-XMND     nfet      2     1     1       1       GN     GN         VSS   VSS
-XMNPD    nfet      2     1     1       4       X2     GN         VSS   VSS
-XMRD     nfet      4     2     1       1       GP     QR         VSS   VSS
-XMPD     pfet      2     1     1       1       GP     GP         VIN   VIN
-XMPPU    pfet      2     1     1       4       Y2     GP         VIN   VIN
+name     device         W     L     fingers copies D      G          S     B
+XMB4     nfet_01v8      1     2     1       1      VBPW   VBN        VSS   VSS
+XMBPW    pfet_01v8      8     2     1       1      VBPW   VBPW       VIN   VIN
+XMB5     pfet_01v8      2     2     1       1      VBNW   VBP        VIN   VIN
+XMBNW    nfet_01v8      4     4     1       1      VBNW   VBNW       VSS   VSS
+XMB1     pfet_01v8      2     2     1       1      VCN    VBP        VIN   VIN
+XMCN     nfet_01v8      0.42  8     1       1      VCN    VCN        VSS   VSS
+XMB2     nfet_01v8      1     2     1       1      VCP    VBN        VSS   VSS
+XMCP     pfet_01v8      0.5   4     1       1      VCP    VCP        VIN   VIN
+XMT      pfet_01v8      64    2     8       1      TAIL   VBPW       VIN   VIN
+XMIN1A   pfet_01v8      30    0.5   4       1      X1     FB         TAIL  TAIL
+XMIN1B   pfet_01v8      30    0.5   4       1      X1     FB         TAIL  TAIL
+XMIN2A   pfet_01v8      30    0.5   4       1      X2     VREF       TAIL  TAIL
+XMIN2B   pfet_01v8      30    0.5   4       1      X2     VREF       TAIL  TAIL
+DUM      pfet_01v8      7.5   0.5   1       2      TAIL   TAIL       TAIL  TAIL
+XMS1     nfet_01v8      24    4     4       1      X1     VBNW       VSS   VSS
+XMS2     nfet_01v8      24    4     4       1      X2     VBNW       VSS   VSS
+XMNC1    nfet_01v8      4     0.5   1       1      PG     VCN        X1    VSS
+XMNC2    nfet_01v8      4     0.5   1       1      VG     VCN        X2    VSS
+XMP1     pfet_01v8      16    2     4       1      Y1     PG         VIN   VIN
+XMP2     pfet_01v8      16    2     4       1      Y2     PG         VIN   VIN
+XMPC1    pfet_01v8      4     0.5   1       1      PG     VCP        Y1    VIN
+XMPC2    pfet_01v8      4     0.5   1       1      VG     VCP        Y2    VIN
+XMB3     nfet_01v8      1     2     1       1      VQP    VBN        VSS   VSS
+XMFREF   pfet_01v8_lvt  8     4     1       5      VQP    VQP        VIN   VIN
+XMFREF2  pfet_01v8_lvt  8     4     1       5      VQN    VQP        VIN   VIN
+XMQN     nfet_01v8      4     2     1       5      VQN    VQN        VSS   VSS
+XMB6A    nfet_01v8      0.42  8     1       1      VRF    VBN        N6    VSS
+XMB6B    nfet_01v8      0.42  8     1       1      N6     VBN        VSS   VSS
+XMRFD    pfet_01v8_lvt  0.42  1     1       1      VRF    VRF        VQP   VIN
+XMRF     pfet_01v8_lvt  0.42  1     1       1      QF     VRF        VQP   VIN
+XMB7A    pfet_01v8      0.42  8     1       1      VRR    VBP        N7    VIN
+XMB7B    pfet_01v8      0.42  8     1       1      N7     VBP        VIN   VIN
+XMRRD    nfet_01v8      0.42  1     1       1      VRR    VRR        VQN   VSS
+XMRR     nfet_01v8      0.42  1     1       8      QR     VRR        VQN   VSS
+XMB8A    nfet_01v8      0.42  8     1       1      VQN    VBN        N8    VSS
+XMB8B    nfet_01v8      0.42  8     1       1      N8     VBN        VSS   VSS
+XMHPG    nfet_01v8      0.42  0.15  1       1      VBNH   QFG_HOLD   VBN   VSS
+XMHPO    nfet_01v8      0.42  0.15  1       1      VBNH   QFG_HOLDB  VSS   VSS
+XMHPT    nfet_01v8      1     2     1       20     HPS    VBNH       VSS   VSS
+XMHPA    nfet_01v8      40    1     8       1      HPD    VQP        HPS   VSS
+XMHPB    nfet_01v8      40    1     8       1      HQP    HQP        HPS   VSS
+XMHPLA   pfet_01v8_lvt  40    0.5   8       1      HPD    HPD        HPV   VIN
+XMHPLB   pfet_01v8_lvt  40    0.5   8       1      HQP    HPD        HPV   VIN
+XMHPH    pfet_01v8      8     0.5   2       1      HPV    QFG_HOLDB  VIN   VIN
+XMHNG    nfet_01v8      0.42  0.15  1       1      VBPH   QFG_HOLD   VBP   VSS
+XMHNO    pfet_01v8      0.42  0.15  1       1      VBPH   QFG_HOLD   VIN   VIN
+XMHNT    pfet_01v8      2     2     1       40     HNS    VBPH       VIN   VIN
+XMHNA    pfet_01v8_lvt  80    1     10      1      HND    VQN        HNS   HNS
+XMHNB    pfet_01v8_lvt  80    1     10      1      HQN    HQN        HNS   HNS
+XMHNLA   nfet_01v8_lvt  16    1     4       1      HND    HND        HNV   VSS
+XMHNLB   nfet_01v8_lvt  16    1     4       1      HQN    HND        HNV   VSS
+XMHNF    nfet_01v8      4     0.5   1       1      HNV    QFG_HOLD   VSS   VSS
+XMHPK    pfet_01v8      0.42  0.15  1       1      HQP    QFG_HOLD   VQP   VIN
+XMHNK    nfet_01v8      0.42  0.15  1       1      HQN    QFG_HOLDB  VQN   VSS
+XMHF     pfet_01v8_lvt  4     0.35  1       1      QF     QFG_HOLDB  HQP   VIN
+XMHFN    nfet_01v8_lvt  2     0.15  1       1      QF     QFG_HOLD   HQP   VSS
+XMHR     nfet_01v8      2     0.15  1       1      QR     QFG_HOLD   HQN   VSS
+XMFD     pfet_01v8_lvt  8     4     1       1      GN     QF         VIN   VIN
+XMFT     pfet_01v8_lvt  8     4     1       1      TAIL   QF         VIN   VIN
+XMND     nfet_01v8      2     1     1       1      GN     GN         VSS   VSS
+XMNPD    nfet_01v8      2     1     1       4      X2     GN         VSS   VSS
+XMRD     nfet_01v8      4     2     1       1      GP     QR         VSS   VSS
+XMPD     pfet_01v8      2     1     1       1      GP     GP         VIN   VIN
+XMPPU    pfet_01v8      2     1     1       4      Y2     GP         VIN   VIN
 """
 
 # MIM capacitors: the top plate (capm, met4) first, the bottom plate (met3) second
@@ -106,11 +105,15 @@ ROWS = [
     ("up", ["VIN: XMHNT:20"]),
 ]
 
+# Track and spine order: the hold's switching nets are kept away from the high-impedance ones.  A 6.6 fF
+# coupling from VBPH to VG, two met3 tracks side by side, dipped VOUT 34 mV at the hold's release (wake
+# bench, tt).
+QUIET = {"VG", "X1", "X2", "QF", "QR", "FB", "VREF", "PG", "GN", "GP", "TAIL", "Y1", "Y2"}
+SWITCHING = {"QFG_HOLD", "QFG_HOLDB", "VBNH", "VBPH", "HPV", "HNV", "HPS", "HNS", "HPD", "HND"}
+
 # probed by the benches by name, so labelled like the ports
 INNER_LABELS = ["QF", "QR"]
 PORTS = "VIN VSS VREF FB VG VOUT VOUTQ VBN VBP QFG_HOLD QFG_HOLDB PG GN GP HQP HQN VQP VQN".split()
-
-MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8", "nfet_lvt": "nfet_01v8_lvt", "pfet_lvt": "pfet_01v8_lvt"}
 
 # geometry (um), from the kit's rules with some margin
 GRID = 0.005
@@ -126,6 +129,10 @@ ISLAND_GAP, LVT_GAP, GROUP_GAP = 0.8, 1.2, 3.6
 TRACK_W, TRACK_PITCH, CHANNEL_MARGIN, CHANNEL_MIN = 0.4, 0.7, 0.6, 2.0
 SPINE_W, SPINE_PITCH = 0.4, 0.8
 CAP_MARGIN, CAP_GAP, BAR_W = 0.5, 2.5, 0.8
+
+
+def track_order(net):
+    return (0 if net in QUIET else 2 if net in SWITCHING else 1, net)
 
 
 def snap(value):
@@ -411,10 +418,11 @@ class Channel:
         self.y_bottom = y_bottom
         self.y_top = y_bottom + self.height()
         self.tracks = []
-        for index, net in enumerate(sorted(self.upper)):
+        # quiet nets beside the rows, switching nets in the middle
+        for index, net in enumerate(sorted(self.upper, key=track_order)):
             self.tracks.append({"net": net, "y": snap(self.y_top - CHANNEL_MARGIN - index * TRACK_PITCH),
                                 "xs": self.upper[net], "half": "upper"})
-        for index, net in enumerate(sorted(self.lower)):
+        for index, net in enumerate(sorted(self.lower, key=track_order)):
             self.tracks.append({"net": net, "y": snap(self.y_bottom + CHANNEL_MARGIN + index * TRACK_PITCH),
                                 "xs": self.lower[net], "half": "lower"})
 
@@ -497,7 +505,7 @@ def build():
                 sys.exit(f"ea_core: {cap['name']} does not reach channel {cap['channel']}")
             track["xs"] = track["xs"] + [bar_x + BAR_W / 2]
             via_stack(shapes, "via3", bar_x + BAR_W / 2, track["y"], 0.2, "met3", "met4", 0.1, 0.1)
-        bars[cap["top"]] = (channel, len(tracks))
+        bars[cap["top"]] = len(tracks)
         shapes.label("met3_label", cap["bottom"], x0 + width / 2, y0 + height / 2)
         cap_bottom, previous = y0 - CAP_MARGIN, cap
 
@@ -517,9 +525,9 @@ def build():
     for index, channel in enumerate(channels):
         for track in channel.tracks:
             where.setdefault(track["net"], []).append((index, track))
-    spines = sorted(net for net, found in where.items() if len({index for index, _ in found}) > 1)
+    spines = sorted((net for net, found in where.items() if len({index for index, _ in found}) > 1), key=track_order)
     jumpers = sorted(net for net, found in where.items() if net not in spines and len(found) > 1
-                     and not (net in bars and bars[net][1] == len(found)))
+                     and bars.get(net) != len(found))
     jumper_x = {net: snap(right + 0.5 + k * SPINE_PITCH) for k, net in enumerate(jumpers)}
     spine_x0 = right + 1.0 + len(jumpers) * SPINE_PITCH
     spine_x = {net: snap(spine_x0 + k * SPINE_PITCH) for k, net in enumerate(spines)}
@@ -553,23 +561,19 @@ def build():
 def write(shapes, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("ldo_ea")
-    for layer, x0, y0, x1, y1 in shapes.rects:
+
+    # one merged polygon set a layer
+    for layer in sorted({rect[0] for rect in shapes.rects}):
         number, datatype = LAYER[layer]
-        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        rects = [gdstk.rectangle((x0, y0), (x1, y1)) for name, x0, y0, x1, y1 in shapes.rects if name == layer]
+        cell.add(*gdstk.boolean(rects, [], "or", layer=number, datatype=datatype))
     for layer, text, x, y in shapes.labels:
         number, datatype = LAYER[layer]
         cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
-    # merge each layer so that overlapping rectangles become single polygons
-    merged = library.new_cell("ldo_ea_merged")
-    for (number, datatype) in sorted({(p.layer, p.datatype) for p in cell.polygons}):
-        polygons = [p for p in cell.polygons if (p.layer, p.datatype) == (number, datatype)]
-        merged.add(*gdstk.boolean(polygons, [], "or", layer=number, datatype=datatype))
-    merged.add(*cell.labels)
-    library.remove(cell)
-    merged.name = "ldo_ea"
+
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
-    return merged
+    return cell
 
 
 def main():
