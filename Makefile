@@ -1,11 +1,13 @@
 # hasty-rail build.
 #
 #   make seq           wake sequencer: synthesis, SPICE netlist, clock check
+#   make layout        the error amplifier's GDS (build/layout/ldo_ea.gds, gdstk)
 #   make tables        gm/ID tables of the kit's 1.8 V devices (build/gmid)
 #   make characterise  every bench of signoff/ldo.toml at the typical corner, side by side (signoff sim)
 #   make crossings     each block's shortest bench at the crossings of the ranges, once outside CI
 #   make test          the test command: everything built, pytest, then signoff run on each signoff/*.toml
 #   make plots         the PNGs in docs/ from the last signoff run (needs matplotlib)
+#   make layout-png    docs/ea_core.png from the GDS (needs KLayout's Python module, $PYTHON_EXE)
 #   make clean
 
 PYTHON   ?= python3
@@ -15,9 +17,9 @@ export PDK_ROOT
 
 BUILD    := build
 
-.PHONY: all clean seq tables characterise crossings test pytest signoff plots
+.PHONY: all clean seq layout layout-png tables characterise crossings test pytest signoff plots
 
-all: seq
+all: seq layout
 
 # ---------------------------------------------------------------------------
 # ldo_seq: wake sequencer, synthesised onto sky130_fd_sc_hd (tt_025C_1v80)
@@ -46,6 +48,21 @@ $(SEQ_CHECK): $(SEQ_NETLIST) $(SEQ_SPICE) scripts/check_clock.py scripts/netlist
 	touch $@
 
 # ---------------------------------------------------------------------------
+# ldo_ea: the error amplifier drawn by a gdstk script
+# ---------------------------------------------------------------------------
+EA_GDS := $(BUILD)/layout/ldo_ea.gds
+
+layout: $(EA_GDS)
+
+$(EA_GDS): layout/ea_core.py
+	$(PYTHON) layout/ea_core.py
+
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-png: $(EA_GDS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(EA_GDS) docs/ea_core.png
+
+# ---------------------------------------------------------------------------
 # gm/ID tables, characterisation at typical, tests
 # ---------------------------------------------------------------------------
 CONFIGS := $(wildcard signoff/*.toml)
@@ -67,10 +84,11 @@ crossings: seq
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+
+signoff: seq layout
 	@for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || exit 1; done
 
-test: seq pytest signoff
+test: seq layout pytest signoff
 
 # the PNGs in docs/ from the last signoff run's waveforms (needs matplotlib; not part of the test command)
 plots:
@@ -81,4 +99,4 @@ $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(SEQ_NETLIST) $(SEQ_SPICE) $(SEQ_CHECK) $(BUILD)/ldo_seq.synth.log
+	rm -f $(SEQ_NETLIST) $(SEQ_SPICE) $(SEQ_CHECK) $(BUILD)/ldo_seq.synth.log $(EA_GDS)
