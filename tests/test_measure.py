@@ -637,6 +637,11 @@ def test_help_names_signoff_dir():
     assert p.returncode == 0 and "SIGNOFF_DIR" in p.stdout
 
 
+def test_gm_help_says_when_it_is_only_a_bound():
+    p = run("gm", "--help")
+    assert p.returncode == 0 and "bounds the margin from below" in " ".join(p.stdout.split())
+
+
 # --- the cases themselves --------------------------------------------------------------------
 
 def test_cases_are_as_the_generator_writes_them(tmp_path):
