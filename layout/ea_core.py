@@ -86,7 +86,7 @@ XMPPU    pfet_01v8      2     1     1       2      Y2     GP         VIN   VIN
 # MIM capacitors: the top plate (capm, met4) first, the bottom plate (met3) second
 CAPS = """
 name  W   L   top  bottom  channel
-XCC   28  28  X2   VOUT    2
+XCC   34  34  X2   VOUT    2
 XCQR  24  24  QR   VOUTQ   4
 XCQF  24  24  QF   VOUTQ   5
 """

@@ -66,9 +66,9 @@ XMP2 Y2 PG VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=
 XMPC1 PG VCP Y1 VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC2 VG VCP Y2 VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --- Ahuja compensation: top plate on X2, bottom plate (the larger parasitic) on VOUT; 28 x 28 um, about 1.6 pF,
-* small enough to keep 10 dB of gain margin at 20 mA, large enough to hold the load step's undershoot
-XCC X2 VOUT sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+* --- Ahuja compensation: top plate on X2, bottom plate (the larger parasitic) on VOUT; 34 x 34 um, about 2.3 pF,
+* for light-load damping; the drawn X2 keeps 14 dB of gain margin at 20 mA with it (loop bench, extracted)
+XCC X2 VOUT sky130_fd_pr__cap_mim_m3_1 W=34 L=34
 
 * --- QFG detectors
 * fall detector reference: 1 uA from a unit sink into five lvt diodes, each the detector's size, so the detectors
