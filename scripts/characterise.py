@@ -38,12 +38,13 @@ def bench_names(config):
 
 
 def row_names(config):
-    """The name of each row, keyed by the label that signoff's table shows (its about, else its name)."""
-    return {spec.get("about", spec["name"]): spec["name"]
+    """The name of each row, keyed by its bench and the label that signoff's table shows (its about, else its
+    name): two rows of different benches may share an about line."""
+    return {(spec["figure"].split(".")[0], spec.get("about", spec["name"])): spec["name"]
             for table in configuration(config) for spec in table.get("spec", [])}
 
 
-def read_table(path, names):
+def read_table(path, bench, names):
     """The rows of a spec/table.md that signoff wrote, each as a dict of its columns."""
     lines = path.read_text().splitlines()
     head = [cell.strip() for cell in lines[0].strip("|").split("|")]
@@ -53,7 +54,7 @@ def read_table(path, names):
         if len(cells) != len(head):
             raise ValueError(f"{path}: a line of {len(cells)} cells under {len(head)} headings")
         row = dict(zip(head, cells))
-        row["Name"] = names.get(row["Row"], row["Row"])
+        row["Name"] = names.get((bench, row["Row"]), row["Row"])
         rows.append(row)
     return rows
 
@@ -74,7 +75,7 @@ def outcome(bench, status, printed, folder, names):
     table = ROOT / folder / "spec" / "table.md"
     if not table.is_file():
         return [], figures, f"exit {status}, no {table.relative_to(ROOT)}"
-    rows = read_table(table, names)
+    rows = read_table(table, bench, names)
     unread = [row for row in rows if not row["Status"].startswith(("met", "missed"))]
     if unread:
         return rows, figures, f"exit {status}, row {unread[0]['Name']} {unread[0]['Status']}"

@@ -7,8 +7,10 @@ and wakes into regulation within 5 us. Its error amplifier is a folded cascode w
 quasi-floating-gate (QFG) detectors coupled to the output add tail and pull-down current only during a load
 transient, so the quiescent current stays low.
 
-This is the first cut: every block is on transistors (schematic, with estimated wire loads), and the wake
-sequencer is synthesised onto the kit's standard cells and simulated on their transistors. Nothing is drawn yet.
+Every block is on transistors. The error amplifier (with its QFG detectors, hold buffers and capacitors) is drawn
+by a gdstk script, passes DRC and LVS, and every bench simulates its extracted netlist; the other analog blocks are
+schematics with estimated wire loads, and the wake sequencer is synthesised onto the kit's standard cells and
+simulated on their transistors.
 
 ## Block diagram
 
@@ -33,12 +35,17 @@ sequencer is synthesised onto the kit's standard cells and simulated on their tr
 |---|---|
 | `spice/ldo_bias.sp` | constant-gm bias, res_high_po, start-up gated by BIAS_EN, lines clamped off in power-down |
 | `spice/ldo_ea.sp` | folded-cascode error amplifier, Ahuja Cc, QFG fall and rise detectors, their hold buffers and hold switches |
+| `layout/ea_core.py` | the error amplifier's layout (gdstk, `make layout`); `layout/plot_layout.py` draws `docs/ea_core.png` |
 | `spice/ldo_pass.sp` | the pass device |
 | `spice/ldo_div.sp` | the feedback divider |
 | `spice/ldo_pullup.sp` | VG pull-up and node parking in power-down; PRE, QFG_HOLD and BIAS_EN complements |
 | `rtl/ldo_seq.sv` | the wake sequencer (OFF, BIAS, RUN, READY), one kit clock gate; `make seq` writes `build/ldo_seq.sp` |
 | `spice/ldo_analog.sp`, `spice/ldo.sp` | the five analog leaves wired; the macro (analog and sequencer) |
 | `benches/*.sp` | plain ngspice decks, one a figure family |
+| `benches/zout.sp` | closed-loop output impedance at 0.1 and 20 mA, with and without the detectors: peaking over the bare output capacitor (V1) |
+| `benches/smallstep.sp` | 20 uA load steps at 0.1 and 20 mA, 50 ns edges, with and without the detectors: rebound in percent of the dip (V1) |
+| `benches/settle.sp` | one 0.1 to 20 mA step and release (1 us edges): settling within 5 mV and release overshoot, with and without the detectors (V3) |
+| `benches/holdloop.sp` | loop gain of the two detector hold buffers in RUN at 1 mA, by current injection at their inputs: phase margins (V6) |
 | `scripts/measure.py` | undershoot, wake time, regulation error, settling time, overshoot, rebound, broken-loop phase and gain margins, high-frequency loop-gain peak and impedance peaking from the benches' waveforms |
 | `scripts/gmid.py` | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt from ngspice sweeps (tt, ss, ff) |
 | `docs/design-notes.md` | each design failure met, with its cause and fix |

@@ -120,3 +120,58 @@ Each design failure met on the way, with its cause and its fix, in the order met
 20. A row cut inside a number kept its column count and read as a number: one number precision per file.
 21. A notch-shaped loop gain gave 1.4 degrees of interpolation error at 40 points a decade: the several-crossings
     case uses real poles and zeros.
+
+## The loop, mended before drawing (first-circuit review, V1 to V6)
+
+22. **Gain margin at 20 mA (V2).** The loop bench's gm_20ma_db read 7.8 dB at tt and 7.4 dB at fast: the phase of
+    T falls through -180 deg near 28 MHz, where the pole of X2 (the VG-side cascode's gm over X2's capacitance)
+    meets VG's. A resistor in series with Cc made it worse (5.1 dB with 4 kOhm of res_high_po, 0.3 dB with
+    55 kOhm, tt), and so did a wider cascode (6.1 dB at W = 12, its gate capacitance on X2). Fix: folding sinks
+    of 9.6 uA (W = 36), so the cascodes carry about 6 uA and the X2 pole moves up, and Cc at 1.6 pF: 12.3 / 15.1 /
+    13.3 dB on the schematic (loop bench, tt / slow / fast), 12.7 dB at tt with 100 fF more on X2. The quiescent
+    current rose from 32.5 to 38.4 uA (iq bench, tt). A peak of |T| of about -5 dB near 50 MHz, above the
+    -180 deg point, does not move with Cc or the sink current and is printed as tpeak_20ma_db.
+23. **Light-load rebound (V1).** A 0.1 to 0.12 mA step rebounded 25% of its dip at tt and 32% at fast with the
+    detectors, 7 and 16% without (smallstep bench, first scratch copy of it). The detectors put more
+    transconductance from VOUT onto VG than the divider path does, through GN and GP, whose mirror poles lie
+    near the crossover. Capacitors on GN and GP (0.3 and 0.8 pF) slowed the boost itself: 45% rebound and 262 mV
+    of undershoot at tt. Pull-down and pull-up mirrors of 1:2 in place of 1:4 gave 11% at tt and 19% at fast on
+    the schematic, 1:3 gave 25% at fast, and 1:1 cost the undershoot (277 mV at fast, extracted).
+24. **The drawn amplifier moved the light-load figures (V1).** With the core extracted, GN and GP carry about
+    45 fF of wiring each and the rebound at fast rose to 27% (smallstep bench, extracted, fast), the output
+    impedance's peak over the bare output capacitor to 6.1 dB. The drawn X2 left the gain margin at 20 mA at
+    20 to 25 dB, so Cc went up to 2.3 pF: rebound 4.3 / 0.05 / 12.5%, peak 4.3 / 4.3 / 4.6 dB, gain margin at
+    20 mA 14.2 / 15.6 / 15.6 dB, undershoot 155 / 116 / 185 mV (extracted, tt / slow / fast).
+25. **What pm_100ua_deg means here.** At 0.1 mA the phase of T climbs from about -60 deg at 30 kHz through 0 deg
+    near the crossover to about +170 deg by 1 GHz while |T| keeps falling, so the return ratio is not minimum
+    phase and the margin read at |T| = 1 (180 to 210 deg) says nothing about damping. The light-load loop is
+    judged closed: the output impedance's peak over the bare 100 pF (zout bench) and the rebound of a 20 uA step
+    (smallstep bench). Its gain margin is bounded from the nearest approach of T to -1 above the crossover, since
+    T never turns negative real in the sweep: about 38 dB.
+26. **Output impedance peaking.** Over its value at 1 kHz, the closed-loop |Zout| rises 40 to 80 dB at every
+    corner with or without the detectors, because the loop's regulation falls away towards the crossover. The
+    rows judge its peak over the impedance of the bare output capacitor at the same frequency, which is the
+    resonance's own peaking (zres_*_db); the figure over 1 kHz is printed beside.
+27. **VIN memory (V4).** With 1 us VIN edges the linestep bench read 48 mV at slow 10 us after the rise (the
+    fall detector's gate lags VIN at its ~35 mV/us return). With the 1:2 mirrors the detector's share of the pull
+    on VG halved, and it reads 28.9 mV at slow (extracted). The pseudo-resistors were not changed.
+28. **Hold buffers (V6).** Their loop gain is read without breaking the loop: a current into the buffer's input
+    node gives H = v(out)/v(in), and T = H/(1 - H). Below 1 MHz the pseudo-resistors between the bias node and the
+    held gate add a path, so T there is a few dB above the buffer's own gain; near the crossover a working deck
+    that broke the buffer's feedback gate agreed within 3 deg (tt). Phase margins 100 / 121 / 98 deg (P) and
+    95 / 109 / 94 deg (N), extracted.
+29. **Supply rejection (V5).** No attempt was made to refer VG to VIN. The changes above moved PSRR at 100 kHz
+    from 10.5 to 15.0 dB at tt (psrr bench, schematic); the stretch row stays missed.
+
+## Layout (ldo_ea)
+
+30. The tap rings' vertical li and met1 straps stopped at the inner corner while the horizontal straps are
+    narrower than their tap, leaving a 0.04 um slot (KLayout li.3, m1.2; Magic li.3, met1.2, li.c2). The vertical
+    straps run 0.2 um into the horizontal sides.
+31. LVS refused the schematic while it carried its estimated wire capacitors: they were removed when the core was
+    drawn, and extraction gives the real ones.
+32. The first floorplan put VBPH and VG on neighbouring metal3 tracks (6.6 fF): the hold's release kicked VG, VOUT
+    dipped 34 mV and the wake took 4.21 us at tt (wake bench, extracted). Tracks and metal4 columns are ordered so
+    that the hold's switching nets stay away from the high-impedance ones.
+33. In signoff/ldo_ea.toml the other four leaves cannot be listed as cells without a layout (the row then reads
+    "no layout yet; met on the schematic"), so they are included there as plain subcircuits and stay schematic.

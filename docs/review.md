@@ -29,3 +29,17 @@ the schematic), written tt / slow / fast, unless a row says otherwise; "tt run" 
 | 3: shutdown current only from reset | shutdown bench measures from reset and again after a wake and EN falling, and prints the larger | first circuit: 0.82 uA after a run (fall detectors opened by VOUT's discharge through Cq; tt run); after parking the hold levels, 0.25 uA | fixed |
 | 4: no-load stability never simulated | noload bench: only the divider's 10 uA, a 1 mA kick, peak error over the last 10 us; every corner; row `no_load` | 3.3 / 2.0 / 2.0 mV | fixed in the benches (the bench was missing; the circuit did not ring) |
 | 5: bursts after a release judged only on the model | load bench repeats the step 0.2, 0.5 and 1 us after a release; the worst step is `undershoot_mv` | the rise detector wound VG up (232 mV with the detectors, 217 without, tt run); after shortening QR's hold, 162.2 / 125.9 / 182.6 mV (216.0 / 146.5 / 282.4 without) | fixed on transistors; the model's part is not built yet (the rule is in the model's entry of `signoff/pending`) |
+
+## First-circuit review (V1 to V6)
+
+Figures tt / slow / fast with the error amplifier extracted from its layout, from `signoff sim` runs of each
+bench; the CI run's figures are in the README.
+
+| finding | handled by | shown by | result |
+|---|---|---|---|
+| V1: light-load rebound with the detectors; the 0.1 mA margin means nothing | detector mirrors 1:2, Cc 2.3 pF | smallstep bench (rows `rebound_light`, `rebound_full`, at most 20%); zout bench (rows `zout_peak_light`, `zout_peak_full`, at most 6 dB over the bare 100 pF) | rebound at 0.1 mA 4.3 / 0.05 / 12.5%; peak 4.3 / 4.3 / 4.6 dB at 0.1 mA |
+| V2: 7 dB of gain margin at 20 mA | folding sinks 9.6 uA | loop bench, `measure.py gm` (rows `gm_light`, `gm_full`, at least 10 dB) | 14.2 / 15.6 / 15.6 dB at 20 mA; about 38 dB at 0.1 mA (bound) |
+| V3: ringing after a release | damped with V1 | settle bench (rows `settle_step`, `settle_release`, at most 3 us) | 0.26 / 0.28 / 0.18 us and 0.49 / 0.50 / 0.47 us |
+| V4: VIN memory after a 1 us edge | the halved detector mirrors | linestep bench with 1 us edges (rows `vin_step_light`, `vin_step_full`) | 4.4 / 28.9 / 1.1 mV and 4.1 / 28.5 / 2.9 mV |
+| V5: VG does not follow VIN | not attempted | psrr bench (stretch row) | 15.0 dB at 100 kHz, tt (schematic); stretch row missed |
+| V6: hold buffers' stability unshown | nothing to mend | holdloop bench (rows `hold_p_pm`, `hold_n_pm`) | 100 / 121 / 98 deg and 95 / 109 / 94 deg |
