@@ -380,6 +380,19 @@ class Parser(argparse.ArgumentParser):
         raise SystemExit(f"measure.py: {message} (see --help)")
 
 
+def waveform_command(sub, name, function, ref_help=None, window_help=None):
+    """A command on one transient vector; with ref_help, its reference level and window too."""
+    s = sub.add_parser(name, help=function.__doc__.split(":")[0], description=function.__doc__)
+    s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
+    s.add_argument("--col", required=True, help="output vector")
+    if ref_help:
+        s.add_argument("--ref", nargs=2, type=spice_number, required=True, metavar=("T_A", "T_B"),
+                       help=f"seconds; {ref_help}")
+        s.add_argument("--window", nargs=2, type=spice_number, required=True, metavar=("T_S", "T_E"),
+                       help=f"seconds; {window_help}")
+    return s
+
+
 def parser():
     p = Parser(prog="measure.py", description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = p.add_subparsers(dest="cmd", required=True, parser_class=Parser)
@@ -411,27 +424,16 @@ def parser():
                    help="in scale units (seconds in a transient); repeat; none: all rows")
     s.add_argument("--name", default="reg_err_mv")
 
-    s = sub.add_parser("pm", help=phase_margin.__doc__.split(",")[0], description=phase_margin.__doc__)
-    s.add_argument("file", nargs="+", metavar="FILE",
-                   help="wrdata AC files (or under $SIGNOFF_DIR); the smallest margin of all")
-    s.add_argument("--col", required=True, help="complex loop-gain vector (two columns of that name)")
-    s.add_argument("--name", default="pm_deg")
+    for name, function, sep, worst in (("pm", phase_margin, ",", "the smallest margin"),
+                                       ("gm", gain_margin, ":", "the smallest margin"),
+                                       ("hfpeak", hf_peak, ":", "the largest peak")):
+        s = sub.add_parser(name, help=function.__doc__.split(sep)[0], description=function.__doc__)
+        s.add_argument("file", nargs="+", metavar="FILE",
+                       help=f"wrdata AC files (or under $SIGNOFF_DIR); {worst} of all")
+        s.add_argument("--col", required=True, help="complex loop-gain vector (two columns of that name)")
+        s.add_argument("--name", default=f"{name}_{'deg' if name == 'pm' else 'db'}")
 
-    s = sub.add_parser("gm", help=gain_margin.__doc__.split(":")[0], description=gain_margin.__doc__)
-    s.add_argument("file", nargs="+", metavar="FILE",
-                   help="wrdata AC files (or under $SIGNOFF_DIR); the smallest margin of all")
-    s.add_argument("--col", required=True, help="complex loop-gain vector (two columns of that name)")
-    s.add_argument("--name", default="gm_db")
-
-    s = sub.add_parser("hfpeak", help=hf_peak.__doc__.split(":")[0], description=hf_peak.__doc__)
-    s.add_argument("file", nargs="+", metavar="FILE",
-                   help="wrdata AC files (or under $SIGNOFF_DIR); the largest peak of all")
-    s.add_argument("--col", required=True, help="complex loop-gain vector (two columns of that name)")
-    s.add_argument("--name", default="hfpeak_db")
-
-    s = sub.add_parser("settle", help=settling.__doc__.split(":")[0], description=settling.__doc__)
-    s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
-    s.add_argument("--col", required=True, help="output vector")
+    s = waveform_command(sub, "settle", settling)
     s.add_argument("--edge-end", type=num, required=True, metavar="T_E",
                    help="seconds; the end of the edge that disturbs v, where the clock starts")
     s.add_argument("--final", nargs=2, type=num, required=True, metavar=("T_A", "T_B"),
@@ -439,22 +441,10 @@ def parser():
     s.add_argument("--band", type=num, required=True, metavar="B", help="volts, either side of the final value")
     s.add_argument("--name", default="t_settle_us")
 
-    s = sub.add_parser("overshoot", help=overshoot.__doc__.split(":")[0], description=overshoot.__doc__)
-    s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
-    s.add_argument("--col", required=True, help="output vector")
-    s.add_argument("--ref", nargs=2, type=num, required=True, metavar=("T_A", "T_B"),
-                   help="seconds; the reference level")
-    s.add_argument("--window", nargs=2, type=num, required=True, metavar=("T_S", "T_E"),
-                   help="seconds; where the peak is looked for")
+    s = waveform_command(sub, "overshoot", overshoot, "the reference level", "where the peak is looked for")
     s.add_argument("--name", default="overshoot_mv")
 
-    s = sub.add_parser("rebound", help=rebound.__doc__.split(":")[0], description=rebound.__doc__)
-    s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
-    s.add_argument("--col", required=True, help="output vector")
-    s.add_argument("--ref", nargs=2, type=num, required=True, metavar=("T_A", "T_B"),
-                   help="seconds; the level before the dip")
-    s.add_argument("--window", nargs=2, type=num, required=True, metavar=("T_S", "T_E"),
-                   help="seconds; the dip and its recovery")
+    s = waveform_command(sub, "rebound", rebound, "the level before the dip", "the dip and its recovery")
     s.add_argument("--final", nargs=2, type=num, required=True, metavar=("T_C", "T_D"),
                    help="seconds; the level after the recovery")
     s.add_argument("--name", default="rebound_pct")
