@@ -109,6 +109,9 @@ def main():
     # Write the record
     made_at = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
     scope = "every bench at every crossing" if whole else "part of the set (--bench or --crossing)"
+    drawn = [cell["name"] for table in configuration(CONFIG) for cell in table.get("cell", []) if cell.get("layout")]
+    netlists = (f"{', '.join(drawn)} extracted from its layout, the other blocks schematic" if drawn
+                else "on the schematic")
     text = [
         "# Crossings",
         "",
@@ -116,7 +119,7 @@ def main():
         "",
         "Each block's shortest bench is run once, outside CI, at the crossings that the specification's ranges "
         f"allow. The corners are defined in `{CONFIG}`, which adds them to the configuration of `signoff/ldo.toml`. "
-        f"These results come from {scope} at {made_at}, on the schematic ({len(runs)} runs, "
+        f"These results come from {scope} at {made_at}, {netlists} ({len(runs)} runs, "
         f"{elapsed / 60:.1f} min with {args.jobs} at a time).",
         "",
         "## Crossings",
