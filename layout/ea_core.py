@@ -77,18 +77,18 @@ XMHR     nfet_01v8      2     0.15  1       1      QR     QFG_HOLD   HQN   VSS
 XMFD     pfet_01v8_lvt  8     4     1       1      GN     QF         VIN   VIN
 XMFT     pfet_01v8_lvt  8     4     1       1      TAIL   QF         VIN   VIN
 XMND     nfet_01v8      2     1     1       1      GN     GN         VSS   VSS
-XMNPD    nfet_01v8      2     1     1       2      X2     GN         VSS   VSS
+XMNPD    nfet_01v8      2     1     1       4      X2     GN         VSS   VSS
 XMRD     nfet_01v8      4     2     1       1      GP     QR         VSS   VSS
 XMPD     pfet_01v8      2     1     1       1      GP     GP         VIN   VIN
-XMPPU    pfet_01v8      2     1     1       2      Y2     GP         VIN   VIN
+XMPPU    pfet_01v8      2     1     1       4      Y2     GP         VIN   VIN
 """
 
 # MIM capacitors: the top plate (capm, met4) first, the bottom plate (met3) second
 CAPS = """
 name  W   L   top  bottom  channel
 XCC   34  34  X2   VOUT    2
-XCQR  24  24  QR   VOUTQ   4
-XCQF  24  24  QF   VOUTQ   5
+XCQR  7   26  QR   VOUTQ   4
+XCQF  7   26  QF   VOUTQ   5
 """
 
 # floorplan, top row first

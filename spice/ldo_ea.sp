@@ -11,10 +11,10 @@
 * copy (MFREF2) of the fall detector's reference, so the two idle currents are one current mirrored, and their
 * pull-down and pull-up at VG cancel by construction, to mismatch.
 * While QFG_HOLD is high the switches MHF/MHR hold QF and QR on HQP and HQN, copies of VQP and VQN made by two
-* unity-gain buffers that run only during the hold: VOUT's 1.35 V rise at wake-up pushes Cq * dVOUT/dt (~2 uA) into
+* unity-gain buffers that run only during the hold: VOUT's 1.35 V rise at wake-up pushes Cq * dVOUT/dt into
 * the held gates, which a 1 uA diode node such as VQP cannot take without moving hundreds of mV.
-* Currents (tt, 27 C, 1 uA units from ldo_bias): tail 8, folds 2 x 6, local bias branches 5, detector references
-* 2, detectors 0.2 x 3 and their mirrors 0.8 x 2: about 30 uA.  The hold buffers add 60 uA during BIAS and RUN
+* Currents (tt, 27 C, 1 uA units from ldo_bias): tail 8, folds 2 x 9.6, local bias branches 5, detector references
+* 2, detectors 0.2 x 3 and their mirrors 0.8 x 2: about 37 uA (hand sum; the iq bench measures the macro).  The hold buffers add 60 uA during BIAS and RUN
 * only (about 4 us a wake).
 * gm/ID figures are those of the operating point at tt, 27 C, 1.8 V, 0.1 mA (sizes chosen from the scripts/gmid.py
 * tables, then read back from the simulated operating point).  Replicas are written with m = mult = N, so each
@@ -79,10 +79,11 @@ XMFREF VQP VQP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16
 * (gm/ID 23)
 XMFREF2 VQN VQP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMQN VQN VQN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
-* coupling capacitors, top plate on the quasi-floating gate: 24 x 24 um, about 1.2 pF against ~0.35 pF on the node
-* (two detector gates in weak inversion, pseudo-resistor, switch, wire), so ~0.75 of a VOUT step reaches the gate
-XCQF QF VOUTQ sky130_fd_pr__cap_mim_m3_1 W=24 L=24
-XCQR QR VOUTQ sky130_fd_pr__cap_mim_m3_1 W=24 L=24
+* coupling capacitors, top plate on the quasi-floating gate: 7 x 26 um, about 0.37 pF against roughly 0.3 pF on the
+* node (gates, switch, wire; by hand), so about half of a VOUT step reaches the gate.  Kept small because VOUT's
+* rise through a wake pushes Cq * dVOUT/dt into the held gates: 1.2 pF lifted them 41 mV (wake bench, tt)
+XCQF QF VOUTQ sky130_fd_pr__cap_mim_m3_1 W=7 L=26
+XCQR QR VOUTQ sky130_fd_pr__cap_mim_m3_1 W=7 L=26
 * pseudo-resistors, biased at the edge of conduction by replicas.  MRF (PMOS) has its gate where the replica MRFD,
 * whose source is also on VQP, carries ~50 nA.  When QF falls below VQP (VOUT dips, or VIN rises), VQP is MRF's
 * source and MRF passes at most ~50 nA: QF slews back at ~35 mV/us, so a load step's dip is held for microseconds
@@ -106,11 +107,11 @@ XMB8B N8 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 
 * hold buffers, on only while QFG_HOLD is high (BIAS and RUN; their tails are off in READY and, with the bias
 * lines clamped, in power-down).  Each is a five-transistor amplifier in unity gain, whose closed-loop output
 * resistance is about 1/gm of its pair: with 20 uA of tail (40 uA on the QN side) and the pair near weak
-* inversion (gm 0.2 mS or more) the ~2 uA that Cq pushes in while VOUT rises moves the hold level about 10 mV
-* (by hand; the wake bench prints what the gates do).  Pairs W*L = 40 um^2 (QP side; 80 um^2 lvt on the QN side),
-* about 0.5 and 1.2 mV of offset (1 sigma), at L = 1 to keep drain-induced offset small.  Single stage: the held gate
-* (Cq, ~1.5 pF) is the dominant pole; the mirror pole, by hand from gm/C, lies near 100 MHz (no AC run of the
-* buffers).
+* inversion (gm 0.2 mS or more) the current that Cq pushes in while VOUT rises (about 0.7 uA) moves the hold
+* level a few mV (by hand; the wake bench prints what the gates do).  Pairs W*L = 40 um^2 (QP side; 80 um^2 lvt
+* on the QN side), about 0.5 and 1.2 mV of offset (1 sigma), at L = 1 to keep drain-induced offset small.
+* Single stage: the held gate (Cq and the gate, ~0.7 pF) is the dominant pole; the holdloop bench gives the
+* buffers' phase margins.
 * Each tail is switched at its gate, not its drain: a drain switch would let the tail's drain fall to the rail at
 * the release and kick the shared unit line through the tail's Cgd (a 50 mV dip of VOUT at READY, tt).  The gate
 * switches (minimum size) tie the tail's gate to the unit line during the hold, and to the rail otherwise.  Both
@@ -149,7 +150,7 @@ XMHNF HNV QFG_HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=
 * low).  Switches, minimum size; they carry only the off buffers' leakage.
 XMHPK HQP QFG_HOLD VQP VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHNK HQN QFG_HOLDB VQN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* hold switches (QFG_HOLD high): each passes Cq * dVOUT/dt, ~2 uA, so its on-resistance counts in the lift. QF
+* hold switches (QFG_HOLD high): each passes Cq * dVOUT/dt, so its on-resistance counts in the lift. QF
 * sits 0.5 to 0.7 V below VIN (0.94 V at ss, -40 C, 1.62 V), where a pfet_01v8 switch is nearly off (93 mV across
 * a W = 4 switch for 2 uA at ss, in an operating point): an lvt transmission gate (about 5 kOhm at ss in that
 * operating point); its two halves' charges at the release partly cancel.  QR sits near 0.55 V, where an NMOS
@@ -161,14 +162,13 @@ XMHR QR QFG_HOLD HQN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 * fall detector (pull-down path) and tail booster: one reference unit each, 0.2 uA at rest
 XMFD GN QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFT TAIL QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* pull-down mirror 1:2 into X2 (the cascode carries it to VG without loading VG's high impedance): 0.4 uA at rest,
-* tens of uA when VOUT dips 100 mV or more.  1:4 made the detector path outweigh the divider path at 0.1 mA and
-* the loop rebounded 25 to 32% after a small load step
+* pull-down mirror 1:4 into X2 (the cascode carries it to VG without loading VG's high impedance): 0.8 uA at rest,
+* tens of uA when VOUT dips 100 mV or more
 XMND GN GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNPD X2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+XMNPD X2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 * rise detector: one MQN unit, 0.2 uA at rest, the same current as MFD by construction
 XMRD GP QR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pull-up mirror 1:2 into Y2 (source of the VG-side PMOS cascode), 0.4 uA at rest, the same as the pull-down
+* pull-up mirror 1:4 into Y2 (source of the VG-side PMOS cascode), 0.8 uA at rest, the same as the pull-down
 XMPD GP GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPPU Y2 GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+XMPPU Y2 GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 .ends ldo_ea

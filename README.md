@@ -56,6 +56,20 @@ simulated on their transistors.
 | `scripts/characterise.py` | `make characterise`: every bench at one corner, side by side, with one table of the rows signoff wrote |
 | `scripts/crossings.py`, `crossings/crossings.toml` | `make crossings`: the blocks' shortest benches at the crossings of the ranges, recorded in `docs/crossings.md` |
 
+## Layout
+
+The error amplifier is drawn by `layout/ea_core.py` (gdstk, `make layout`), which places the devices of its table
+in eight rows of fingers. Each row has its own tap stripe, and the PMOS rows their own n-well. Every source, drain
+and gate is taken by a metal2 wire to a metal3 track in the channel beside its row, and nets that reach several
+channels are joined by metal4 columns on the right. The hold buffers' switching nets are kept apart from the
+high-impedance tracks. The input pair sits in its own n-well on TAIL inside a tap ring, as ABBA halves (XMIN1A,
+XMIN2A, XMIN2B, XMIN1B) with a dummy finger at each end. The folding sinks, the mirror loads and the hold buffers'
+pairs and loads are interdigitated, and the QN buffer's lvt pair has its own ringed n-well on HNS. Cc and the two
+Cq stand in a column on the left, Cc facing the channel that carries X2. `signoff/ldo_ea.toml` judges the drawn
+core (KLayout's and Magic's DRC, LVS, extraction of capacitance) and its locked phase-margin row with the
+extracted amplifier in the loop; in `signoff/ldo.toml` every bench simulates that extracted netlist. The layout is
+shown in `docs/ea_core.png` (`make layout-png`, with KLayout's Python module).
+
 ## Results
 
 Every row of the specification (locked) and every row the project added, with its figure at each corner, from the CI
@@ -114,6 +128,7 @@ without the detectors (tt); `docs/loop.png`, the broken-loop gain at 0.1 and 20 
 
 ## Commands
 
+    make layout          # the error amplifier's GDS, build/layout/ldo_ea.gds
     make characterise    # builds the sequencer netlist and runs every bench at the typical corner (signoff sim)
     make crossings       # the blocks' shortest benches at the crossings of the ranges, into docs/crossings.md
     make test            # the test command: builds everything, runs pytest, then signoff run on signoff/*.toml
@@ -134,7 +149,7 @@ the locked corners and mismatch samples and holds each figure to the specificati
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list in `signoff/pending`, which CI
 prints; `SIGNOFF FAIL` fails CI.
 
-CI (`.ci/run`) installs what it uses (make from Debian, numpy and pytest from PyPI) and runs `make test`.
+CI (`.ci/run`) installs what it uses (make from Debian, numpy, pytest and gdstk from PyPI) and runs `make test`.
 
 CI budget (design review R9), from that run's log and run folders: `.ci/run` took 1011 s (16.9 min) on 8 cores,
 of which `make test` 1005 s and `signoff run` 989 s. It runs 70 ngspice runs (one thread each, 8 at a time): 33 dc
