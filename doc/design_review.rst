@@ -59,30 +59,31 @@ named; the CI run's figures are in the README.
    * - V1: at 0.1 mA a 20 uA load step rebounded 30% of its dip with the detectors (none without), and the margin
        printed at 0.1 mA (175 to 188 deg) said nothing, since the return ratio is not minimum phase there
      - serious
-     - detector mirrors 1:2 in place of 1:4, Cc 2.3 pF; the light-load loop is judged closed (design notes 23 to
-       25); rebound 4.3 / 0.05 / 12.5%, output impedance peak over the bare 100 pF 4.3 / 4.3 / 4.6 dB
+     - Cc 2.3 pF and Cq 0.37 pF (design notes 23 to 27); the light-load loop is judged closed; rebound
+       2.6 / 0.09 / 8.9%, output impedance peak over the bare 100 pF 4.6 / 4.6 / 4.8 dB
      - smallstep bench (rows ``rebound_light``, ``rebound_full``, at most 20%) and zout bench (rows
        ``zout_peak_light``, ``zout_peak_full``, at most 6 dB)
    * - V2: gain margin 7 dB at 20 mA, set by the X2 and VG poles near 30 MHz
      - serious
-     - folding sinks 9.6 uA (the X2 pole moves up); 14.2 / 15.6 / 15.6 dB with the drawn X2
+     - folding sinks 9.6 uA (the X2 pole moves up); 15.4 / 16.4 / 15.8 dB with the drawn X2
      - loop bench, ``measure.py gm`` (rows ``gm_light``, ``gm_full``, at least 10 dB); the high-frequency peak of
        |T| is printed as ``tpeak_*_db``
    * - V3: the detectors rang after a load release
      - moderate
-     - damped with V1; settled within 5 mV 0.26 / 0.28 / 0.18 us after the step's edge and 0.49 / 0.50 / 0.47 us
+     - damped with V1; settled within 5 mV 0.32 / 0.34 / 0.22 us after the step's edge and 0.94 / 1.04 / 0.71 us
        after the release's
      - settle bench (rows ``settle_step``, ``settle_release``, at most 3 us); overshoot printed
    * - V4: a 1 us VIN rise left VOUT 48 mV high 10 us later at slow
      - serious
-     - the halved detector mirrors; 4.4 / 28.9 / 1.1 mV at 0.1 mA, 4.1 / 28.5 / 2.9 mV at 20 mA
+     - the smaller Cq, which the pseudo-resistor returns faster; 3.9 / 3.7 / 3.0 mV at 0.1 mA, 4.2 / 4.1 / 4.9 mV
+       at 20 mA
      - linestep bench with 1 us edges as well as 10 us ramps (rows ``vin_step_light``, ``vin_step_full``, 40 mV)
    * - V5: VG does not follow VIN (PSRR 10.5 dB at 100 kHz)
      - moderate (stretch row)
-     - none attempted: the stretch row stays missed; PSRR at 1 kHz, 10 kHz, 100 kHz, 1 MHz and its worst over
-       1 kHz to 100 MHz are printed
-     - psrr bench (stretch row ``psrr_stretch``)
+     - two attempts recorded (design note 30), neither kept; 15.8 / 13.9 / 17.8 dB at 100 kHz
+     - psrr bench (stretch row ``psrr_stretch``), which also prints 1 kHz, 10 kHz, 1 MHz and the worst over 1 kHz
+       to 100 MHz
    * - V6: the hold buffers' stability was a hand estimate
      - moderate
-     - none needed: 100 / 121 / 98 deg (P), 95 / 109 / 94 deg (N)
+     - none needed: 91 / 104 / 91 deg (P), 88 / 98 / 89 deg (N)
      - holdloop bench (rows ``hold_p_pm``, ``hold_n_pm``, at least 45 deg)

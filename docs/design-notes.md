@@ -92,7 +92,8 @@ Each design failure met on the way, with its cause and its fix, in the order met
        slow).
     What is left is the buffers' closed-loop output resistance (about 1/gm of the pair) times Cq * dVOUT/dt, the
     rise detector's pseudo-resistor returning QR's lift into VQN (VQN, the buffer's input, moves about 7 mV with
-    it), and an overshoot of the buffer as the injection starts. The row stays open with its figure.
+    it), and an overshoot of the buffer as the injection starts. The row stayed open until a smaller Cq
+    (note 27).
     Met on the way: the QN buffer's tail gate switch was first a PMOS, which cannot pass VBP (0.37 V at ss, -40 C,
     1.62 V); its tail carried 13 nA (the same working deck), the rise detector's gate stood 67 mV high and the wake
     took 5.5 us at slow (wake bench). It is an NMOS. Outside the hold the buffers' outputs floated: HQP rose to 1.94
@@ -144,7 +145,7 @@ Each design failure met on the way, with its cause and its fix, in the order met
     20 mA 14.2 / 15.6 / 15.6 dB, undershoot 155 / 116 / 185 mV (extracted, tt / slow / fast).
 25. **What pm_100ua_deg means here.** At 0.1 mA the phase of T climbs from about -60 deg at 30 kHz through 0 deg
     near the crossover to about +170 deg by 1 GHz while |T| keeps falling, so the return ratio is not minimum
-    phase and the margin read at |T| = 1 (180 to 210 deg) says nothing about damping. The light-load loop is
+    phase and the margin read at |T| = 1 (180 to 230 deg) says nothing about damping. The light-load loop is
     judged closed: the output impedance's peak over the bare 100 pF (zout bench) and the rebound of a 20 uA step
     (smallstep bench). Its gain margin is bounded from the nearest approach of T to -1 above the crossover, since
     T never turns negative real in the sweep: about 38 dB.
@@ -152,26 +153,38 @@ Each design failure met on the way, with its cause and its fix, in the order met
     corner with or without the detectors, because the loop's regulation falls away towards the crossover. The
     rows judge its peak over the impedance of the bare output capacitor at the same frequency, which is the
     resonance's own peaking (zres_*_db); the figure over 1 kHz is printed beside.
-27. **VIN memory (V4).** With 1 us VIN edges the linestep bench read 48 mV at slow 10 us after the rise (the
-    fall detector's gate lags VIN at its ~35 mV/us return). With the 1:2 mirrors the detector's share of the pull
-    on VG halved, and it reads 28.9 mV at slow (extracted). The pseudo-resistors were not changed.
-28. **Hold buffers (V6).** Their loop gain is read without breaking the loop: a current into the buffer's input
+27. **Detector hold lift, fourth attempt (R1).** The loop's mends let VOUT rise faster through a wake, and the
+    held gates lifted 40.8 / 32.8 / 43.2 mV (wake bench, extracted), 47 mV at ss, 1.62 V, 100 C (crossings run):
+    the lift is the hold buffers' output resistance times Cq * dVOUT/dt. Cq went from 24 x 24 um (1.2 pF) to
+    7 x 26 um (0.37 pF), drawn tall so that it still spans its channel's tracks, and the mirrors went back to 1:4 to
+    keep the boost: lift 12.7 / 11.5 / 17.0 mV, undershoot 140 / 108 / 168 mV, rebound 2.6 / 0.09 / 8.9%, output
+    impedance peak 4.6 / 4.6 / 4.8 dB (extracted). The smaller plate also lets the pseudo-resistor return QF
+    faster after a VIN edge: the linestep bench's 1 us edges read 3.9 / 3.7 / 3.0 mV at 0.1 mA (28.9 mV at slow
+    with the 1.2 pF plate).
+28. **VIN memory (V4).** With 1 us VIN edges the linestep bench first read 48 mV at slow 10 us after the rise: the
+    fall detector's gate lags VIN at its pseudo-resistor's ~35 mV/us. The halved mirrors took it to 28.9 mV, the
+    smaller Cq (note 27) to 3.7 mV. The pseudo-resistors were not changed.
+29. **Hold buffers (V6).** Their loop gain is read without breaking the loop: a current into the buffer's input
     node gives H = v(out)/v(in), and T = H/(1 - H). Below 1 MHz the pseudo-resistors between the bias node and the
     held gate add a path, so T there is a few dB above the buffer's own gain; near the crossover a working deck
-    that broke the buffer's feedback gate agreed within 3 deg (tt). Phase margins 100 / 121 / 98 deg (P) and
-    95 / 109 / 94 deg (N), extracted.
-29. **Supply rejection (V5).** No attempt was made to refer VG to VIN. The changes above moved PSRR at 100 kHz
-    from 10.5 to 15.0 dB at tt (psrr bench, schematic); the stretch row stays missed.
+    that broke the buffer's feedback gate agreed within 3 deg (tt). Phase margins 91 / 104 / 91 deg (P) and
+    88 / 98 / 89 deg (N), extracted.
+30. **Supply rejection (V5), two attempts.** PSRR at 100 kHz reads 15.8 dB at tt (psrr bench, extracted), the
+    same with the detectors' plate on VSS (a working deck), and VG already follows VIN there within 0.6 dB in
+    magnitude. 1: a higher output resistance on the NMOS side of the folded cascode (XMNC2 W 8 L 1) or a lower one
+    on the PMOS side (loads L 1): 15.84 and 15.87 dB against 15.87 dB (tt, schematic without wire loads), so the
+    ratio of the output branch's resistances does not set it. 2: a capacitor from VG to VIN (0.8 and 3.2 pF): 15.8
+    and 15.5 dB, and the undershoot grew to 189 and 350 mV (tt). The stretch row stays missed.
 
 ## Layout (ldo_ea)
 
-30. The tap rings' vertical li and met1 straps stopped at the inner corner while the horizontal straps are
+31. The tap rings' vertical li and met1 straps stopped at the inner corner while the horizontal straps are
     narrower than their tap, leaving a 0.04 um slot (KLayout li.3, m1.2; Magic li.3, met1.2, li.c2). The vertical
     straps run 0.2 um into the horizontal sides.
-31. LVS refused the schematic while it carried its estimated wire capacitors: they were removed when the core was
+32. LVS refused the schematic while it carried its estimated wire capacitors: they were removed when the core was
     drawn, and extraction gives the real ones.
-32. The first floorplan put VBPH and VG on neighbouring metal3 tracks (6.6 fF): the hold's release kicked VG, VOUT
+33. The first floorplan put VBPH and VG on neighbouring metal3 tracks (6.6 fF): the hold's release kicked VG, VOUT
     dipped 34 mV and the wake took 4.21 us at tt (wake bench, extracted). Tracks and metal4 columns are ordered so
     that the hold's switching nets stay away from the high-impedance ones.
-33. In signoff/ldo_ea.toml the other four leaves cannot be listed as cells without a layout (the row then reads
+34. In signoff/ldo_ea.toml the other four leaves cannot be listed as cells without a layout (the row then reads
     "no layout yet; met on the schematic"), so they are included there as plain subcircuits and stay schematic.

@@ -37,9 +37,9 @@ bench; the CI run's figures are in the README.
 
 | finding | handled by | shown by | result |
 |---|---|---|---|
-| V1: light-load rebound with the detectors; the 0.1 mA margin means nothing | detector mirrors 1:2, Cc 2.3 pF | smallstep bench (rows `rebound_light`, `rebound_full`, at most 20%); zout bench (rows `zout_peak_light`, `zout_peak_full`, at most 6 dB over the bare 100 pF) | rebound at 0.1 mA 4.3 / 0.05 / 12.5%; peak 4.3 / 4.3 / 4.6 dB at 0.1 mA |
-| V2: 7 dB of gain margin at 20 mA | folding sinks 9.6 uA | loop bench, `measure.py gm` (rows `gm_light`, `gm_full`, at least 10 dB) | 14.2 / 15.6 / 15.6 dB at 20 mA; about 38 dB at 0.1 mA (bound) |
-| V3: ringing after a release | damped with V1 | settle bench (rows `settle_step`, `settle_release`, at most 3 us) | 0.26 / 0.28 / 0.18 us and 0.49 / 0.50 / 0.47 us |
-| V4: VIN memory after a 1 us edge | the halved detector mirrors | linestep bench with 1 us edges (rows `vin_step_light`, `vin_step_full`) | 4.4 / 28.9 / 1.1 mV and 4.1 / 28.5 / 2.9 mV |
-| V5: VG does not follow VIN | not attempted | psrr bench (stretch row) | 15.0 dB at 100 kHz, tt (schematic); stretch row missed |
-| V6: hold buffers' stability unshown | nothing to mend | holdloop bench (rows `hold_p_pm`, `hold_n_pm`) | 100 / 121 / 98 deg and 95 / 109 / 94 deg |
+| V1: light-load rebound with the detectors; the 0.1 mA margin means nothing | Cc 2.3 pF, Cq 0.37 pF | smallstep bench (rows `rebound_light`, `rebound_full`, at most 20%); zout bench (rows `zout_peak_light`, `zout_peak_full`, at most 6 dB over the bare 100 pF) | rebound at 0.1 mA 2.6 / 0.09 / 8.9%; peak 4.6 / 4.6 / 4.8 dB at 0.1 mA |
+| V2: 7 dB of gain margin at 20 mA | folding sinks 9.6 uA | loop bench, `measure.py gm` (rows `gm_light`, `gm_full`, at least 10 dB) | 15.4 / 16.4 / 15.8 dB at 20 mA; about 38 dB at 0.1 mA (bound) |
+| V3: ringing after a release | damped with V1 | settle bench (rows `settle_step`, `settle_release`, at most 3 us) | 0.32 / 0.34 / 0.22 us and 0.94 / 1.04 / 0.71 us |
+| V4: VIN memory after a 1 us edge | the smaller Cq | linestep bench with 1 us edges (rows `vin_step_light`, `vin_step_full`) | 3.9 / 3.7 / 3.0 mV and 4.2 / 4.1 / 4.9 mV |
+| V5: VG does not follow VIN | two attempts, neither kept | psrr bench (stretch row) | 15.8 / 13.9 / 17.8 dB at 100 kHz; stretch row missed |
+| V6: hold buffers' stability unshown | nothing to mend | holdloop bench (rows `hold_p_pm`, `hold_n_pm`) | 91 / 104 / 91 deg and 88 / 98 / 89 deg |
