@@ -6,7 +6,8 @@
 Reads spec/values.csv (row, where, value, unit, netlist) and report.json of the run, and the rows' limits from
 signoff/ldo.limits.toml and signoff/ldo.toml; prints a Markdown table with one line a row: whether the row is the specification's (locked) or the
 project's own, its limit, its figure at
-each corner (mismatch samples as their worst), whether it came from the schematic, and its status in that run
+each corner (mismatch samples as their worst), whether it came from the schematic and which blocks were extracted
+from their layouts (read from each run's cells.spice), and its status in that run
 (met, unmet, stretch, or pending with the reason's first words).  Prints nothing and exits non-zero if a file is
 missing.
 """
@@ -27,6 +28,19 @@ def limits():
             for spec in tomllib.load(f).get("spec", []):
                 rows[spec["name"]] = dict(spec, kind=kind)
     return rows
+
+
+def extracted(run, bench):
+    """The blocks that a bench's runs simulated from an extracted layout: signoff's values.csv calls every run
+    with a schematic block in it "schematic", so the cells.spice of each run folder is read instead."""
+    names = set()
+    folder = os.path.join(run, "spec", bench)
+    for corner in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
+        path = os.path.join(folder, corner, "cells.spice")
+        if os.path.isfile(path):
+            with open(path) as f:
+                names.update(line.split()[1].rstrip(",") for line in f if line.endswith(", extracted by Magic\n"))
+    return names
 
 
 def pending(path):
@@ -76,6 +90,9 @@ def main():
             worst = max(vals) if "max" in spec else min(vals)
             source.update(n for _, _, n in got)
             cells.append(f"{worst:.4g}" + (f" ({len(vals)} samples)" if len(vals) > 1 else ""))
+        drawn = extracted(a.run, spec["figure"].split(".")[0]) if source else set()
+        if drawn:
+            source = {f"{n}, {' '.join(sorted(drawn))} extracted" for n in source}
         item = items.get(name, {})
         status = item.get("status", "not run")
         if spec.get("stretch"):

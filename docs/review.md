@@ -2,21 +2,21 @@
 
 Two reviews were held on the plan before any circuit existed. The first gave nine findings, R1 to R9, each mended
 in the plan; the second gave five cases. Each row below names what shows the finding handled in this circuit, and
-its result. Every figure is from the CI run recorded in the README (`.ci/run` on a clean clone, `signoff run` on
-the schematic), written tt / slow / fast, unless a row says otherwise; "tt run" is
-`signoff sim signoff/ldo.toml BENCH --corner tt` on the schematic.
+its result. Every figure is from the CI run recorded in the README (`.ci/run` on a clean clone, `signoff run` with
+the error amplifier extracted from its layout), written tt / slow / fast, unless a row says otherwise; "tt run" is
+`signoff sim signoff/ldo.toml BENCH --corner tt` on the schematic of the first circuit.
 
 ## First review (R1 to R9)
 
 | finding | handled by | shown by | result |
 |---|---|---|---|
-| R1: QFG gates released while VOUT is still low | `qfg_hold` from the sequencer (high in reset, OFF, BIAS, RUN; low from READY); hold switches in `ldo_ea` hold the gates on HQP and HQN, the outputs of two unity-gain hold buffers that copy the bias nodes VQP and VQN during BIAS and RUN | wake bench at every corner: `hold_error_mv`, the distance of either gate from its settled bias when the hold ends (project row `qfg_hold`, at most 20 mV), and `hold_lift_mv`, the largest move of either held gate while VOUT rises (project row `qfg_hold_lift`, at most 20 mV: the plan's "< 20 mV"); `docs/wake.png` plots VOUT and both gates through a wake at tt and slow | hold error 1.6 / 0.5 / 4.9 mV, met; lift 21.6 / 30.5 / 17.8 mV, not met after three attempts (578 mV in the first circuit), listed in `signoff/pending` with its analysis; wake 1.95 / 2.33 / 1.76 us |
-| R2: pass device not shut at ff, 100 C, 1.98 V | pass L = 0.18 um, W = 2000 um; VG reaches VIN - 15 mV; divider 10 uA | dc bench (no load and 0.1 mA) at every corner; passleak bench: the pass current with VG at the amplifier's top and VOUT at 1.35 V (project row `pass_leakage`, at most 2 uA, a fifth of the divider's current) | dc 4.9 / 5.0 / 5.6 mV; pass current at VG's top 0.11 uA at fast (VG 15 mV below VIN) |
-| R3: detectors are a second, undivided loop | detectors idle at 0.2 uA; loop broken between the pass drain and VOUT | loop bench at every corner, with the detectors' plate on VSS printed beside (`pm_*_noqfg_deg`) | with the detectors 180.9 / 187.5 / 174.5 deg at 0.1 mA and 90.1 / 96.8 / 88.0 deg at 20 mA; without them 214.0 / 221.8 / 200.7 and 112.1 / 112.8 / 112.9 deg |
-| R4: detector idle currents add offset | rise detector biased from a copy of the fall detector's reference (one current mirrored), equal pull-down and pull-up mirrors | dc bench at every corner; `vout_mismatch`, 30 mismatch samples at tt | 4.9 / 5.0 / 5.6 mV; mismatch worst of 30 samples 23.6 mV (limit 40) |
-| R5: the fall detector remembers VIN | dc and line from the operating point; replica-biased pseudo-resistors that return QF at ~50 nA, so it follows VIN ramps | line bench at slow, -40 and 100 C; linestep bench (VIN 1.62 to 1.98 V and back in 10 us with the detectors live, at 0.1 and 20 mA) | line 1.34 mV; linestep 4.7 / 8.3 / 4.2 mV at 0.1 mA, 4.9 / 8.1 / 5.6 mV at 20 mA (project rows at most 40 mV) |
-| R6: ideal load drags VOUT far below ground in power-down | macro benches load VOUT with an nfet_01v8 sink mirrored from a bench current | `vout_min_v` printed by func, wake, startup | lowest VOUT of all nine runs -2.3 mV (func and wake at fast) |
-| R7: bias start-up fights the shutdown clamp | BIAS_EN opens the start-up's sense and inject paths and holds its sense node at "started" | shutdown row (from reset, and after a run); bias bench: start-up from the clamp, every corner (project row `bias_start`, at most 0.8 us, the BIAS phase) | shutdown 0.25 uA at tt (after a run; 0.076 uA from reset); bias start-up at slow, -40 C, 1.62 V: 0.48 us (the bias bench's tt and fast figures are in the README's table) |
+| R1: QFG gates released while VOUT is still low | `qfg_hold` from the sequencer (high in reset, OFF, BIAS, RUN; low from READY); hold switches in `ldo_ea` hold the gates on HQP and HQN, the outputs of two unity-gain hold buffers that copy the bias nodes VQP and VQN during BIAS and RUN | wake bench at every corner: `hold_error_mv`, the distance of either gate from its settled bias when the hold ends (project row `qfg_hold`, at most 20 mV), and `hold_lift_mv`, the largest move of either held gate while VOUT rises (project row `qfg_hold_lift`, at most 20 mV: the plan's "< 20 mV"); `docs/wake.png` plots VOUT and both gates through a wake at tt and slow | hold error 1.8 / 1.2 / 4.9 mV; lift 12.7 / 11.5 / 17.1 mV, met at the fourth attempt (578 mV in the first circuit; design notes 14 and 27); wake 1.85 / 2.23 / 1.60 us |
+| R2: pass device not shut at ff, 100 C, 1.98 V | pass L = 0.18 um, W = 2000 um; VG reaches within 60 mV of VIN; divider 10 uA | dc bench (no load and 0.1 mA) at every corner; passleak bench: the pass current with VG at the amplifier's top and VOUT at 1.35 V (project row `pass_leakage`, at most 2 uA, a fifth of the divider's current) | dc 4.2 / 4.1 / 4.9 mV; pass current at VG's top 0.29 uA at fast (VG 59 mV below VIN) |
+| R3: detectors are a second, undivided loop | detectors idle at 0.2 uA; loop broken between the pass drain and VOUT | loop bench at every corner, with the detectors' plate on VSS printed beside (`pm_*_noqfg_deg`) | with the detectors 206.3 / 209.7 / 201.7 deg at 0.1 mA and 125.2 / 121.1 / 127.1 deg at 20 mA; without them 226.1 / 229.1 / 216.8 and 131.3 / 126.0 / 134.0 deg (the 0.1 mA figures mean little: see V1) |
+| R4: detector idle currents add offset | rise detector biased from a copy of the fall detector's reference (one current mirrored), equal pull-down and pull-up mirrors | dc bench at every corner; `vout_mismatch`, 30 mismatch samples at tt | 4.2 / 4.1 / 4.9 mV; mismatch worst of 30 samples 22.2 mV (limit 40) |
+| R5: the fall detector remembers VIN | dc and line from the operating point; replica-biased pseudo-resistors that return QF at ~50 nA, so it follows VIN ramps | line bench at slow, -40 and 100 C; linestep bench (VIN 1.62 to 1.98 V and back in 10 us with the detectors live, at 0.1 and 20 mA) | line 1.29 mV; linestep (10 us ramps and 1 us edges) 3.9 / 3.7 / 3.0 mV at 0.1 mA, 4.2 / 4.1 / 4.9 mV at 20 mA (project rows at most 40 mV) |
+| R6: ideal load drags VOUT far below ground in power-down | macro benches load VOUT with an nfet_01v8 sink mirrored from a bench current | `vout_min_v` printed by func, wake, startup | lowest VOUT of all nine runs -2.3 mV (wake at fast) |
+| R7: bias start-up fights the shutdown clamp | BIAS_EN opens the start-up's sense and inject paths and holds its sense node at "started" | shutdown row (from reset, and after a run); bias bench: start-up from the clamp, every corner (project row `bias_start`, at most 0.8 us, the BIAS phase) | shutdown 0.32 uA at tt (after a run; 0.076 uA from reset); bias start-up at slow, -40 C, 1.62 V: 0.48 us (the bias bench's tt and fast figures are in the README's table) |
 | R8: shutdown judged on a netlist that is not the product | CLK drives only the ICG, checked by `make seq` (`scripts/check_clock.py`) on the synthesised netlist and its SPICE; pass width fixed, leakage stated | the clock check in every build; shutdown row on the synthesised netlist | passes in the CI run; the flow's netlist does not exist yet (`seq_flow` in `signoff/pending`) |
 | R9: CI time had no arithmetic | DC and AC benches on `ldo_analog` with tied controls, no clock | the CI budget in the README, from the CI log | see the README's CI budget |
 
@@ -24,22 +24,21 @@ the schematic), written tt / slow / fast, unless a row says otherwise; "tt run" 
 
 | case | what was run | result | status |
 |---|---|---|---|
-| 1: VIN moved while the detectors are live | linestep bench, 0.1 and 20 mA, every corner, project rows `vin_step_light`, `vin_step_full` | first circuit: 79 mV, 10 us after the ramp (tt run); after the pseudo-resistor change 4.7 / 8.3 / 4.2 mV (0.1 mA) and 4.9 / 8.1 / 5.6 mV (20 mA) | fixed |
-| 2: a loaded wake stuck low after the detectors' release | wakeload bench, wakes at 0 and 20 mA, every corner, rows `wake_no_load`, `wake_full_load` | settled error after READY 4.4 / 2.6 / 3.8 mV at 0 mA and 4.8 / 3.1 / 7.1 mV at 20 mA | fixed in the benches (the bench was missing; the circuit did not stick: the hold lasts to READY, 4 us after EN, past the slowest wake) |
-| 3: shutdown current only from reset | shutdown bench measures from reset and again after a wake and EN falling, and prints the larger | first circuit: 0.82 uA after a run (fall detectors opened by VOUT's discharge through Cq; tt run); after parking the hold levels, 0.25 uA | fixed |
-| 4: no-load stability never simulated | noload bench: only the divider's 10 uA, a 1 mA kick, peak error over the last 10 us; every corner; row `no_load` | 3.3 / 2.0 / 2.0 mV | fixed in the benches (the bench was missing; the circuit did not ring) |
-| 5: bursts after a release judged only on the model | load bench repeats the step 0.2, 0.5 and 1 us after a release; the worst step is `undershoot_mv` | the rise detector wound VG up (232 mV with the detectors, 217 without, tt run); after shortening QR's hold, 162.2 / 125.9 / 182.6 mV (216.0 / 146.5 / 282.4 without) | fixed on transistors; the model's part is not built yet (the rule is in the model's entry of `signoff/pending`) |
+| 1: VIN moved while the detectors are live | linestep bench, 0.1 and 20 mA, every corner, project rows `vin_step_light`, `vin_step_full` | first circuit: 79 mV, 10 us after the ramp (tt run); now, with 1 us edges added, 3.9 / 3.7 / 3.0 mV (0.1 mA) and 4.2 / 4.1 / 4.9 mV (20 mA) | fixed |
+| 2: a loaded wake stuck low after the detectors' release | wakeload bench, wakes at 0 and 20 mA, every corner, rows `wake_no_load`, `wake_full_load` | settled error after READY 3.0 / 0.9 / 4.7 mV at 0 mA and 3.5 / 1.7 / 5.2 mV at 20 mA | fixed in the benches (the bench was missing; the circuit did not stick: the hold lasts to READY, 4 us after EN, past the slowest wake) |
+| 3: shutdown current only from reset | shutdown bench measures from reset and again after a wake and EN falling, and prints the larger | first circuit: 0.82 uA after a run (fall detectors opened by VOUT's discharge through Cq; tt run); after parking the hold levels, 0.32 uA | fixed |
+| 4: no-load stability never simulated | noload bench: only the divider's 10 uA, a 1 mA kick, peak error over the last 10 us; every corner; row `no_load` | 2.5 / 0.8 / 4.7 mV | fixed in the benches (the bench was missing; the circuit did not ring) |
+| 5: bursts after a release judged only on the model | load bench repeats the step 0.2, 0.5 and 1 us after a release; the worst step is `undershoot_mv` | the rise detector wound VG up (232 mV with the detectors, 217 without, tt run); after shortening QR's hold and the loop's mends, 139.8 / 108.0 / 167.7 mV (155.6 / 109.4 / 202.0 without) | fixed on transistors; the model's part is not built yet (the rule is in the model's entry of `signoff/pending`) |
 
 ## First-circuit review (V1 to V6)
 
-Figures tt / slow / fast with the error amplifier extracted from its layout, from `signoff sim` runs of each
-bench; the CI run's figures are in the README.
+Figures tt / slow / fast with the error amplifier extracted from its layout, from the same CI run.
 
 | finding | handled by | shown by | result |
 |---|---|---|---|
 | V1: light-load rebound with the detectors; the 0.1 mA margin means nothing | Cc 2.3 pF, Cq 0.37 pF | smallstep bench (rows `rebound_light`, `rebound_full`, at most 20%); zout bench (rows `zout_peak_light`, `zout_peak_full`, at most 6 dB over the bare 100 pF) | rebound at 0.1 mA 2.6 / 0.09 / 8.9%; peak 4.6 / 4.6 / 4.8 dB at 0.1 mA |
-| V2: 7 dB of gain margin at 20 mA | folding sinks 9.6 uA | loop bench, `measure.py gm` (rows `gm_light`, `gm_full`, at least 10 dB) | 15.4 / 16.4 / 15.8 dB at 20 mA; about 38 dB at 0.1 mA (bound) |
-| V3: ringing after a release | damped with V1 | settle bench (rows `settle_step`, `settle_release`, at most 3 us) | 0.32 / 0.34 / 0.22 us and 0.94 / 1.04 / 0.71 us |
+| V2: 7 dB of gain margin at 20 mA | folding sinks 9.6 uA | loop bench, `measure.py gm` (rows `gm_light`, `gm_full`, at least 10 dB) | 15.4 / 16.4 / 15.8 dB at 20 mA; 37.8 dB at 0.1 mA (a bound) |
+| V3: ringing after a release | damped with V1 | settle bench (rows `settle_step`, `settle_release`, at most 3 us) | 0.32 / 0.34 / 0.22 us after the step and 0.94 / 1.04 / 0.71 us after the release |
 | V4: VIN memory after a 1 us edge | the smaller Cq | linestep bench with 1 us edges (rows `vin_step_light`, `vin_step_full`) | 3.9 / 3.7 / 3.0 mV and 4.2 / 4.1 / 4.9 mV |
 | V5: VG does not follow VIN | two attempts, neither kept | psrr bench (stretch row) | 15.8 / 13.9 / 17.8 dB at 100 kHz; stretch row missed |
 | V6: hold buffers' stability unshown | nothing to mend | holdloop bench (rows `hold_p_pm`, `hold_n_pm`) | 91 / 104 / 91 deg and 88 / 98 / 89 deg |
