@@ -87,3 +87,11 @@ named; the CI run's figures are in the README.
      - moderate
      - none needed: 91 / 104 / 91 deg (P), 88 / 98 / 89 deg (N)
      - holdloop bench (rows ``hold_p_pm``, ``hold_n_pm``, at least 45 deg)
+   * - V7: files open with summaries and explain in paragraphs
+     - style
+     - not done yet: the netlists, benches and RTL still open with summaries
+     - nothing yet
+   * - V8: a hand-written Verilog and Liberty parser in ``scripts/netlist_to_spice.py``
+     - ecosystem
+     - not done yet: Yosys's JSON netlist and the kit's port order are to replace it
+     - nothing yet; the sequencer's SPICE is still checked by the clock check of ``make seq``

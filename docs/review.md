@@ -42,3 +42,5 @@ Figures tt / slow / fast with the error amplifier extracted from its layout, fro
 | V4: VIN memory after a 1 us edge | the smaller Cq | linestep bench with 1 us edges (rows `vin_step_light`, `vin_step_full`) | 3.9 / 3.7 / 3.0 mV and 4.2 / 4.1 / 4.9 mV |
 | V5: VG does not follow VIN | two attempts, neither kept | psrr bench (stretch row) | 15.8 / 13.9 / 17.8 dB at 100 kHz; stretch row missed |
 | V6: hold buffers' stability unshown | nothing to mend | holdloop bench (rows `hold_p_pm`, `hold_n_pm`) | 91 / 104 / 91 deg and 88 / 98 / 89 deg |
+| V7: files open with summaries and explain in paragraphs | not done yet: the netlists, benches and RTL still open with summaries | nothing yet | open |
+| V8: a hand-written Verilog and Liberty parser | not done yet: `scripts/netlist_to_spice.py` still parses Yosys's Verilog and the Liberty file | nothing yet (the sequencer's SPICE is still checked by `make seq`'s clock check) | open |
