@@ -13,9 +13,9 @@
 * While QFG_HOLD is high the switches MHF/MHR hold QF and QR on HQP and HQN, copies of VQP and VQN made by two
 * unity-gain buffers that run only during the hold: VOUT's 1.35 V rise at wake-up pushes Cq * dVOUT/dt into
 * the held gates, which a 1 uA diode node such as VQP cannot take without moving hundreds of mV.
-* Currents (tt, 27 C, 1 uA units from ldo_bias): tail 8, folds 2 x 9.6, local bias branches 5, detector references
-* 2, detectors 0.2 x 3 and their mirrors 0.8 x 2: about 37 uA (hand sum; the iq bench measures the macro).  The hold buffers add 60 uA during BIAS and RUN
-* only (about 4 us a wake).
+* Currents (tt, 27 C, 1 uA units from ldo_bias): tail 7, folds 2 x 9.5, local bias branches 5, detector references
+* 2, detectors 0.2 x 3 and their mirrors 0.8 x 2: about 36 uA (a sum; the iq bench measures the macro).  The hold
+* buffers add 60 uA during BIAS and RUN only (about 4 us a wake).
 * gm/ID figures are those of the operating point at tt, 27 C, 1.8 V, 0.1 mA (sizes chosen from the scripts/gmid.py
 * tables, then read back from the simulated operating point).  Replicas are written with m = mult = N, so each
 * carries N units of current and one mismatch draw of N units' area.
@@ -42,7 +42,7 @@ XMB2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=
 XMCP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * --- input stage
-* tail: 8 x the VBPW diode, 8 uA; L = 2 for output resistance (common-mode and supply rejection)
+* tail: 8 x the VBPW diode, 7.1 uA; L = 2 for output resistance (common-mode and supply rejection)
 XMT TAIL VBPW VIN VIN sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * input pair: pfet_01v8, L = 0.5 (lower threshold than longer devices, so the tail keeps headroom at ss, -40 C,
 * 1.62 V); bulk on TAIL (own well) to drop the body effect.  Each side two halves (ABBA common centroid in layout),
@@ -55,14 +55,14 @@ XMIN2B X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.
 * XMNC2 over X2's capacitance) sits well above the loop's crossover at 20 mA; 144 um^2 for matching
 XMS1 X1 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMS2 X2 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* NMOS cascodes: 2.7 uA (3.6 uA on the VG side, with the pull-down's 0.9 uA), L = 0.5 for gain, gm/ID 20, so X1,
+* NMOS cascodes: 5.8 uA (6.7 uA on the VG side, with the pull-down's 0.9 uA), L = 0.5 for gain, gm/ID 18, so X1,
 * X2 sit near 0.25 V and VG can reach 0.35 V
 XMNC1 PG VCN X1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNC2 VG VCN X2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS mirror load, low-voltage cascode: 2.6 uA, 32 um^2 for matching (gm/ID 14.5); PG is the diode's gate node
+* PMOS mirror load, low-voltage cascode: 5.8 uA, 32 um^2 for matching (gm/ID 11.6); PG is the diode's gate node
 XMP1 Y1 PG VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2 Y2 PG VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* PMOS cascodes: 2.6 to 3.6 uA, L = 0.5, gm/ID 14
+* PMOS cascodes: 5.8 to 6.7 uA, L = 0.5, gm/ID 11
 XMPC1 PG VCP Y1 VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC2 VG VCP Y2 VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -86,9 +86,9 @@ XCQF QF VOUTQ sky130_fd_pr__cap_mim_m3_1 W=7 L=26
 XCQR QR VOUTQ sky130_fd_pr__cap_mim_m3_1 W=7 L=26
 * pseudo-resistors, biased at the edge of conduction by replicas.  MRF (PMOS) has its gate where the replica MRFD,
 * whose source is also on VQP, carries ~50 nA.  When QF falls below VQP (VOUT dips, or VIN rises), VQP is MRF's
-* source and MRF passes at most ~50 nA: QF slews back at ~35 mV/us, so a load step's dip is held for microseconds
-* while a VIN ramp of 36 mV/us is followed with a lag of tens of mV (an off MOS here would keep a VIN step for
-* milliseconds).  When QF rises above VQP, QF is the source and MRF returns it quickly.  MRR (NMOS) mirrors this
+* source and MRF passes at most ~50 nA: QF slews back at roughly 70 mV/us on its ~0.7 pF (by hand), so a load
+* step's dip is held for about a microsecond while a VIN ramp of 36 mV/us is followed (an off MOS here would keep
+* a VIN step for milliseconds).  When QF rises above VQP, QF is the source and MRF returns it quickly.  MRR (NMOS) mirrors this
 * for QR on VQN: a rise of QR is held, a fall returns quickly.  Each replica is fed from a long stack (L = 16) on
 * the unit line.
 XMB6A VRF VBN N6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
