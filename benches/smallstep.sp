@@ -1,5 +1,6 @@
 smallstep: small load steps at light and full load
 .include $ROOT/spice/ldo_analog.sp
+.include $ROOT/benches/ldo_analog_noqfg.sp
 .option num_threads=1 gmin=1e-15
 VIN vin 0 {vdd}
 VREFS vrefs 0 {vref}
@@ -17,19 +18,11 @@ IFULL vfull 0 PWL(0 20m 1u 20m 1.05u 20.02m)
 
 * wire the same with Cq on VSS
 XRREF3 vrefs vref3 0 sky130_fd_pr__res_high_po W=1 L=56
-XBIAS3 vin 0 hi vbn3 vbp3 ldo_bias
-XEA3 vin 0 vref3 fb3 vg3 vlightq 0 vbn3 vbp3 lo qhb3 pg3 gn3 gp3 hqp3 hqn3 vqp3 vqn3 ldo_ea
-XPU3 vin 0 lo lo hi preb3 qhb3 vg3 pg3 gn3 gp3 hqp3 hqn3 vqp3 vqn3 ldo_pullup
-XPASS3 vin vg3 vlightq ldo_pass
-XDIV3 vlightq fb3 0 ldo_div
+XDUT3 vin 0 vlightq vref3 hi lo lo ldo_analog_noqfg
 XCL3 vlightq 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 ILIGHTQ vlightq 0 PWL(0 100u 1u 100u 1.05u 120u)
 XRREF4 vrefs vref4 0 sky130_fd_pr__res_high_po W=1 L=56
-XBIAS4 vin 0 hi vbn4 vbp4 ldo_bias
-XEA4 vin 0 vref4 fb4 vg4 vfullq 0 vbn4 vbp4 lo qhb4 pg4 gn4 gp4 hqp4 hqn4 vqp4 vqn4 ldo_ea
-XPU4 vin 0 lo lo hi preb4 qhb4 vg4 pg4 gn4 gp4 hqp4 hqn4 vqp4 vqn4 ldo_pullup
-XPASS4 vin vg4 vfullq ldo_pass
-XDIV4 vfullq fb4 0 ldo_div
+XDUT4 vin 0 vfullq vref4 hi lo lo ldo_analog_noqfg
 XCL4 vfullq 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 IFULLQ vfullq 0 PWL(0 20m 1u 20m 1.05u 20.02m)
 

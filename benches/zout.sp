@@ -1,5 +1,6 @@
 zout: closed-loop output impedance
 .include $ROOT/spice/ldo_analog.sp
+.include $ROOT/benches/ldo_analog_noqfg.sp
 .option num_threads=1 gmin=1e-15
 VIN vin 0 {vdd}
 VREFS vrefs 0 {vref}
@@ -14,11 +15,7 @@ IZ 0 vout dc 0 ac 1
 
 * wire a copy with Cq on VSS
 XRREF2 vrefs vref2 0 sky130_fd_pr__res_high_po W=1 L=56
-XBIAS2 vin 0 hi vbn2 vbp2 ldo_bias
-XEA2 vin 0 vref2 fb2 vg2 vout2 0 vbn2 vbp2 lo qhb2 pg2 gn2 gp2 hqp2 hqn2 vqp2 vqn2 ldo_ea
-XPU2 vin 0 lo lo hi preb2 qhb2 vg2 pg2 gn2 gp2 hqp2 hqn2 vqp2 vqn2 ldo_pullup
-XPASS2 vin vg2 vout2 ldo_pass
-XDIV2 vout2 fb2 0 ldo_div
+XDUT2 vin 0 vout2 vref2 hi lo lo ldo_analog_noqfg
 XCL2 vout2 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 ILOAD2 vout2 0 100u
 IZ2 0 vout2 dc 0 ac 1

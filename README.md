@@ -42,6 +42,7 @@ simulated on their transistors.
 | `rtl/ldo_seq.sv` | the wake sequencer (OFF, BIAS, RUN, READY), one kit clock gate; `make seq` writes `build/ldo_seq.sp` |
 | `spice/ldo_analog.sp`, `spice/ldo.sp` | the five analog leaves wired; the macro (analog and sequencer) |
 | `benches/*.sp` | plain ngspice decks, one a figure family |
+| `benches/ldo_analog_noqfg.sp` | the bench-side copy of `ldo_analog` with the detectors' plate on VSS, for the figures printed without the detectors |
 | `benches/zout.sp` | closed-loop output impedance at 0.1 and 20 mA, with and without the detectors: peaking over the bare output capacitor (V1) |
 | `benches/smallstep.sp` | 20 uA load steps at 0.1 and 20 mA, 50 ns edges, with and without the detectors: rebound in percent of the dip (V1) |
 | `benches/settle.sp` | one 0.1 to 20 mA step and release (1 us edges): settling within 5 mV and release overshoot, with and without the detectors (V3) |
