@@ -135,9 +135,10 @@ Each design failure met on the way, with its cause and its fix, in the order met
 23. **Light-load rebound (V1).** A 0.1 to 0.12 mA step rebounded 25% of its dip at tt and 32% at fast with the
     detectors, 7 and 16% without (smallstep bench, first scratch copy of it). The detectors put more
     transconductance from VOUT onto VG than the divider path does, through GN and GP, whose mirror poles lie
-    near the crossover. Capacitors on GN and GP (0.3 and 0.8 pF) slowed the boost itself: 45% rebound and 262 mV
-    of undershoot at tt. Pull-down and pull-up mirrors of 1:2 in place of 1:4 gave 11% at tt and 19% at fast on
-    the schematic, 1:3 gave 25% at fast, and 1:1 cost the undershoot (277 mV at fast, extracted).
+    near the crossover. Capacitors on GN and GP (0.3 and 0.8 pF) slowed the boost itself: 45 and 40% rebound,
+    262 and 312 mV of undershoot at tt. Pull-down and pull-up mirrors of 1:2 in place of 1:4 gave 11% at tt and
+    19% at fast on the schematic, 1:3 gave 25% at fast, and 1:1 cost the undershoot (277 mV at fast, extracted).
+    The mirrors went back to 1:4 with the smaller Cq of note 27.
 24. **The drawn amplifier moved the light-load figures (V1).** With the core extracted, GN and GP carry about
     45 fF of wiring each and the rebound at fast rose to 27% (smallstep bench, extracted, fast), the output
     impedance's peak over the bare output capacitor to 6.1 dB. The drawn X2 left the gain margin at 20 mA at
