@@ -74,9 +74,9 @@ shown in `docs/ea_core.png` (`make layout-png`, with KLayout's Python module).
 ## Results
 
 Every row of the specification (locked) and every row the project added, with its figure at each corner, from the CI
-run of commit 12bb886 (`.ci/run` on a clean clone beside a copy of shared/, empty HOME, 2026-12-24: `signoff run`
-ended SIGNOFF OPEN on `signoff/ldo.toml` and SIGNOFF PASS on `signoff/ldo_ea.toml`; the commits after it change only
-documents, the plots and the generators of this table and the plots). In every bench that contains the error amplifier it is the netlist
+run of commit 71826e0 (`.ci/run` on a clean clone beside a copy of shared/, empty HOME, 2026-12-24: `signoff run`
+ended SIGNOFF OPEN on `signoff/ldo.toml` and SIGNOFF PASS on `signoff/ldo_ea.toml`; the commit after it changes only
+this README and the plots, redrawn from that run). In every bench that contains the error amplifier it is the netlist
 extracted from its layout; the other analog blocks are schematics with estimated wire loads and the sequencer runs on
 the kit cells' transistors ("from" says which, read from each run's netlist; signoff's own tables and `make characterise` say "on the schematic"
 for every run that has a schematic block in it, the extracted amplifier's runs included). Corners: tt (1.8 V, 27 C), slow (ss,
@@ -175,11 +175,11 @@ prints; `SIGNOFF FAIL` fails CI.
 
 CI (`.ci/run`) installs what it uses (make from Debian, numpy, pytest and gdstk from PyPI) and runs `make test`.
 
-CI budget (design review R9), from that run's log and run folders: `.ci/run` took 1447 s (24.1 min) on 8 cores,
-of which `make test` 1442 s and the spec check of `signoff/ldo.toml` 1371 s; `signoff/ldo_ea.toml` (DRC, LVS,
+CI budget (design review R9), from that run's log and run folders: `.ci/run` took 1357 s (22.6 min) on 8 cores,
+of which `make test` 1355 s and the spec check of `signoff/ldo.toml` 1294 s; `signoff/ldo_ea.toml` (DRC, LVS,
 extraction, three loop runs) adds under a minute. It runs 81 ngspice runs of `signoff/ldo.toml` (one thread each,
 8 at a time): 33 dc (30 of them mismatch samples) and 48 others; timed from their run folders they add up to about
-133 run-minutes. The macro benches with the sequencer's kit cells on transistors are most of it: startup 3 x 11.7
-min, func 3 x 9.6 min, wakeload 3 x 10.6 min, wake 3 x 3.5 min, shutdown 5.4 min, iq 3.7 min; the load, smallstep,
-linestep and settle transients take 0.6 to 1.6 min each, every DC and AC bench under half a minute. The wall time is
-set by the longest transient (startup) and the 8-way sharing: 133 run-minutes over 8 cores is 17 minutes at best.
+130 run-minutes. The macro benches with the sequencer's kit cells on transistors are most of it: startup 3 x 11.7
+min, func 3 x 9.3 min, wakeload 3 x 10.2 min, wake 3 x 3.5 min, shutdown 4.9 min, iq 3.4 min; the load, smallstep,
+linestep and settle transients take 0.6 to 1.8 min each, every DC and AC bench under half a minute. The wall time is
+set by the longest transient (startup) and the 8-way sharing: 130 run-minutes over 8 cores is 16 minutes at best.
