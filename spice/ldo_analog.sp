@@ -1,6 +1,4 @@
-* ldo_analog: the five analog leaves of the hasty-rail LDO wired together.
-* BIAS_EN, PRE and QFG_HOLD come from the sequencer (ldo_seq) in the macro, or are tied by kit cells in the benches
-* that stay in regulation.  Included by benches and by ldo.sp; not a cell of its own.
+* ldo_analog: the analog blocks of the LDO
 .subckt ldo_analog VIN VSS VOUT VREF BIAS_EN PRE QFG_HOLD
 XBIAS VIN VSS BIAS_EN VBN VBP ldo_bias
 XEA VIN VSS VREF FB VG VOUT VOUT VBN VBP QFG_HOLD QFG_HOLDB PG GN GP HQP HQN VQP VQN ldo_ea

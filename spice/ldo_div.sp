@@ -1,10 +1,7 @@
-* ldo_div: feedback divider of the hasty-rail LDO, 1.35 V to 0.4 V.
-* 27 equal res_high_po units, 19 above FB and 8 below: 8/27 = 0.4/1.35 exactly, so the ratio is set by matching,
-* not by absolute value.  Unit W = 1 um (wider than minimum for matching), L = 14 um: about 4.9 kOhm, 133 kOhm in
-* all, 10 uA at 1.35 V.  That current is the macro's minimum load, at least five times the pass device's leakage at
-* ff, 100 C, 1.98 V with VG at the amplifier's top.  One dummy unit at each end, both terminals on VSS, so the
-* outermost live units see the same neighbours as the inner ones.  Bodies on VSS.
+* ldo_div: feedback divider, 1.35 V to 0.4 V
 .subckt ldo_div VOUT FB VSS
+* --- 27 equal units, 19 above FB and 8 below
+* W = 1 for matching, L = 14: 4.9 kOhm, 10 uA in all
 XRU1 VOUT n1 VSS sky130_fd_pr__res_high_po W=1 L=14
 XRU2 n1 n2 VSS sky130_fd_pr__res_high_po W=1 L=14
 XRU3 n2 n3 VSS sky130_fd_pr__res_high_po W=1 L=14
@@ -32,9 +29,11 @@ XRL5 m4 m5 VSS sky130_fd_pr__res_high_po W=1 L=14
 XRL6 m5 m6 VSS sky130_fd_pr__res_high_po W=1 L=14
 XRL7 m6 m7 VSS sky130_fd_pr__res_high_po W=1 L=14
 XRL8 m7 VSS VSS sky130_fd_pr__res_high_po W=1 L=14
-* dummies
+
+* --- end dummies
 XRD1 VSS VSS VSS sky130_fd_pr__res_high_po W=1 L=14
 XRD2 VSS VSS VSS sky130_fd_pr__res_high_po W=1 L=14
-* estimated wire loads (estimates, to be replaced by extraction once drawn)
+
+* --- estimated wire load
 CW_FB FB VSS 15f
 .ends ldo_div
