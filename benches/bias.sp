@@ -1,21 +1,6 @@
-* bias: ldo_bias alone; models, .temp, {vdd} and the cell (spice/ldo_bias.sp) come from the runner
-*
-* Copy A: VIN = {vdd}; BIAS_EN low 0..4 us (the clamped state, from the operating point),
-*   then a 10 ns edge through 1 kOhm. Loads: 20 nfet units on VBN, 20 pfet units on VBP,
-*   plus one of each as the measured unit, drains at vdd/2; the pfets' sources sit on VINL
-*   so VIN carries the block's own current only.
-* Copy B: VIN ramps 0 to {vdd} in 20 us with BIAS_EN tied to VIN, same loads
-*   (its load pfets have drain on source, so no drain diode opens while VIN is low).
-*
-* Prints (name = number); a measure that fails prints nothing:
-*   i_unit_ua    unit nfet current, A, mean over 25..30 us
-*   i_unitp_ua   unit pfet current, A, same window
-*   i_supply_ua  VIN current of A, same window (loads excluded)
-*   i_off_ua     VIN current of A with BIAS_EN low, mean over 1..3.9 us
-*   t_start_us   BIAS_EN edge (mid-point) to the unit current's last exit from final +-5 %
-*   i_ramp_ua    unit nfet current, B, mean over 28..30 us
-*   v_ramp_on_v  VIN of B when its unit current enters final +-5 % for good
+bias: ldo_bias start-up and unit currents
 
+* --- copy A: enabled after 4 us in the clamped state
 VIN   vin  0 {vdd}
 VINL  vinl 0 {vdd}
 VEN   enp  0 PWL(0 0 4u 0 4.01u {vdd})
@@ -32,6 +17,7 @@ VUN   vdn dun 0
 VDP   vdp 0 {vdd/2}
 VUP   dup vdp 0
 
+* --- copy B: VIN ramps with BIAS_EN tied to VIN
 VIN2  vin2 0 PWL(0 0 20u {vdd})
 XB    vin2 0 vin2 vbn2 vbp2 ldo_bias
 XLNB  vdn  vbn2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
@@ -49,8 +35,7 @@ let ipa  = i(vup)
 let isup = -i(vin)
 let ib   = i(vun2)
 
-* a failed meas keeps the old value: preset each to a sentinel, print only if it moved;
-* the m_ prefix keeps meas's own echo lines apart from the printed figures
+* A failed meas keeps its old value, so preset each to a sentinel and print only if it moved.
 let m_iu = -1
 let m_iup = -1
 let m_is = -1

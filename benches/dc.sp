@@ -1,17 +1,21 @@
 dc: VOUT accuracy over VIN and load, from the operating point
-* ldo_analog with BIAS_EN, PRE, QFG_HOLD tied at their READY levels by the kit's conb_1; VREF 0.4 V behind 20 kOhm
-* of res_high_po; 100 pF cap_mim_m3_1 on VOUT; an ideal load current (VOUT stays regulated here).  Each VIN and load
-* is a fresh operating point, a true steady state.  Prints vout_err_mv, the worst |VOUT - 1.35 V| over VIN 1.62,
-* 1.8, 1.98 V and load 0, 0.1, 20 mA, and each point's VOUT.
 .include $ROOT/spice/ldo_analog.sp
 .option num_threads=1 gmin=1e-15
 VIN vin 0 {vdd}
+
+* --- reference through its source resistance
 VREFS vrefs 0 {vref}
 XRREF vrefs vref 0 sky130_fd_pr__res_high_po W=1 L=56
 XTIE 0 0 vin vin hi lo sky130_fd_sc_hd__conb_1
+
+* --- the circuit
 XDUT vin 0 vout vref hi lo lo ldo_analog
+
+* --- output capacitor and load
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224 mult=1
 ILOAD vout 0 0
+
+* --- run and measure
 .control
 set num_threads=1
 let worst = 0

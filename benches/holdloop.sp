@@ -15,9 +15,7 @@ XCL vout 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 ILOAD vout 0 1m
 
 * inject into each buffer's input, one run each
-* In RUN the tie and parking switches are off, so only the buffer and the detector's pseudo-resistor (MRF, MRR)
-* join input and held gate. The pseudo-resistor lifts T below 1 MHz, far below the crossover (7 dB over the HQN
-* buffer's own gain at tt in a working deck that broke its feedback gate), so only the phase margin is read.
+* The pseudo-resistor lifts T below 1 MHz, far below crossover, so only the phase margin is read.
 IQP 0 vqp dc 0 ac 0
 IQN 0 vqn dc 0 ac 0
 

@@ -1,15 +1,21 @@
 line: VOUT at VIN 1.62 V against 1.8 V, 20 mA, from the operating point
-* ldo_analog with its controls at their READY levels (kit conb_1), VREF 0.4 V behind 20 kOhm res_high_po, 100 pF
-* cap_mim_m3_1, 20 mA ideal load (VOUT regulated).  Each VIN is a fresh operating point, a true steady state.
 .include $ROOT/spice/ldo_analog.sp
 .option num_threads=1 gmin=1e-15
 VIN vin 0 1.8
+
+* --- reference through its source resistance
 VREFS vrefs 0 {vref}
 XRREF vrefs vref 0 sky130_fd_pr__res_high_po W=1 L=56
 XTIE 0 0 vin vin hi lo sky130_fd_sc_hd__conb_1
+
+* --- the circuit
 XDUT vin 0 vout vref hi lo lo ldo_analog
+
+* --- output capacitor and load
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 ILOAD vout 0 20m
+
+* --- run and measure
 .control
 set num_threads=1
 op

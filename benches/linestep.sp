@@ -1,8 +1,7 @@
 linestep: VIN edges and ramps with the detectors live, at 0.1 mA and 20 mA
 .include $ROOT/spice/ldo_analog.sp
 .option num_threads=1 gmin=1e-15 method=gear
-* step VIN from the operating point at 1.62 V: 1 us edges up and down, then 10 us ramps. A detector gate that
-* lags VIN shifts VOUT until its pseudo-resistor catches up (milliseconds if it could not).
+* step VIN: 1 us edges up and down, then 10 us ramps
 VIN vin 0 PWL(0 1.62 2u 1.62 3u 1.98 18u 1.98 19u 1.62 34u 1.62 44u 1.98 59u 1.98 69u 1.62)
 VREFS vrefs 0 {vref}
 XTIE 0 0 vin vin hi lo sky130_fd_sc_hd__conb_1

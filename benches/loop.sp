@@ -1,11 +1,4 @@
 loop: broken-loop phase margin at 0.1 mA and 20 mA, loop broken between the pass drain and VOUT
-* The leaves are wired here as in ldo_analog, except that the pass device's drain (pd) reaches VOUT through the
-* probe VPRB, where every path closes: the divider, Cc and the detectors' Cq all hang on VOUT (R3).  Double
-* injection: one AC run with voltage injection (VPRB), one with current injection (IPRB), at each load; the return
-* ratio T is written to loop_light.dat (0.1 mA) and loop_full.dat (20 mA) and scripts/measure.py reads the phase margin from it.  A second copy with
-* the detectors' plates on VSS (Cq off VOUT) is printed beside as pm_*_noqfg_deg.
-* Controls at their READY levels by the kit's conb_1; VREF 0.4 V behind 20 kOhm res_high_po; 100 pF cap_mim_m3_1;
-* an ideal load current (VOUT regulated).
 .option num_threads=1 gmin=1e-15
 VIN vin 0 {vdd}
 VREFS vrefs 0 {vref}
@@ -60,9 +53,7 @@ alter vprb2 acmag = 0
 alter iprb acmag = 1
 alter iprb2 acmag = 1
 ac dec 20 10 1g
-* Middlebrook's double injection: Tv = -v(pd)/v(vout) with the voltage injected (the loop returns at pd);
-* Ti = -i(into pd's side)/i(into VOUT's side) with the 1 A current injected at pd; T = (Tv Ti - 1)/(Tv + Ti + 2),
-* the return ratio, positive at DC.
+* combine the two injections (Middlebrook): T = (Tv Ti - 1)/(Tv + Ti + 2)
 setplot ac4
 let tvl = -ac1.v(pd)/ac1.v(vout)
 let til = -(1-ac2.i(vprb))/ac2.i(vprb)

@@ -1,10 +1,8 @@
 passleak: the pass device's current with VG at the amplifier's top (design review R2)
-* ldo_bias, ldo_ea, ldo_pullup and ldo_pass wired as in ldo_analog, controls at their READY levels (kit conb_1).
-* FB is driven 0.1 V above VREF through the divider's own Thevenin resistance (28 kOhm res_high_po), so the
-* amplifier drives VG to its top; VOUT is held at 1.35 V by the bench, whose source sinks the current the pass device
-* still delivers there.  That current must stay under a fifth of the divider's 10 uA (2 uA) at every corner.
 .option num_threads=1 gmin=1e-15
 VIN vin 0 {vdd}
+
+* --- reference through its source resistance
 VREFS vrefs 0 {vref}
 XTIE 0 0 vin vin hi lo sky130_fd_sc_hd__conb_1
 XRREF vrefs vref 0 sky130_fd_pr__res_high_po W=1 L=56
@@ -15,6 +13,8 @@ XEA vin 0 vref fb vg vout vout vbn vbp lo qhb pg gn gp hqp hqn vqp vqn ldo_ea
 XPU vin 0 lo lo hi preb qhb vg pg gn gp hqp hqn vqp vqn ldo_pullup
 XPASS vin vg vout ldo_pass
 VOUTS vout 0 1.35
+
+* --- run and measure
 .control
 set num_threads=1
 op

@@ -1,12 +1,10 @@
 startup: VIN ramp from 0 to {vdd} in 20 us and a brown-out to 1.0 V, EN held high
-* The macro with EN high throughout; RST_N follows the chip's power-on reset, low while VIN < 1.5 V (a kit buffer
-* on the bench supply driven by VIN's own PWL).  1 mA load from an nfet sink mirrored from a bench current.
-* VIN: 0 to {vdd} over 0-20 us; dips to 1.0 V over 24-25 us, stays 2 us, returns over 27-28 us.  vout_v is VOUT
-* averaged over 34-35 us, after the second wake; vout_min_v the lowest VOUT of the run.
 .include $ROOT/spice/ldo_analog.sp
 .include $ROOT/spice/ldo.sp
 .option num_threads=1 gmin=1e-15 reltol=1e-4
 VIN vin 0 PWL(0 0 20u {vdd} 24u {vdd} 25u 1.0 27u 1.0 28u {vdd})
+
+* --- digital sources through kit buffers
 VDIG vdig 0 1.8
 * power-on reset: RST_N high only while VIN > 1.5 V (times from the VIN ramp above)
 VRSTS rsts 0 PWL(0 0 {20u*1.5/vdd} 0 {20u*1.5/vdd+1n} 1.8 {24u+(vdd-1.5)/(vdd-1.0)*1u} 1.8
@@ -16,13 +14,21 @@ VCLKS clks 0 PULSE(0 1.8 25n 1n 1n 49n 100n)
 XBEN ens 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
 XBCK clks 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
 XBRS rsts 0 0 vdig vdig rst_n sky130_fd_sc_hd__buf_2
+
+* --- reference through its source resistance
 VREFS vrefs 0 {vref}
 XRREF vrefs vref 0 sky130_fd_pr__res_high_po W=1 L=56
+
+* --- the circuit
 XDUT vin 0 vout vref en clk rst_n rdy ldo
+
+* --- output capacitor and load
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 ILREF vdig nref 10u
 XLD nref nref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLM vout nref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100
+
+* --- run and measure
 .control
 set num_threads=1
 set wr_singlescale

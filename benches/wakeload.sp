@@ -1,14 +1,10 @@
 wakeload: wakes with the domain already drawing 0 mA and 20 mA
-* Two copies of the macro, woken together from reset: one with no load, one with an nfet_01v8 sink mirrored
-* 1:100 from a 200 uA bench current (20 mA once VOUT is up; it collapses as VOUT falls).  VIN at {vdd}; EN, CLK
-* (10 MHz) and RST_N from kit buffers on a separate 1.8 V bench supply; VREF 0.4 V behind 20 kOhm res_high_po;
-* 100 pF cap_mim_m3_1 on each VOUT.  EN rises at 1 us; the detectors are released at READY.
-* wake_noload_err_mv and wake_20ma_err_mv: each copy's worst |VOUT - 1.35 V| over 8-12 us, after READY; its RDY time is
-* printed as t_rdy0_us and t_rdy20_us.
 .include $ROOT/spice/ldo_analog.sp
 .include $ROOT/spice/ldo.sp
 .option num_threads=1 gmin=1e-15 reltol=1e-4
 VIN vin 0 {vdd}
+
+* --- digital sources through kit buffers
 VDIG vdig 0 1.8
 VENS ens 0 PWL(0 0 1u 0 1.001u 1.8)
 VCLKS clks 0 PULSE(0 1.8 25n 1n 1n 49n 100n)
@@ -16,16 +12,24 @@ VRSTS rsts 0 PWL(0 0 0.5u 0 0.501u 1.8)
 XBEN ens 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
 XBCK clks 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
 XBRS rsts 0 0 vdig vdig rst_n sky130_fd_sc_hd__buf_2
+
+* --- reference through its source resistance
 VREFS vrefs 0 {vref}
 XRREF vrefs vref 0 sky130_fd_pr__res_high_po W=1 L=56
 XRREF2 vrefs vref2 0 sky130_fd_pr__res_high_po W=1 L=56
+
+* --- the circuit
 XNOLOAD vin 0 vout0 vref en clk rst_n rdy0 ldo
 XLOADED vin 0 vout20 vref2 en clk rst_n rdy20 ldo
+
+* --- output capacitor and load
 XCL1 vout0 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 XCL2 vout20 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 ILREF vdig nref 200u
 XLD nref nref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLM vout20 nref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100
+
+* --- run and measure
 .control
 set num_threads=1
 set wr_singlescale

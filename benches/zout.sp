@@ -24,8 +24,7 @@ IZ2 0 vout2 dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Zout times f is flat where VOUT is a bare capacitance (1 GHz), so its peak over that value is the output
-* resonance's own peaking, apart from the loop gain's fall that Zout over its 1 kHz value also holds.
+* scale Zout by f, flat for a bare capacitance, so its peak is the resonance's own
 
 * sweep at 0.1 mA
 ac dec 20 100 1g
