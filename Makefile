@@ -1,14 +1,4 @@
-# hasty-rail build.
-#
-#   make seq           wake sequencer: synthesis, SPICE netlist, clock check
-#   make layout        the error amplifier's GDS (build/layout/ldo_ea.gds, gdstk)
-#   make tables        gm/ID tables of the kit's 1.8 V devices (build/gmid)
-#   make characterise  every bench of signoff/ldo.toml at the typical corner, side by side (signoff sim)
-#   make crossings     each block's shortest bench at the crossings of the ranges, once outside CI
-#   make test          the test command: everything built, pytest, then signoff run on each signoff/*.toml
-#   make plots         the PNGs in docs/ from the last signoff run (needs matplotlib)
-#   make layout-png    docs/ea_core.png from the GDS (needs KLayout's Python module, $PYTHON_EXE)
-#   make clean
+# hasty-rail build
 
 PYTHON   ?= python3
 YOSYS    ?= yosys

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the kit's 1.8 V devices (nfet_01v8, pfet_01v8, pfet_01v8_lvt), from ngspice sweeps, and sizing look-ups.
-
-    gmid.py tables [--out build/gmid]         sweep nfet_01v8 and pfet_01v8 at tt, ss and ff
-    gmid.py size DEV CORNER L ID GMID         width (um) that carries ID (A) at that gm/ID
-    gmid.py at DEV CORNER L W ID              gm/ID and |VGS| of a sized device at ID
-
-A sweep holds |VDS| at 0.6 V (saturation for every bias used here), bulk on source, W = 1 um, and steps |VGS| from
-0 to 1.8 V.  gm is dI/dVGS of the sweep.  Each table is a CSV with columns l_um, vgs, id_per_um, gm_id.
-Corners are the specification's: tt 27 C, ss -40 C, ff 100 C.
-"""
+"""gm/ID tables of the kit's 1.8 V devices, and sizing look-ups."""
 import argparse
 import os
 import subprocess

@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from ngspice wrdata files, printed as "NAME = VALUE" lines for signoff.
-
-The benches write their vectors with `wrdata FILE vec ...` after `set wr_singlescale`
-and `set wr_vecnames`: a header line of vector names, then one row per point with the
-scale first (time, frequency, v-sweep); a complex vector is two columns, real then
-imaginary, both headed with its name. Vector names match case-insensitively, as written
-in the header (`v(out)` for `wrdata f v(out)`, `out` for `wrdata f out`).
-
-On success each command prints exactly one "NAME = VALUE" line. On any problem (missing,
-empty or truncated file, a bad row, a missing column, a window outside the data, a signal
-that never crosses or settles) nothing goes to stdout: one line goes to stderr and the exit
-status is 1 (2 for a bad command line).
-
-Several figures from one call: join commands with a lone '+', e.g.
-  measure.py pm a.txt --col lg --name pm_100ua_deg + pm b.txt --col lg --name pm_20ma_deg
-All are measured before any line is printed; if one fails, none is printed.
-
-A relative FILE that does not exist as given is looked for under $SIGNOFF_DIR, the folder
-where the signoff tool ran the deck. Times and levels accept SPICE suffixes (10u, 1.5n).
-Each command's --help gives the definition of its figure.
-"""
+"""Figures from ngspice wrdata files, printed as NAME = VALUE."""
 import argparse
 import math
 import os
@@ -394,7 +374,11 @@ def waveform_command(sub, name, function, ref_help=None, window_help=None):
 
 
 def parser():
-    p = Parser(prog="measure.py", description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    epilog = ("Join several commands with a lone '+': all are measured before any line is printed, and if one fails\n"
+              "none is. A failure prints one line to stderr and exits 1 (2 for a bad command line). A relative FILE\n"
+              "that does not exist is looked for under $SIGNOFF_DIR. Times and levels accept SPICE suffixes.")
+    p = Parser(prog="measure.py", description=__doc__, epilog=epilog,
+               formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = p.add_subparsers(dest="cmd", required=True, parser_class=Parser)
     num = spice_number
 

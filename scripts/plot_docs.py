@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""The PNG plots in docs/, from the waveforms that the benches write in a signoff run folder.
-
-    plot_docs.py RUN_FOLDER [--out docs] [--label TEXT]
-
-RUN_FOLDER is build/signoff/NAME/spec (a `signoff run` or `signoff sim` output); the plots name the run folder (or
---label) and the corners they were drawn from.  Each PNG is generated: its title says by what and from which run folder.
-
-    wake.png   VOUT and both QFG detector gates through a wake, tt and slow (design review R1)
-    load.png   VOUT through the load steps, with and without the detectors, tt
-    loop.png   loop gain magnitude and phase at 0.1 and 20 mA, tt
-"""
+"""Plots for the docs from a signoff run folder."""
 import argparse
 import tomllib
 import os

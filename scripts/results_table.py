@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""The README's table of results, from a `signoff run` folder.
-
-    results_table.py build/signoff/ldo [--pending signoff/pending]
-
-Reads spec/values.csv (row, where, value, unit, netlist) and report.json of the run, and the rows' limits from
-signoff/ldo.limits.toml and signoff/ldo.toml; prints a Markdown table with one line a row: whether the row is the specification's (locked) or the
-project's own, its limit, its figure at
-each corner (mismatch samples as their worst), whether it came from the schematic and which blocks were extracted
-from their layouts (read from each run's cells.spice), and its status in that run
-(met, unmet, stretch, or pending with the reason's first words).  Prints nothing and exits non-zero if a file is
-missing.
-"""
+"""The README's results table from a signoff run folder."""
 import argparse
 import csv
 import json

@@ -1,8 +1,4 @@
-"""scripts/measure.py, called as the signoff tool calls it: a subprocess from the project root.
-
-Every answer is derived here from the case definitions in tests/cases/make_cases.py by closed
-forms (or bisection on the closed form), not from the files the generator wrote.
-"""
+"""Tests of scripts/measure.py."""
 import importlib.util
 import math
 import os

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the inputs of tests/test_measure.py: synthetic waveforms and loop gains with known
-answers, and broken files, all in the exact format of ngspice `wrdata` after
-`set wr_singlescale` and `set wr_vecnames` (a header of names, then "% .8e " fields; a complex
-vector as two columns, real and imaginary, under the same name).
-
-    python3 tests/cases/make_cases.py [OUT_DIR]     (default: this folder)
-
-The constants below are the cases' definitions; the tests read them to derive the answers.
-"""
+"""Synthetic inputs for tests/test_measure.py."""
 import sys
 from pathlib import Path
 
