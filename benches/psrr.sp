@@ -19,6 +19,9 @@ ILOAD vout 0 20m
 .control
 set num_threads=1
 ac dec 20 1k 100meg
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat vdb(vout)
 meas ac m_g1k find vdb(vout) at=1k
 meas ac m_g10k find vdb(vout) at=10k
 meas ac m_g100k find vdb(vout) at=100k
