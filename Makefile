@@ -2,6 +2,7 @@
 #
 #   make seq           wake sequencer: synthesis, SPICE netlist, clock check
 #   make layout        the error amplifier's GDS (build/layout/ldo_ea.gds, gdstk)
+#   make flow          the sequencer through the stock OpenROAD flow (build/flow, two cores)
 #   make tables        gm/ID tables of the kit's 1.8 V devices (build/gmid)
 #   make characterise  every bench of signoff/ldo.toml at the typical corner, side by side (signoff sim)
 #   make crossings     each block's shortest bench at the crossings of the ranges, once outside CI
@@ -17,9 +18,9 @@ export PDK_ROOT
 
 BUILD    := build
 
-.PHONY: all clean seq layout layout-png tables characterise crossings test pytest signoff plots
+.PHONY: all clean seq flow layout layout-png tables characterise crossings test pytest signoff plots
 
-all: seq layout
+all: seq flow layout
 
 # ---------------------------------------------------------------------------
 # ldo_seq: wake sequencer, synthesised onto sky130_fd_sc_hd (tt_025C_1v80)
@@ -46,6 +47,23 @@ $(SEQ_CHECK): $(SEQ_NETLIST) $(SEQ_SPICE) scripts/check_clock.py scripts/netlist
 	$(PYTHON) scripts/check_clock.py $(SEQ_NETLIST) --top ldo_seq --spice $(SEQ_SPICE) \
 	    --clk CLK --reset RST_N --registered "$(SEQ_OUTS)"
 	touch $@
+
+# ---------------------------------------------------------------------------
+# ldo_seq through the stock OpenROAD flow (sky130hd, slow and fast corners)
+# ---------------------------------------------------------------------------
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+FLOW_NETLIST := $(BUILD)/flow/ldo_seq.final.v
+FLOW_SOURCES := flow/run.sh flow/config.mk flow/ldo_seq.sdc flow/keep_icg.tcl flow/gclk_tree.tcl \
+                flow/check_netlist.tcl flow/handoff.tcl
+
+flow: $(FLOW_NETLIST)
+
+# The script empties build/flow, runs every stage and fails unless CLK loads
+# only the ICG; it also writes the physical-only cell list beside the netlist.
+$(FLOW_NETLIST): $(SEQ_RTL) $(FLOW_SOURCES)
+	flow/run.sh
 
 # ---------------------------------------------------------------------------
 # ldo_ea: the error amplifier drawn by a gdstk script
@@ -85,10 +103,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 
-signoff: seq layout
+signoff: seq flow layout
 	@for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || exit 1; done
 
-test: seq layout pytest signoff
+test: seq flow layout pytest signoff
 
 # the PNGs in docs/ from the last signoff run's waveforms (needs matplotlib; not part of the test command)
 plots:
