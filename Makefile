@@ -26,24 +26,28 @@ all: seq layout
 # ---------------------------------------------------------------------------
 SEQ_RTL     := rtl/ldo_seq.sv
 SEQ_NETLIST := $(BUILD)/ldo_seq.v
+SEQ_JSON    := $(BUILD)/ldo_seq.json
 SEQ_SPICE   := $(BUILD)/ldo_seq.sp
 SEQ_CHECK   := $(BUILD)/ldo_seq.clock_ok
 SEQ_PORTS   := CLK RST_N EN BIAS_EN PRE QFG_HOLD RDY
 SEQ_OUTS    := bias_en pre qfg_hold rdy
 
-seq: $(SEQ_NETLIST) $(SEQ_SPICE) $(SEQ_CHECK)
+seq: $(SEQ_NETLIST) $(SEQ_JSON) $(SEQ_SPICE) $(SEQ_CHECK)
 
 $(SEQ_NETLIST): $(SEQ_RTL) scripts/seq_synth.tcl | $(BUILD)
 	TMPDIR=/tmp SEQ_RTL=$(SEQ_RTL) SEQ_NETLIST=$@ \
 	    $(YOSYS) -q -l $(BUILD)/ldo_seq.synth.log -c scripts/seq_synth.tcl
 
-$(SEQ_SPICE): $(SEQ_NETLIST) scripts/netlist_to_spice.py
+# the netlist read back with the kit cells as black boxes, as a flow's final netlist is
+$(SEQ_JSON): $(SEQ_NETLIST) scripts/netlist_json.tcl
+	NETLIST=$< NETLIST_TOP=ldo_seq NETLIST_JSON=$@ $(YOSYS) -q -c scripts/netlist_json.tcl
+
+$(SEQ_SPICE): $(SEQ_JSON) scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< -o $@ --top ldo_seq --ports "$(SEQ_PORTS)"
 
-# Fails the build if CLK reaches anything but the ICG's CLK pin, or any flop
-# runs on another clock than the ICG's GCLK (in the netlist and the SPICE).
-$(SEQ_CHECK): $(SEQ_NETLIST) $(SEQ_SPICE) scripts/check_clock.py scripts/netlist_to_spice.py
-	$(PYTHON) scripts/check_clock.py $(SEQ_NETLIST) --top ldo_seq --spice $(SEQ_SPICE) \
+# fails the build if CLK reaches anything but the ICG's CLK pin, or a flop runs on another clock than GCLK
+$(SEQ_CHECK): $(SEQ_JSON) $(SEQ_SPICE) scripts/check_clock.py scripts/netlist_to_spice.py
+	$(PYTHON) scripts/check_clock.py $(SEQ_JSON) --top ldo_seq --spice $(SEQ_SPICE) \
 	    --clk CLK --reset RST_N --registered "$(SEQ_OUTS)"
 	touch $@
 
@@ -99,4 +103,4 @@ $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(SEQ_NETLIST) $(SEQ_SPICE) $(SEQ_CHECK) $(BUILD)/ldo_seq.synth.log $(EA_GDS)
+	rm -f $(SEQ_NETLIST) $(SEQ_JSON) $(SEQ_SPICE) $(SEQ_CHECK) $(BUILD)/ldo_seq.synth.log $(EA_GDS)

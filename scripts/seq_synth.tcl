@@ -1,9 +1,4 @@
-# Synthesis of the wake sequencer ldo_seq onto sky130_fd_sc_hd (tt_025C_1v80).
-#
-#   yosys -c scripts/seq_synth.tcl
-#
-# Environment: PDK_ROOT (kit root), SEQ_RTL (default rtl/ldo_seq.sv),
-# SEQ_NETLIST (default build/ldo_seq.v). Run with TMPDIR=/tmp for abc.
+# Wake sequencer synthesis onto sky130_fd_sc_hd
 
 yosys -import
 
@@ -17,9 +12,8 @@ set lib     $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1
 set rtl     [env_or SEQ_RTL rtl/ldo_seq.sv]
 set netlist [env_or SEQ_NETLIST build/ldo_seq.v]
 
-# Cells kept out of the mapping: probes and the lpflow cells carry extra
-# supply pins (KAPWR, VPWRIN) that this block does not have; delay cells and
-# scan or enable flops have no place in a 13-flop sequencer.
+# Cells kept out of the mapping
+# Probe and lpflow cells carry supply pins (KAPWR, VPWRIN) that this block does not have.
 set dont_use {
     *__probe* *__lpflow_* *__dlygate* *__dlymetal* *__clkdlybuf*
     *__sdf* *__sedf* *__edf* *__dlx* *__dlrt* *__dlrb* *__dlclkp* *__sdlclkp*
@@ -27,8 +21,7 @@ set dont_use {
 set du_args {}
 foreach c $dont_use { lappend du_args -dont_use $c }
 
-# The kit cells, the ICG among them, as black boxes so that the instance
-# of sky130_fd_sc_hd__dlclkp_1 in the RTL survives untouched.
+# Kit cells as black boxes, so that the ICG instance survives
 read_liberty -lib $lib
 read_slang --std 1800-2017 $rtl
 hierarchy -check -top ldo_seq
@@ -36,17 +29,18 @@ hierarchy -check -top ldo_seq
 synth -top ldo_seq -flatten
 opt -purge
 
-# Flops: async reset -> dfrtp, async set -> dfstp.
+# Flops with asynchronous clear and set
 dfflibmap -liberty $lib {*}$du_args
 opt
 
 abc -liberty $lib {*}$du_args
 opt_clean -purge
 
-# Nothing undefined or constant may reach the SPICE writer unmapped.
+# Constants onto tie cells
 setundef -zero
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-# A port driven straight by another port or a constant gets a real buffer.
+
+# Buffers where a port drives a port
 insbuf -buf sky130_fd_sc_hd__buf_1 A X
 splitnets -ports
 opt_clean -purge
