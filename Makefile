@@ -7,9 +7,9 @@ export PDK_ROOT
 
 BUILD    := build
 
-.PHONY: all clean seq flow layout layout-png tables characterise crossings test pytest signoff plots
+.PHONY: all clean seq flow seq-final layout layout-png tables characterise crossings test pytest signoff plots
 
-all: seq flow layout
+all: seq flow seq-final layout
 
 # ---------------------------------------------------------------------------
 # ldo_seq: wake sequencer, synthesised onto sky130_fd_sc_hd (tt_025C_1v80)
@@ -17,12 +17,12 @@ all: seq flow layout
 SEQ_RTL     := rtl/ldo_seq.sv
 SEQ_NETLIST := $(BUILD)/ldo_seq.v
 SEQ_JSON    := $(BUILD)/ldo_seq.json
-SEQ_SPICE   := $(BUILD)/ldo_seq.sp
+SEQ_SYNTH   := $(BUILD)/ldo_seq.synth.sp
 SEQ_CHECK   := $(BUILD)/ldo_seq.clock_ok
 SEQ_PORTS   := CLK RST_N EN BIAS_EN PRE QFG_HOLD RDY
 SEQ_OUTS    := bias_en pre qfg_hold rdy
 
-seq: $(SEQ_NETLIST) $(SEQ_JSON) $(SEQ_SPICE) $(SEQ_CHECK)
+seq: $(SEQ_NETLIST) $(SEQ_JSON) $(SEQ_SYNTH) $(SEQ_CHECK)
 
 $(SEQ_NETLIST): $(SEQ_RTL) scripts/seq_synth.tcl | $(BUILD)
 	TMPDIR=/tmp SEQ_RTL=$(SEQ_RTL) SEQ_NETLIST=$@ \
@@ -32,12 +32,12 @@ $(SEQ_NETLIST): $(SEQ_RTL) scripts/seq_synth.tcl | $(BUILD)
 $(SEQ_JSON): $(SEQ_NETLIST) scripts/netlist_json.tcl
 	NETLIST=$< NETLIST_TOP=ldo_seq NETLIST_JSON=$@ $(YOSYS) -q -c scripts/netlist_json.tcl
 
-$(SEQ_SPICE): $(SEQ_JSON) scripts/netlist_to_spice.py
+$(SEQ_SYNTH): $(SEQ_JSON) scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< -o $@ --top ldo_seq --ports "$(SEQ_PORTS)"
 
 # fails the build if CLK reaches anything but the ICG's CLK pin, or a flop runs on another clock than GCLK
-$(SEQ_CHECK): $(SEQ_JSON) $(SEQ_SPICE) scripts/check_clock.py scripts/netlist_to_spice.py
-	$(PYTHON) scripts/check_clock.py $(SEQ_JSON) --top ldo_seq --spice $(SEQ_SPICE) \
+$(SEQ_CHECK): $(SEQ_JSON) $(SEQ_SYNTH) scripts/check_clock.py scripts/netlist_to_spice.py
+	$(PYTHON) scripts/check_clock.py $(SEQ_JSON) --top ldo_seq --spice $(SEQ_SYNTH) \
 	    --clk CLK --reset RST_N --registered "$(SEQ_OUTS)"
 	touch $@
 
@@ -57,6 +57,18 @@ flow: $(FLOW_NETLIST)
 # only the ICG; it also writes the physical-only cell list beside the netlist.
 $(FLOW_NETLIST): $(SEQ_RTL) $(FLOW_SOURCES)
 	flow/run.sh
+
+# the macro's sequencer: the flow's final netlist on the kit cells' transistors, physical-only cells dropped
+FLOW_JSON := $(BUILD)/flow/ldo_seq.final.json
+SEQ_SPICE := $(BUILD)/ldo_seq.sp
+
+seq-final: $(SEQ_SPICE)
+
+$(FLOW_JSON): $(FLOW_NETLIST) scripts/netlist_json.tcl
+	NETLIST=$< NETLIST_TOP=ldo_seq NETLIST_JSON=$@ $(YOSYS) -q -c scripts/netlist_json.tcl
+
+$(SEQ_SPICE): $(FLOW_JSON) scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< -o $@ --top ldo_seq --ports "$(SEQ_PORTS)"
 
 # ---------------------------------------------------------------------------
 # ldo_ea: the error amplifier drawn by a gdstk script
@@ -85,21 +97,21 @@ tables:
 # ngspice runs one thread a run; JOBS of them run at once (every core by default)
 JOBS ?= $(shell nproc)
 
-characterise: seq
+characterise: seq seq-final layout
 	$(PYTHON) scripts/characterise.py -j $(JOBS)
 
 # writes docs/crossings.md; not part of the test command
-crossings: seq
+crossings: seq seq-final layout
 	$(PYTHON) scripts/crossings.py -j $(JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 
-signoff: seq flow layout
+signoff: seq flow seq-final layout
 	@for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || exit 1; done
 
-test: seq flow layout pytest signoff
+test: seq flow seq-final layout pytest signoff
 
 # the PNGs in docs/ from the last signoff run's waveforms (needs matplotlib; not part of the test command)
 plots:
@@ -110,4 +122,5 @@ $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(SEQ_NETLIST) $(SEQ_JSON) $(SEQ_SPICE) $(SEQ_CHECK) $(BUILD)/ldo_seq.synth.log $(EA_GDS)
+	rm -f $(SEQ_NETLIST) $(SEQ_JSON) $(SEQ_SYNTH) $(SEQ_SPICE) $(SEQ_CHECK) $(BUILD)/ldo_seq.synth.log $(EA_GDS)
+	rm -rf $(BUILD)/flow

@@ -60,7 +60,7 @@ def physical_reason(kind):
     for word, reason in (("tap", "well tap"), ("fill", "filler"), ("decap", "decoupling capacitor")):
         if word in kind.split("__")[-1]:
             return reason
-    return "no output pin"
+    return "no connected output"
 
 
 def read_json(path, top):
