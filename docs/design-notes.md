@@ -189,3 +189,28 @@ Each design failure met on the way, with its cause and its fix, in the order met
     that the hold's switching nets stay away from the high-impedance ones.
 34. In signoff/ldo_ea.toml the other four leaves cannot be listed as cells without a layout (the row then reads
     "no layout yet; met on the schematic"), so they are included there as plain subcircuits and stay schematic.
+
+## Sequencer and its flow
+
+35. **Clock gating of the sequencer.** Every flop, the EN synchroniser included, runs on GCLK of one
+    sky130_fd_sc_hd__dlclkp_1, and CLK loads nothing else. GATE is high while a count runs, while the
+    synchroniser's stages disagree with each other or with the state, while the shutdown's second step is pending,
+    or while the raw EN differs from the state. With GATE low every flop's D equals its Q except the first
+    synchroniser stage, whose D is EN itself, so a runt GCLK pulse from EN moving at a CLK edge can disturb only
+    that stage. The reset state is a settled state in the same sense, so the release of reset is safe too. The
+    outputs are decoded from the next state and registered, so each output pin is a flop's Q.
+36. **Output buffers from the stock flow.** The flow's port buffering put clkdlybuf4s15_1 cells between the output
+    flops and the output pins, so an output was no longer a flop's Q. The flow now buffers the inputs alone
+    (BUFFER_PORTS_ARGS with -inputs, buf_2), and its netlist check fails on any cell between an output flop and
+    its pin.
+37. **Slack read as zero.** The flow bench's first timing script printed every slack as 0.0000 ns because
+    sta::worst_slack_cmd returns seconds. It reads worst_slack -max and -min instead, which return ns. An earlier
+    version called sta::endpoint_violation_count before the timing graph existed, and OpenROAD stopped with
+    signal 11; that call was removed.
+38. **Hold at the fast corner.** With 0.25 ns of clock uncertainty and the 5% derate, the flow added six
+    dlygate4sd3_1 hold buffers and left 0.099 ns of hold slack at ff_100C_1v95 (flow bench, first run). The worst
+    setup slack at both corners is the 20 ns bound on the asynchronous EN into the ICG's GATE pin.
+39. **The flow's netlist in the macro.** The final netlist holds 341 instances. The converter keeps 68 cells and
+    drops 242 fill and 30 tap cells, which have no transistors between the rails that a bench would see, and one
+    clkbuf_1 that the clock-tree builder adds as a load with its output unconnected (only its leakage is left out).
+    The shutdown bench read 0.321 uA at tt on the flow's netlist, against 0.321 uA on the synthesised one.
