@@ -7,7 +7,7 @@ export PDK_ROOT
 
 BUILD    := build
 
-.PHONY: all clean seq flow seq-final layout layout-png tables characterise crossings test pytest signoff plots
+.PHONY: all clean seq flow seq-final layout layout-png tables characterise crossings test pytest signoff plots datasheet
 
 all: seq flow seq-final layout
 
@@ -114,8 +114,15 @@ signoff: seq flow seq-final layout
 test: seq flow seq-final layout pytest signoff
 
 # the PNGs in docs/ from the last signoff run's waveforms (needs matplotlib; not part of the test command)
+RUN   ?= $(BUILD)/signoff/ldo
+LABEL ?= last signoff run in $(RUN)
+
 plots:
-	$(PYTHON) scripts/plot_docs.py $(BUILD)/signoff/ldo/spec --out docs
+	$(PYTHON) scripts/plot_docs.py $(RUN)/spec --out docs --label "$(LABEL)"
+
+# the datasheet's tables from the same run
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(RUN) --label "$(LABEL)"
 
 # ---------------------------------------------------------------------------
 $(BUILD):

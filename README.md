@@ -39,7 +39,12 @@ simulated on their transistors.
 | `spice/ldo_pass.sp` | the pass device |
 | `spice/ldo_div.sp` | the feedback divider |
 | `spice/ldo_pullup.sp` | VG pull-up and node parking in power-down; PRE, QFG_HOLD and BIAS_EN complements |
-| `rtl/ldo_seq.sv` | the wake sequencer (OFF, BIAS, RUN, READY), one kit clock gate; `make seq` writes `build/ldo_seq.sp` |
+| `rtl/ldo_seq.sv` | the wake sequencer (OFF, BIAS, RUN, READY), one kit clock gate; `make seq` synthesises it and checks its clock (`scripts/check_clock.py`) |
+| `tests/rtl/` | the sequencer's self-checking Icarus testbench against a reference model and its reset test, on the RTL and the gate netlist (`tests/rtl/run.sh`, the `rtl` bench) |
+| `flow/` | the sequencer through the stock OpenROAD flow (sky130hd, slow and fast corners, `make flow`), its clock and output check, and the `flow` bench's timing and route figures |
+| `scripts/netlist_json.tcl`, `scripts/netlist_to_spice.py` | a gate netlist read by Yosys with the kit cells as black boxes, written as JSON, and turned into SPICE in the kit's port order; `make seq-final` writes `build/ldo_seq.sp` from the flow's final netlist |
+| `model/ldo.va`, `benches/model.py` | the Verilog-A model (OpenVAF, `make model`) and its command bench: parameters fitted from block simulations, model against transistors, the long record |
+| `docs/datasheet.md`, `scripts/datasheet.py` | the datasheet, and the generator of its tables from a run folder (`make datasheet`) |
 | `spice/ldo_analog.sp`, `spice/ldo.sp` | the five analog leaves wired; the macro (analog and sequencer) |
 | `benches/*.sp` | plain ngspice decks, one a figure family |
 | `benches/ldo_analog_noqfg.sp` | the bench-side copy of `ldo_analog` with the detectors' plate on VSS, for the figures printed without the detectors |
@@ -153,6 +158,9 @@ drawn error amplifier. The crossings of the specification's ranges, run once out
 ## Commands
 
     make layout          # the error amplifier's GDS, build/layout/ldo_ea.gds
+    make flow            # the sequencer through the stock OpenROAD flow, into build/flow (about 80 s)
+    make seq-final       # the macro's sequencer netlist, build/ldo_seq.sp, from the flow's final netlist
+    make plots datasheet RUN=build/signoff/ldo LABEL="..."   # the plots and the datasheet's tables from a run
     make characterise    # builds the sequencer netlist and runs every bench at the typical corner (signoff sim)
     make crossings       # the blocks' shortest benches at the crossings of the ranges, into docs/crossings.md
     make test            # the test command: builds everything, runs pytest, then signoff run on signoff/*.toml
