@@ -89,9 +89,11 @@ named; the CI run's figures are in the README.
      - holdloop bench (rows ``hold_p_pm``, ``hold_n_pm``, at least 45 deg)
    * - V7: files open with summaries and explain in paragraphs
      - style
-     - not done yet: the netlists, benches and RTL still open with summaries
-     - nothing yet
+     - every netlist, bench, RTL file, script and the Makefile opens with a title line, with short labels above
+       groups; the explanations moved to the datasheet and the design notes
+     - reading the files (style is not checked in CI)
    * - V8: a hand-written Verilog and Liberty parser in ``scripts/netlist_to_spice.py``
      - ecosystem
-     - not done yet: Yosys's JSON netlist and the kit's port order are to replace it
-     - nothing yet; the sequencer's SPICE is still checked by the clock check of ``make seq``
+     - Yosys writes the gate netlist as JSON (``scripts/netlist_json.tcl``) and ``scripts/netlist_to_spice.py``
+       orders each cell's pins as the kit's .subckt lines do, for the synthesised and the final netlist alike
+     - ``make seq`` and ``make seq-final`` in every build, and the converter's pytest cases

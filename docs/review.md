@@ -17,7 +17,7 @@ the error amplifier extracted from its layout), written tt / slow / fast, unless
 | R5: the fall detector remembers VIN | dc and line from the operating point; replica-biased pseudo-resistors that return QF at ~50 nA, so it follows VIN ramps | line bench at slow, -40 and 100 C; linestep bench (VIN 1.62 to 1.98 V and back in 10 us with the detectors live, at 0.1 and 20 mA) | line 1.29 mV; linestep (10 us ramps and 1 us edges) 3.9 / 3.7 / 3.0 mV at 0.1 mA, 4.2 / 4.1 / 4.9 mV at 20 mA (project rows at most 40 mV) |
 | R6: ideal load drags VOUT far below ground in power-down | macro benches load VOUT with an nfet_01v8 sink mirrored from a bench current | `vout_min_v` printed by func, wake, startup | lowest VOUT of all nine runs -2.3 mV (wake at fast) |
 | R7: bias start-up fights the shutdown clamp | BIAS_EN opens the start-up's sense and inject paths and holds its sense node at "started" | shutdown row (from reset, and after a run); bias bench: start-up from the clamp, every corner (project row `bias_start`, at most 0.8 us, the BIAS phase) | shutdown 0.32 uA at tt (after a run; 0.076 uA from reset); bias start-up at slow, -40 C, 1.62 V: 0.48 us (the bias bench's tt and fast figures are in the README's table) |
-| R8: shutdown judged on a netlist that is not the product | CLK drives only the ICG, checked by `make seq` (`scripts/check_clock.py`) on the synthesised netlist and its SPICE; pass width fixed, leakage stated | the clock check in every build; shutdown row on the synthesised netlist | passes in the CI run; the flow's netlist does not exist yet (`seq_flow` in `signoff/pending`) |
+| R8: shutdown judged on a netlist that is not the product | CLK drives only the ICG: `make seq` checks the synthesised netlist and its SPICE (`scripts/check_clock.py`), and the stock flow's script fails unless CLK's only load in the routed database is the ICG's CLK pin (`flow/check_netlist.tcl`); the macro benches run the flow's final netlist; pass width fixed, leakage stated | the clock checks in every build; shutdown row on the flow's final netlist | see the README's results for the CI run; 0.321 uA at tt on the flow's netlist in a single run while building it |
 | R9: CI time had no arithmetic | DC and AC benches on `ldo_analog` with tied controls, no clock | the CI budget in the README, from the CI log | see the README's CI budget |
 
 ## Second review (cases 1 to 5)
@@ -42,5 +42,5 @@ Figures tt / slow / fast with the error amplifier extracted from its layout, fro
 | V4: VIN memory after a 1 us edge | the smaller Cq | linestep bench with 1 us edges (rows `vin_step_light`, `vin_step_full`) | 3.9 / 3.7 / 3.0 mV and 4.2 / 4.1 / 4.9 mV |
 | V5: VG does not follow VIN | two attempts, neither kept | psrr bench (stretch row) | 15.8 / 13.9 / 17.8 dB at 100 kHz; stretch row missed |
 | V6: hold buffers' stability unshown | nothing to mend | holdloop bench (rows `hold_p_pm`, `hold_n_pm`) | 91 / 104 / 91 deg and 88 / 98 / 89 deg |
-| V7: files open with summaries and explain in paragraphs | not done yet: the netlists, benches and RTL still open with summaries | nothing yet | open |
-| V8: a hand-written Verilog and Liberty parser | not done yet: `scripts/netlist_to_spice.py` still parses Yosys's Verilog and the Liberty file | nothing yet (the sequencer's SPICE is still checked by `make seq`'s clock check) | open |
+| V7: files open with summaries and explain in paragraphs | every netlist, bench, RTL file, script and the Makefile opens with a title line; groups carry short labels and sizes a reason of a few words; the explanations moved to the datasheet and the design notes (notes 35 to 39) | reading the files (style is not checked in CI) | done |
+| V8: a hand-written Verilog and Liberty parser | `scripts/netlist_json.tcl` has Yosys read a gate netlist with the kit's cells as black boxes and write JSON; `scripts/netlist_to_spice.py` (243 lines) writes each cell in the port order of the kit's .subckt lines, for the synthesised and the flow's final netlist alike | `make seq` and `make seq-final` in every build; pytest cases on a hand-written placed netlist (`tests/rtl/test_netlist_to_spice.py`); the wake bench at tt gave the same figures on the old and new netlists | done |
