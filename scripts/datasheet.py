@@ -40,6 +40,13 @@ CHARACTERISTICS = [
     ("Output after start-up", "VIN ramp 0 to VIN in 20 us, EN high", "startup", "vout_v", "V", "all"),
     ("Pass leakage", "VG at the amplifier's top, VOUT 1.35 V", "passleak", "i_pass_top_ua", "uA", "all"),
     ("Bias start-up", "BIAS_EN rising to 5 % of the final current", "bias", "t_start_us", "us", "all"),
+    ("Testbench mismatches", "sequencer against its reference model", "rtl", "failures", "count", "once"),
+    ("Unknown outputs after reset", "sequencer, Icarus", "rtl", "unknown_outputs", "count", "once"),
+    ("Route violations", "sequencer, stock flow", "flow", "route_violations", "count", "once"),
+    ("Setup slack", "ss_n40C_1v60, 5 % derate", "flow", "setup_slack_slow_ns", "ns", "once"),
+    ("Hold slack", "ss_n40C_1v60, 5 % derate", "flow", "hold_slack_slow_ns", "ns", "once"),
+    ("Setup slack", "ff_100C_1v95, 5 % derate", "flow", "setup_slack_fast_ns", "ns", "once"),
+    ("Hold slack", "ff_100C_1v95, 5 % derate", "flow", "hold_slack_fast_ns", "ns", "once"),
     ("Model against transistors", "undershoot, same load sequence", "model", "undershoot_err_pct", "%", "tt"),
     ("Undershoot over the long record", "model, EN and load bursts", "model", "burst_undershoot_mv", "mV", "all"),
 ]
@@ -51,7 +58,7 @@ MODEL_RESULTS = {"undershoot_err_pct", "burst_undershoot_mv"}
 def figures(folder):
     """Every NAME = NUMBER line of a run's ngspice and post-processing logs."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, log)
         if os.path.exists(path):
             with open(path) as f:
@@ -93,17 +100,21 @@ def corner_folders(run, bench, corners):
     names = sorted(os.listdir(base))
     if corners == "samples":
         return [n for n in names if "_sample_" in n]
-    wanted = CORNERS if corners == "all" else (corners,)
+    wanted = {"all": CORNERS, "once": ("tt",)}.get(corners, (corners,))
     return [n for n in names if n.split("_temp")[0] in wanted]
 
 
 def source(run, bench, corners, count):
     if bench == "model":
         kind = "model, fitted from block simulations"
+    elif bench == "rtl":
+        kind = "Icarus, RTL and synthesised gate netlist"
+    elif bench == "flow":
+        kind = "routed database of the stock flow"
     else:
         drawn = extracted(os.path.join(run), bench)
         kind = f"{', '.join(sorted(drawn))} extracted, other blocks schematic" if drawn else "schematic"
-    where = {"all": "tt, slow, fast", "samples": f"tt, {count} samples"}.get(corners, corners)
+    where = {"all": "tt, slow, fast", "samples": f"tt, {count} samples", "once": "one run"}.get(corners, corners)
     return f"{bench} bench, {where}; {kind}"
 
 

@@ -61,7 +61,8 @@ QFG_HOLD rise and RDY falls on the first clock edge, and BIAS_EN falls on the ne
 shutdown, the shutdown completes first and a full wake follows.
 
 Every flop runs on the output of one clock-gate cell, and CLK drives nothing else, so a sleeping macro costs only
-that cell's clock pin.
+that cell's clock pin. The macro's benches simulate the sequencer from the stock OpenROAD flow's routed netlist, on
+the transistors of the kit's cells, with the fill and tap cells left out because they hold no devices.
 
 ### Load transients
 
@@ -151,6 +152,7 @@ fails.
 | `tests/faults/divider_unit_miswired.patch` | the last divider unit below FB wired from the wrong node | output error (dc bench) |
 | `tests/faults/pullup_gate_on_pre.patch` | the VG pull-up switch driven by PRE instead of its complement | no-load error (noload bench) |
 | `tests/faults/pair_half_on_fb.patch` | one VREF half of the input pair drawn on FB | LVS of the drawn core |
+| `tests/faults/seq_shutdown_one_step.patch` | the sequencer drops BIAS_EN on the same edge as the other outputs, skipping the two-step shutdown | the sequencer's testbench (rtl bench) |
 
 ## What is not verified
 
