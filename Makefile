@@ -2,6 +2,7 @@
 #
 #   make seq           wake sequencer: synthesis, SPICE netlist, clock check
 #   make layout        the error amplifier's GDS (build/layout/ldo_ea.gds, gdstk)
+#   make model         the LDO's Verilog-A model for ngspice (build/model/ldo.osdi, OpenVAF)
 #   make tables        gm/ID tables of the kit's 1.8 V devices (build/gmid)
 #   make characterise  every bench of signoff/ldo.toml at the typical corner, side by side (signoff sim)
 #   make crossings     each block's shortest bench at the crossings of the ranges, once outside CI
@@ -17,7 +18,7 @@ export PDK_ROOT
 
 BUILD    := build
 
-.PHONY: all clean seq layout layout-png tables characterise crossings test pytest signoff plots
+.PHONY: all clean model seq layout layout-png tables characterise crossings test pytest signoff plots
 
 all: seq layout
 
@@ -63,6 +64,18 @@ layout-png: $(EA_GDS)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(EA_GDS) docs/ea_core.png
 
 # ---------------------------------------------------------------------------
+# the LDO's Verilog-A model, compiled by OpenVAF for ngspice (benches/model.py)
+# ---------------------------------------------------------------------------
+OPENVAF    ?= openvaf
+MODEL_OSDI := $(BUILD)/model/ldo.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ldo.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
+
+# ---------------------------------------------------------------------------
 # gm/ID tables, characterisation at typical, tests
 # ---------------------------------------------------------------------------
 CONFIGS := $(wildcard signoff/*.toml)
@@ -85,10 +98,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 
-signoff: seq layout
+signoff: seq layout model
 	@for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || exit 1; done
 
-test: seq layout pytest signoff
+test: seq layout model pytest signoff
 
 # the PNGs in docs/ from the last signoff run's waveforms (needs matplotlib; not part of the test command)
 plots:
@@ -99,4 +112,4 @@ $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(SEQ_NETLIST) $(SEQ_SPICE) $(SEQ_CHECK) $(BUILD)/ldo_seq.synth.log $(EA_GDS)
+	rm -f $(SEQ_NETLIST) $(SEQ_SPICE) $(SEQ_CHECK) $(BUILD)/ldo_seq.synth.log $(EA_GDS) $(MODEL_OSDI)
