@@ -443,20 +443,23 @@ def pass_ac_values(vdd, fitted, ut):
 
 
 def fit_gate_charge(pac, vdd, fitted):
-    """Gate-source capacitance from off to on and the gate-drain capacitance of the pass device."""
+    """Gate capacitance of the pass device from off to 20 mA: overlap terms, and a channel term
+    (a logistic step in VSG) shared between source and drain."""
     w = 2 * np.pi * pac.scale[0]
     vsg = fitted.pop("_ac_vsg")
     cgg = np.array([-pac.vector(f"i(vg{k})", complex_wanted=True)[0].imag / w for k in range(len(vsg))])
     cgd = np.array([pac.vector(f"i(vo{k})", complex_wanted=True)[0].imag / w for k in range(len(vsg))])
-    cgs = cgg - cgd
-    off, on = cgs[0], cgs[-1]
+    c_ch = cgg[-1] - cgg[0]
+    if c_ch <= 0:
+        raise BenchError("the pass device's gate capacitance does not grow as it turns on")
     best = (math.inf, None)
-    for vc in np.geomspace(0.01, 0.5, 60):
-        model = off + (on - off) / (1 + np.exp(-(vsg - fitted["p_vth"]) / vc))
-        err = np.sum((model - cgs) ** 2)
-        if err < best[0]:
-            best = (err, vc)
-    fitted.update(p_cgs_off=off, p_cgs_on=on, p_vc=best[1], p_cgd=float(np.mean(cgd)))
+    for centre in np.linspace(vsg[0], vsg[-1], 61):
+        for width in np.geomspace(0.01, 0.5, 40):
+            err = np.sum((cgg[0] + c_ch / (1 + np.exp(-(vsg - centre) / width)) - cgg) ** 2)
+            if err < best[0]:
+                best = (err, (centre, width))
+    fitted.update(p_cgs_off=cgg[0] - cgd[0], p_cgd_off=cgd[0], p_cch=c_ch,
+                  p_xd=float(np.clip((cgd.max() - cgd[0]) / c_ch, 0, 1)), p_vcg=best[1][0], p_vc=best[1][1])
 
 
 def model_card(fitted):

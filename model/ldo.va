@@ -39,8 +39,10 @@ module ldo(VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD);
     parameter real p_voff = -1;
     parameter real p_soff = 0.1 from (0:inf);
     parameter real p_cgs_off = 0.5e-12 from [0:inf);
-    parameter real p_cgs_on = 3e-12 from [0:inf);
-    parameter real p_cgd = 0.5e-12 from [0:inf);
+    parameter real p_cgd_off = 0.1e-12 from [0:inf);
+    parameter real p_cch = 1e-12 from [0:inf);
+    parameter real p_xd = 0.3 from [0:1];
+    parameter real p_vcg = 0.8;
     parameter real p_vc = 0.05 from (0:inf);
 
     // QFG detectors: coupling, pseudo-resistors, detector currents, mirrors, hold
@@ -70,7 +72,7 @@ module ldo(VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD);
     parameter real v_logic = 0.05 from (0:inf);
 
     real vin, vout, fb, vd, en, pre, hold, b, ut;
-    real vsg, vsd, vp, i_pass, q_gs;
+    real vsg, vsd, vp, i_pass, q_ch;
     real i_fd, i_fd0, i_rd, i_rd0, i_boost, i_fd_late;
     electrical fall;
     real i_pair, i_ah, i_net, up, down, top, bottom, vg_mid;
@@ -158,15 +160,16 @@ module ldo(VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD);
         I(VIN, vg) <+ ddt(c_out * V(VIN, vg));
         I(VIN, vg) <+ (pre * g_pu + 1e-12) * V(VIN, vg);
 
-        // pass device: EKV current with mobility, length and drain terms and a deep-off roll-off; gate charge
+        // pass device: EKV current with mobility, length and drain terms and a deep-off roll-off; the channel's
+        // charge is shared between source (VIN) and drain (VOUT)
         vsg = V(VIN, vg);
         vsd = V(VIN, VOUT);
         vp = (vsg - p_vth + p_eta * vsd) / p_n;
         i_pass = p_is * (ekv(vp / ut) - ekv((vp - vsd) / ut)) * (1 + p_lambda * sqrt(vsd * vsd + 1e-4))
             / (1 + p_theta * ut * ln(1 + limexp(vp / ut))) / (1 + limexp((p_voff - vsg) / p_soff));
         I(VIN, VOUT) <+ i_pass;
-        q_gs = p_cgs_off * vsg + (p_cgs_on - p_cgs_off) * p_vc * ln(1 + limexp((vsg - p_vth) / p_vc));
-        I(VIN, vg) <+ ddt(q_gs);
-        I(VOUT, vg) <+ ddt(p_cgd * V(VOUT, vg));
+        q_ch = p_cch * p_vc * ln(1 + limexp((vsg - p_vcg) / p_vc));
+        I(VIN, vg) <+ ddt(p_cgs_off * vsg + (1 - p_xd) * q_ch);
+        I(VOUT, vg) <+ ddt(p_cgd_off * V(VOUT, vg) + p_xd * q_ch);
     end
 endmodule
