@@ -98,9 +98,8 @@ def fit_pair(fb, i_out):
     def residual(p):
         return (p[0] * np.tanh((fb - p[1]) / p[2]) + p[3] - i_out) / scale
     p, _ = levenberg(residual, [scale, crossing(fb, i_out), 0.05, 0.0])
-    i_tail, fb0, v_lin, offset = p
-    fb_zero = crossing(fb, i_out)
-    return i_tail, i_tail / v_lin, fb_zero
+    i_tail, v_lin = p[0], p[2]
+    return i_tail, i_tail / v_lin, crossing(fb, i_out)
 
 
 def fit_edge(vg, i_out, falling):
@@ -485,7 +484,7 @@ def compare(fitted, common, workdir, clock):
     report("undershoot_err_pct", 100 * abs(u_m - u_t) / u_t)
 
 
-def record_plan():
+def record_plan(vdd):
     """EN and load PWLs of the long record, and each cycle's reference window and step windows.
     Each cycle wakes, waits for READY, then runs a 0.1 to 20 mA step and three bursts that start
     0.2, 0.5 and 1 us after the release before them ends (their order rotates), and sleeps."""
@@ -510,8 +509,8 @@ def record_plan():
     stop = t + 5
 
     def pwl(points, unit):
-        return "PWL(" + " ".join(f"{a:.4g}u {b * unit:.6g}" for a, b in points) + ")"
-    return pwl(enable, 1), pwl(load, 1), cycles, stop
+        return "PWL(" + " ".join(f"{a:.7g}u {b * unit:.6g}" for a, b in points) + ")"
+    return pwl(enable, vdd), pwl(load, 1), cycles, stop
 
 
 def long_record(fitted, common, workdir, clock, vdd):
@@ -520,8 +519,7 @@ def long_record(fitted, common, workdir, clock, vdd):
                             os.path.join(ROOT, "rtl", "ldo_seq.sv")], capture_output=True, text=True)
     if built.returncode != 0:
         raise BenchError(f"iverilog: {built.stderr.strip()}")
-    enable, load, cycles, stop = record_plan()
-    enable = enable.replace(" 1)", f" {vdd})").replace(" 1 ", f" {vdd} ")
+    enable, load, cycles, stop = record_plan(vdd)
     run_deck(workdir, "record", **common, parameters=model_card(fitted), osdi=OSDI, vvp=vvp, enable=enable,
              load=load, vhalf=vdd / 2, stop=f"{stop:.4g}u")
     clock.lap(f"long record, {stop:.0f} us")

@@ -11,16 +11,17 @@ XCL vout 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 VSET iset 0 ${load}
 BLOAD vout 0 I = V(iset) * (1 - exp(-V(vout) / 0.05))
 
-* sequencer (rtl/ldo_seq.sv in Icarus), 10 MHz clock, reset released at 0.2 us
+* sequencer (rtl/ldo_seq.sv in Icarus), reset released at 0.2 us
+* The 10 MHz clock is a pulse through a bridge: a d_osc clock made the Icarus shim report time reversals
+* when ngspice cut a step short at a clock edge.
 VEN en 0 ${enable}
 VRST rst_n 0 PWL(0 0 0.2u 0 0.21u ${vdd})
-AIN [rst_n en] [d_rst_n d_en] to_logic
-ACLK 0 d_clk clock
+AIN [clk rst_n en] [d_clk d_rst_n d_en] to_logic
+VCLK clk 0 PULSE(0 ${vdd} 0 1n 1n 49n 100n)
 ASEQ [d_clk d_rst_n d_en] [d_bias_en d_pre d_qfg_hold d_rdy] sequencer
 AOUT [d_bias_en d_pre d_qfg_hold d_rdy] [bias_en pre qfg_hold rdy] to_analog
 .model to_logic adc_bridge in_low=${vhalf} in_high=${vhalf} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high=${vdd} t_rise=1n t_fall=1n
-.model clock d_osc cntl_array=[-1 1] freq_array=[10meg 10meg]
 .model sequencer d_cosim simulation="ivlng" sim_args=["${vvp}"]
 .control
 pre_osdi ${osdi}
