@@ -7,9 +7,9 @@ export PDK_ROOT
 
 BUILD    := build
 
-.PHONY: all clean seq flow seq-final layout layout-png tables characterise crossings test pytest signoff plots datasheet
+.PHONY: all clean model seq flow seq-final layout layout-png tables characterise crossings test pytest signoff plots datasheet
 
-all: seq flow seq-final layout
+all: seq flow seq-final layout model
 
 # ---------------------------------------------------------------------------
 # ldo_seq: wake sequencer, synthesised onto sky130_fd_sc_hd (tt_025C_1v80)
@@ -86,6 +86,18 @@ layout-png: $(EA_GDS)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(EA_GDS) docs/ea_core.png
 
 # ---------------------------------------------------------------------------
+# the LDO's Verilog-A model, compiled by OpenVAF for ngspice (benches/model.py)
+# ---------------------------------------------------------------------------
+OPENVAF    ?= openvaf
+MODEL_OSDI := $(BUILD)/model/ldo.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ldo.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
+
+# ---------------------------------------------------------------------------
 # gm/ID tables, characterisation at typical, tests
 # ---------------------------------------------------------------------------
 CONFIGS := $(wildcard signoff/*.toml)
@@ -108,10 +120,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 
-signoff: seq flow seq-final layout
+signoff: seq flow seq-final layout model
 	@for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || exit 1; done
 
-test: seq flow seq-final layout pytest signoff
+test: seq flow seq-final layout model pytest signoff
 
 # the PNGs in docs/ from the last signoff run's waveforms (needs matplotlib; not part of the test command)
 RUN   ?= $(BUILD)/signoff/ldo
