@@ -137,7 +137,10 @@ The error amplifier's core as drawn by `layout/ea_core.py` (26157 um^2).
 `model/ldo.va` is a Verilog-A model of the macro's analog part for OpenVAF, with the same pins as `ldo_analog`. It
 carries records too long for transistors, such as milliseconds of wakes, sleeps and load bursts. Its parameters are
 fitted at each corner from simulations of the blocks in the same CI run, and the model is then run against the
-transistors on the load bench's sequence. The fitted parameters of the run named above follow.
+transistors on the load bench's sequence. The long record runs about 1 ms of ten wakes, each with a 20 mA step and
+bursts 0.2, 0.5 and 1 us after a release, with the sequencer's RTL in Icarus through ngspice's d_cosim. The model
+reads a lower undershoot than the transistors at every corner, because it does not follow the fast ring in the first
+50 ns of a step. The fitted parameters of the run named above follow, as the model bench prints them (SI units).
 
 <!-- generated: model -->
 <!-- end: model -->
@@ -152,6 +155,7 @@ fails.
 | `tests/faults/divider_unit_miswired.patch` | the last divider unit below FB wired from the wrong node | output error (dc bench) |
 | `tests/faults/pullup_gate_on_pre.patch` | the VG pull-up switch driven by PRE instead of its complement | no-load error (noload bench) |
 | `tests/faults/pair_half_on_fb.patch` | one VREF half of the input pair drawn on FB | LVS of the drawn core |
+| `tests/faults/pass_width_slip.patch` | the pass device drawn 200 um wide instead of 2000 um | the model's long-record undershoot, through its fitted pass parameters (fails at slow) |
 | `tests/faults/seq_shutdown_one_step.patch` | the sequencer drops BIAS_EN on the same edge as the other outputs, skipping the two-step shutdown | the sequencer's testbench (rtl bench) |
 
 ## What is not verified

@@ -214,3 +214,33 @@ Each design failure met on the way, with its cause and its fix, in the order met
     drops 242 fill and 30 tap cells, which have no transistors between the rails that a bench would see, and one
     clkbuf_1 that the clock-tree builder adds as a load with its output unconnected (only its leakage is left out).
     The shutdown bench read 0.321 uA at tt on the flow's netlist, against 0.321 uA on the synthesised one.
+
+## Behavioural model
+
+Figures here are from `signoff sim signoff/ldo.toml model` at the corner named, with the amplifier extracted.
+
+40. **A mirror node named gnd.** One amplifier deck named its GN node `gnd`, which ngspice takes as ground, so the
+    fall detector's mirror did nothing in the fit. The node was renamed.
+41. **A false operating point with VOUT at 3.4 V.** The pass device's (1 + lambda VSD) term went negative when VSD
+    reversed and gave current the wrong way. The term now uses |VSD|.
+42. **The pass device's subthreshold slope.** One EKV curve missed the transistor's current by 27 to 37 % below
+    threshold, where the slope runs from about 80 to 150 mV/decade. A drain-voltage term and a deep-off roll-off,
+    fitted in two stages at three drain voltages, bring the error to 4 to 7 % rms.
+43. **Slow amplifier sweeps.** Each DC point needed gmin stepping at gmin=1e-15, and one sweep took 2 minutes.
+    Coarser steps over the part of VG's range that the fit uses bring every DC run to about 65 s.
+44. **Detector gates returning too fast.** The transistors' fall-detector gate returns with a time constant near
+    0.5 us after a dip, not at once. The model's pseudo-resistors carry a fitted series resistance.
+45. **Model undershoot 93 mV against 140 mV at tt (33 %).** The worst dip is set in the first 50 ns by how fast VG
+    falls. The pass gate's charge now has its own fitted centre and width and is shared between VIN and VOUT (40 %
+    to VOUT at tt), the input pair has two poles, and the detectors' pull-down enters at X2. The model then read
+    115 mV against 140 mV (17.5 %). It still reads low at every corner (26 % at fast), because it does not follow
+    the transistors' fast ring in the first 50 ns of a step.
+46. **Negative output capacitance.** The bias lines make VG's admittance inductive below 1 MHz, so the fit read a
+    negative capacitance there. It is read between 1 and 10 MHz (85 fF at slow).
+47. **VG below VSS under a fault.** With the pass device ten times too narrow, the model's bottom limit still
+    pulled VG below 0 V. The limit now leaves no pull-down at VSS.
+48. **Time reversals in the Icarus shim.** A d_osc clock into d_cosim produced them whenever ngspice shortened a
+    step at a clock edge. The clock is a pulse source through an adc_bridge.
+49. **Fits at their limits.** The detector fits end at the edge of their grid (f_v0 and r_v0 at -0.3 V), so both
+    detector currents are plain exponentials, the X2 capacitance fits below zero and is held at 1 fF, and one
+    knee width serves VG's top and bottom limits. The model meets its row at tt with these, so they stand.
