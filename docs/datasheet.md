@@ -114,6 +114,11 @@ All plots are drawn by `scripts/plot_docs.py` from the same run, except the layo
 
 The load bench's four 0.1 to 20 mA steps at tt, with the detectors and with their capacitors on VSS.
 
+![model](model.png)
+
+The same steps on the transistors and on the model fitted in the same run, tt, with the model's detectors live and
+disconnected.
+
 ![wake](wake.png)
 
 A wake at 1 mA, tt and slow, with both detector gates.
