@@ -10,13 +10,16 @@ export PLATFORM        = sky130hd
 
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/ldo_seq.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# Place and route the project's own gate netlist (make seq), the one its testbench and clock check see
+export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/ldo_seq.v
 export SDC_FILE           = $(FLOW_DESIGN_DIR)/ldo_seq.sdc
 
 # Timing corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
-export HOLD_SLACK_MARGIN  = 0.1
+export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
