@@ -55,7 +55,7 @@ flow: $(FLOW_NETLIST)
 
 # The script empties build/flow, runs every stage and fails unless CLK loads
 # only the ICG; it also writes the physical-only cell list beside the netlist.
-$(FLOW_NETLIST): $(SEQ_RTL) $(FLOW_SOURCES)
+$(FLOW_NETLIST): $(SEQ_NETLIST) $(FLOW_SOURCES)
 	flow/run.sh
 
 # the macro's sequencer: the flow's final netlist on the kit cells' transistors, physical-only cells dropped

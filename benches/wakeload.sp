@@ -1,4 +1,4 @@
-wakeload: wakes with the domain already drawing 0 mA and 20 mA
+wakeload: a wake with no load on the domain
 .include $ROOT/spice/ldo_analog.sp
 .include $ROOT/spice/ldo.sp
 .option num_threads=1 gmin=1e-15 reltol=1e-4
@@ -16,18 +16,12 @@ XBRS rsts 0 0 vdig vdig rst_n sky130_fd_sc_hd__buf_2
 * --- reference through its source resistance
 VREFS vrefs 0 {vref}
 XRREF vrefs vref 0 sky130_fd_pr__res_high_po W=1 L=56
-XRREF2 vrefs vref2 0 sky130_fd_pr__res_high_po W=1 L=56
 
 * --- the circuit
 XNOLOAD vin 0 vout0 vref en clk rst_n rdy0 ldo
-XLOADED vin 0 vout20 vref2 en clk rst_n rdy20 ldo
 
-* --- output capacitor and load
+* --- output capacitor
 XCL1 vout0 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
-XCL2 vout20 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
-ILREF vdig nref 200u
-XLD nref nref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLM vout20 nref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100
 
 * --- run and measure
 .control
@@ -35,12 +29,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5n 12u
-wrdata wakeload.dat v(vout0) v(vout20) v(rdy0) v(rdy20)
+wrdata wakeload.dat v(vout0) v(rdy0)
 meas tran m_rdy0 when v(rdy0)=0.9 rise=1
-meas tran m_rdy20 when v(rdy20)=0.9 rise=1
 let r0 = m_rdy0 * 1e6
-let r20 = m_rdy20 * 1e6
 echo "t_rdy0_us = $&r0"
-echo "t_rdy20_us = $&r20"
 .endc
 .end

@@ -207,14 +207,13 @@ Each design failure met on the way, with its cause and its fix, in the order met
     sta::worst_slack_cmd returns seconds. It reads worst_slack -max and -min instead, which return ns. An earlier
     version called sta::endpoint_violation_count before the timing graph existed, and OpenROAD stopped with
     signal 11; that call was removed.
-38. **Hold at the fast corner.** With 0.25 ns of clock uncertainty and the 5% derate, the flow added six
-    dlygate4sd3_1 hold buffers and left 0.099 ns of hold slack at ff_100C_1v95 (flow bench, first run). The worst
-    setup slack at both corners is the 20 ns bound on the asynchronous EN into the ICG's GATE pin.
-39. **The flow's netlist in the macro.** The final netlist holds 341 instances. The converter keeps 68 cells and
-    drops 242 fill and 30 tap cells, which have no transistors between the rails that a bench would see, and one
-    clkbuf_1 that the clock-tree builder adds as a load with its output unconnected (only its leakage is left out).
-    The shutdown bench read 0.321 uA at tt on the flow's netlist, against 0.321 uA on the synthesised one.
-
+38. **Hold at the fast corner.** With 0.25 ns of clock uncertainty for hold as well as setup and the 5% derate,
+    the flow's first netlist carried six dlygate4sd3_1 hold buffers and a clock tree of three clkbuf_8 on GCLK,
+    and left 0.099 ns of hold slack at ff_100C_1v95 (flow bench). See note 50 for what replaced it.
+39. **The flow's netlist in the macro.** The converter keeps the logic cells and drops the fill and tap cells,
+    which hold no devices between the rails that a bench would see. The first flow netlist also had one clkbuf_1
+    that the clock-tree builder adds as a load with its output unconnected, dropped too (only its leakage is left
+    out). The shutdown bench read 0.321 uA at tt on that netlist, against 0.321 uA on the synthesised one.
 ## Behavioural model
 
 Figures here are from `signoff sim signoff/ldo.toml model` at the corner named, with the amplifier extracted.
@@ -244,3 +243,16 @@ Figures here are from `signoff sim signoff/ldo.toml model` at the corner named, 
 49. **Fits at their limits.** The detector fits end at the edge of their grid (f_v0 and r_v0 at -0.3 V), so both
     detector currents are plain exponentials, the X2 capacitance fits below zero and is held at 1 fF, and one
     knee width serves VG's top and bottom limits. The model meets its row at tt with these, so they stand.
+
+## CI time
+
+50. **The flow's netlist doubled the macro benches' time.** That first flow netlist came from the flow's own
+    synthesis, with a clock tree and hold buffers: 68 cells against 51, and in a CI run of it the macro benches
+    took 1.7 to 2.3 times as long (iq 500 s against 222 s, func 949 to 1057 s against about 560 s), which put the
+    whole run near 45 minutes. The flow now places and routes the project's own gate netlist (SYNTH_NETLIST_FILES),
+    builds no tree (the ICG drives its 13 flops, as in synthesis), uses 0.05 ns of hold uncertainty, and checks no
+    hold at the outputs, whose analog loads sample nothing. It adds two input buffers and three placement buffers
+    (56 cells), and the hold slack at ff_100C_1v95 is 0.235 ns (flow bench). The wake bench at tt took 221 s on it
+    against 307 s on the first flow netlist, run alone. The wakeload bench was also split in two (wakeload and
+    wakefull, one macro each), so that no single run sets the length of CI: each took about 4 minutes at tt
+    against 10 minutes for the pair.
