@@ -16,8 +16,8 @@ schematic, before and after each mend; the figures at every corner are those of 
    ``vin_step_full``, every corner.
 
 2. **A loaded wake that could stick low after the detectors' release.** Held for the plan as a gap: no bench woke
-   the macro into a load, and the wake row uses 1 mA. The ``wakeload`` bench wakes two macros together, one
-   unloaded and one drawing 20 mA, at every corner, and judges each one's settled error after READY (rows
+   the macro into a load, and the wake row uses 1 mA. The ``wakeload`` and ``wakefull`` benches wake the macro
+   unloaded and drawing 20 mA, at every corner, and judges each one's settled error after READY (rows
    ``wake_no_load`` and ``wake_full_load``). The circuit did not stick: within 8 mV at every corner, since the
    hold lasts to READY, 4 us after EN, past the slowest of these wakes.
 

@@ -9,6 +9,11 @@ import tomllib
 
 CORNERS = ("tt", "slow", "fast")
 
+# benches whose figures come from no transistor netlist of their own
+KINDS = {"model": "model, fitted from blocks with ldo_ea extracted",
+         "rtl": "Icarus, RTL and gate netlist",
+         "flow": "routed netlist of the stock flow"}
+
 
 def limits():
     rows = {}
@@ -79,9 +84,12 @@ def main():
             worst = max(vals) if "max" in spec else min(vals)
             source.update(n for _, _, n in got)
             cells.append(f"{worst:.4g}" + (f" ({len(vals)} samples)" if len(vals) > 1 else ""))
-        drawn = extracted(a.run, spec["figure"].split(".")[0]) if source else set()
+        bench = spec["figure"].split(".")[0]
+        drawn = extracted(a.run, bench) if source else set()
         if drawn:
             source = {f"{n}, {' '.join(sorted(drawn))} extracted" for n in source}
+        if source and bench in KINDS:
+            source = {KINDS[bench]}
         item = items.get(name, {})
         status = item.get("status", "not run")
         if spec.get("stretch"):
