@@ -193,7 +193,7 @@ CI (`.ci/run`) installs what it uses (make from Debian, numpy, pytest and gdstk 
 CI budget (design review R9), from that run's log and run folders: `.ci/run` took 1408 s (23.5 min) on 8 cores,
 of which `make test` 1403 s: the stock flow 69 s on two cores, pytest 26 s, the spec check of `signoff/ldo.toml`
 956 s, its planted faults 327 s, and `signoff/ldo_ea.toml` (DRC, LVS, extraction, three loop runs) under a minute.
-The spec check makes 86 runs (ngspice decks and command benches , one thread each, 8 at a time); timed from their run folders
+The spec check makes 86 runs (ngspice decks and command benches, one thread each, 8 at a time); timed from their run folders
 they add up to about 126 run-minutes. The macro benches with the sequencer on the kit cells' transistors are most of
 it: startup 3 x 11.7 min, func 3 x 9.2 min, wakeload and wakefull 3 x 3.3 min each, wake 3 x 3.1 min, shutdown 5.7
 min, iq 4.2 min; the model bench takes 3 x 2.9 min. A first netlist from the flow's own synthesis, with a clock tree
