@@ -197,4 +197,7 @@ The spec check makes 86 runs (ngspice decks and command benches, one thread each
 they add up to about 126 run-minutes. The macro benches with the sequencer on the kit cells' transistors are most of
 it: startup 3 x 11.7 min, func 3 x 9.2 min, wakeload and wakefull 3 x 3.3 min each, wake 3 x 3.1 min, shutdown 5.7
 min, iq 4.2 min; the model bench takes 3 x 2.9 min. A first netlist from the flow's own synthesis, with a clock tree
-and hold buffers, made these benches 1.7 to 2.3 times as long (design notes, "CI time").
+and hold buffers, made these benches 1.7 to 2.3 times as long (design notes, "CI time"). A second `.ci/run` on a clean
+clone of commit 7120d3d (the same circuits, benches and configurations) gave the same figures in every row and took
+1782 s (29.7 min): the spec check 1229 s and the faults 419 s. The cause of that spread was not traced, so the
+budget stands near the 30-minute aim.
