@@ -29,11 +29,11 @@ alter iqp acmag = 0
 alter iqn acmag = 1
 ac dec 20 10 1g
 
-* take T = H/(1 - H) from the follower gain H
-let hp = ac1.v(hqp)/ac1.v(vqp)
-let hn = ac2.v(hqn)/ac2.v(vqn)
-let tp = hp/(1 - hp)
-let tn = hn/(1 - hn)
-wrdata holdloop.dat tp tn
+* keep each follower's input and output, from its own run
+let vhqp = ac1.v(hqp)
+let vvqp = ac1.v(vqp)
+let vhqn = v(hqn)
+let vvqn = v(vqn)
+wrdata holdloop.dat vhqp vvqp vhqn vvqn
 .endc
 .end

@@ -1,4 +1,4 @@
-loop: broken-loop phase margin at 0.1 mA and 20 mA, loop broken between the pass drain and VOUT
+loop: broken-loop gain from 0.1 to 20 mA, loop broken between the pass drain and VOUT
 .option num_threads=1 gmin=1e-15
 VIN vin 0 {vdd}
 VREFS vrefs 0 {vref}
@@ -29,45 +29,34 @@ ILOAD2 vout2 0 100u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* 0.1 mA: plots ac1 (voltage injection) and ac2 (current injection)
-alter iload dc = 100u
-alter iload2 dc = 100u
-alter vprb acmag = 1
-alter vprb2 acmag = 1
-ac dec 20 10 1g
-alter vprb acmag = 0
-alter vprb2 acmag = 0
-alter iprb acmag = 1
-alter iprb2 acmag = 1
-ac dec 20 10 1g
-* 20 mA: plots ac3 and ac4
-alter iload dc = 20m
-alter iload2 dc = 20m
-alter vprb acmag = 1
-alter vprb2 acmag = 1
-alter iprb acmag = 0
-alter iprb2 acmag = 0
-ac dec 20 10 1g
-alter vprb acmag = 0
-alter vprb2 acmag = 0
-alter iprb acmag = 1
-alter iprb2 acmag = 1
-ac dec 20 10 1g
-* combine the two injections (Middlebrook): T = (Tv Ti - 1)/(Tv + Ti + 2)
-setplot ac4
-let tvl = -ac1.v(pd)/ac1.v(vout)
-let til = -(1-ac2.i(vprb))/ac2.i(vprb)
-let tl = (tvl*til-1)/(tvl+til+2)
-let tvlq = -ac1.v(pd2)/ac1.v(vout2)
-let tilq = -(1-ac2.i(vprb2))/ac2.i(vprb2)
-let tlq = (tvlq*tilq-1)/(tvlq+tilq+2)
-let tvf = -ac3.v(pd)/ac3.v(vout)
-let tif = -(1-ac4.i(vprb))/ac4.i(vprb)
-let tf = (tvf*tif-1)/(tvf+tif+2)
-let tvfq = -ac3.v(pd2)/ac3.v(vout2)
-let tifq = -(1-ac4.i(vprb2))/ac4.i(vprb2)
-let tfq = (tvfq*tifq-1)/(tvfq+tifq+2)
-wrdata loop_light.dat tl tlq
-wrdata loop_full.dat tf tfq
+
+* inject at each load, voltage then current
+* The voltages are copied from the voltage-injection plot into the current-injection plot, to write one file a
+* load. scripts/measure.py combines the six vectors into T.
+foreach load 100u 300u 1m 3m 10m 20m
+  alter iload dc = $load
+  alter iload2 dc = $load
+
+  alter vprb acmag = 1
+  alter vprb2 acmag = 1
+  alter iprb acmag = 0
+  alter iprb2 acmag = 0
+  ac dec 20 10 1g
+  set vplot = $curplot
+
+  alter vprb acmag = 0
+  alter vprb2 acmag = 0
+  alter iprb acmag = 1
+  alter iprb2 acmag = 1
+  ac dec 20 10 1g
+
+  let vpd = {$vplot}.v(pd)
+  let vvout = {$vplot}.v(vout)
+  let ivprb = i(vprb)
+  let vpd2 = {$vplot}.v(pd2)
+  let vvout2 = {$vplot}.v(vout2)
+  let ivprb2 = i(vprb2)
+  wrdata loop_{$load}.dat vpd vvout ivprb vpd2 vvout2 ivprb2
+end
 .endc
 .end

@@ -24,24 +24,15 @@ IZ2 0 vout2 dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* scale Zout by f, flat for a bare capacitance, so its peak is the resonance's own
 
 * sweep at 0.1 mA
 ac dec 20 100 1g
-let zl = v(vout)
-let zlq = v(vout2)
-let rl = zl*frequency
-let rlq = zlq*frequency
-wrdata zout_light.dat zl zlq rl rlq
+wrdata zout_light.dat v(vout) v(vout2)
 
 * sweep at 20 mA
 alter iload dc = 20m
 alter iload2 dc = 20m
 ac dec 20 100 1g
-let zf = v(vout)
-let zfq = v(vout2)
-let rf = zf*frequency
-let rfq = zfq*frequency
-wrdata zout_full.dat zf zfq rf rfq
+wrdata zout_full.dat v(vout) v(vout2)
 .endc
 .end

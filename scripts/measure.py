@@ -199,16 +199,27 @@ def loop_response(f, lg):
 
 
 def phase_margin(f, lg):
-    """Phase margin, deg: 180 + phase of the loop gain (return ratio) LG, unwrapped from the
-    lowest frequency, at each frequency where |LG| crosses 1 (log |LG| against log f, linear
-    between the bracketing points; the phase linear in log f there). The smallest over all
-    crossings. LG at the lowest frequency must exceed 1 and be positive real (|phase| < 90)."""
-    lm, phase = loop_response(f, lg)
+    """Phase margin, deg: 180 minus the magnitude of the principal phase of the loop gain
+    (return ratio) LG, in (-180, 180], at each frequency where |LG| crosses 1 (log |LG| against
+    log f, linear between the bracketing points; the phase linear in log f there, from the
+    first point by the principal step to the second). The smallest over all crossings. LG at
+    the lowest frequency must exceed 1 and be positive real (|phase| < 90)."""
+    lm, _ = loop_response(f, lg)
     cross = np.nonzero((lm[:-1] > 0) != (lm[1:] > 0))[0]
     if not cross.size:
         raise MeasureError(f"|LG| never falls below 1 up to {f[-1]:g}")
     x = lm[cross] / (lm[cross] - lm[cross + 1])
-    return np.min(180 + phase[cross] + x * (phase[cross + 1] - phase[cross]))
+    phase = np.angle(lg[cross]) + x * np.angle(lg[cross + 1] / lg[cross])
+    principal = np.pi - np.mod(np.pi - phase, 2 * np.pi)
+    return np.min(180 - np.abs(np.degrees(principal)))
+
+
+def nearest_approach(f, lg):
+    """Nearest approach of the loop gain LG to -1: the least |1 + LG| over the sweep. The
+    smallest over all files."""
+    if not (f[0] > 0 and np.all(np.diff(f) > 0)):
+        raise MeasureError("frequency is not positive and increasing")
+    return np.abs(1 + lg).min()
 
 
 def phase_crossing(f, lg):
@@ -265,18 +276,50 @@ def hf_peak(f, lg):
     return 20 / math.log(10) * lm[first:].max()
 
 
-def peaking(f, z, f_ref):
+def peaking(f, z, f_ref, times_freq=False):
     """Peaking, dB: the largest 20 log10 |Z| over the sweep minus 20 log10 |Z| at F (linear
-    in log f between the bracketing points). Z is complex. The largest over all files."""
+    in log f between the bracketing points). Z is complex; with --times-freq, |Z| f is taken
+    in place of |Z|, which is flat for a bare capacitance. The largest over all files."""
     if not (f[0] > 0 and np.all(np.diff(f) > 0)):
         raise MeasureError("frequency is not positive and increasing")
     if not f[0] <= f_ref <= f[-1]:
         raise MeasureError(f"reference frequency {f_ref:g} is outside the sweep {f[0]:g}..{f[-1]:g}")
-    mag = np.abs(z)
+    mag = np.abs(z) * f if times_freq else np.abs(z)
     if np.any(mag == 0):
         raise MeasureError("|Z| is zero at some frequency")
     db = 20 * np.log10(mag)
     return db.max() - np.interp(math.log(f_ref), np.log(f), db)
+
+
+def rejection(f, v_out, v_in, f_at=None):
+    """Rejection, dB: -20 log10 |OUT/IN| at F (linear in log f between the bracketing points);
+    without F, its least value over the sweep. The smallest over all files."""
+    if not (f[0] > 0 and np.all(np.diff(f) > 0)):
+        raise MeasureError("frequency is not positive and increasing")
+    if np.any(v_in == 0) or np.any(v_out == 0):
+        raise MeasureError("OUT or IN is zero at some frequency")
+    db = -20 * np.log10(np.abs(v_out / v_in))
+    if f_at is None:
+        return db.min()
+    if not f[0] <= f_at <= f[-1]:
+        raise MeasureError(f"frequency {f_at:g} is outside the sweep {f[0]:g}..{f[-1]:g}")
+    return np.interp(math.log(f_at), np.log(f), db)
+
+
+def middlebrook(v_drain, v_return, i_probe):
+    """Return ratio from a double injection at one break, the probe a voltage source from the
+    driving node D to the returning node R and a 1 A current source into D, each run alone:
+    Tv = -v(D)/v(R) under the voltage, Ti = (1 - i)/i under the current, i being the probe
+    source's current from D to R; T = (Tv Ti - 1)/(Tv + Ti + 2)."""
+    tv = -v_drain / v_return
+    ti = (1 - i_probe) / i_probe
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def follower_loop(v_out, v_in):
+    """Loop gain of a unity-gain follower from its closed-loop gain H = OUT/IN: T = H/(1 - H)."""
+    h = v_out / v_in
+    return h / (1 - h)
 
 
 def settling(t, v, t_edge, t_a, t_b, band):
@@ -335,13 +378,25 @@ def measure(args, table):
         return rebound(table.need_scale("time"), table.vector(args.col), args.ref, args.window, args.final)
     f = table.need_scale("frequency")
     if args.cmd == "peaking":
-        return peaking(f, table.vector(args.col, complex_wanted=True), args.ref_freq)
-    loop = {"pm": phase_margin, "gm": gain_margin, "hfpeak": hf_peak}[args.cmd]
-    return loop(f, table.vector(args.col, complex_wanted=True))
+        return peaking(f, table.vector(args.col, complex_wanted=True), args.ref_freq, args.times_freq)
+    if args.cmd == "psrr":
+        v_out, v_in = (table.vector(c, complex_wanted=True) for c in (args.out_col, args.in_col))
+        return rejection(f, v_out, v_in, args.at)
+    loop = {"pm": phase_margin, "gm": gain_margin, "hfpeak": hf_peak, "near": nearest_approach}[args.cmd]
+    return loop(f, loop_gain(args, table))
+
+
+def loop_gain(args, table):
+    """The loop gain a loop command reads: a column of its own, or combined from raw vectors."""
+    if args.col:
+        return table.vector(args.col, complex_wanted=True)
+    if args.inject:
+        return middlebrook(*(table.vector(c, complex_wanted=True) for c in args.inject))
+    return follower_loop(*(table.vector(c, complex_wanted=True) for c in args.follower))
 
 
 # The worst of several files: the smallest margin, the largest peak.
-WORST = {"pm": min, "gm": min, "hfpeak": max, "peaking": max}
+WORST = {"pm": min, "gm": min, "hfpeak": max, "near": min, "peaking": max, "psrr": min}
 
 
 def run(args):
@@ -408,14 +463,22 @@ def parser():
                    help="in scale units (seconds in a transient); repeat; none: all rows")
     s.add_argument("--name", default="reg_err_mv")
 
-    for name, function, sep, worst in (("pm", phase_margin, ",", "the smallest margin"),
-                                       ("gm", gain_margin, ":", "the smallest margin"),
-                                       ("hfpeak", hf_peak, ":", "the largest peak")):
+    for name, function, sep, worst, unit in (("pm", phase_margin, ",", "the smallest margin", "deg"),
+                                             ("gm", gain_margin, ":", "the smallest margin", "db"),
+                                             ("hfpeak", hf_peak, ":", "the largest peak", "db"),
+                                             ("near", nearest_approach, ":", "the nearest", "")):
         s = sub.add_parser(name, help=function.__doc__.split(sep)[0], description=function.__doc__)
         s.add_argument("file", nargs="+", metavar="FILE",
                        help=f"wrdata AC files (or under $SIGNOFF_DIR); {worst} of all")
-        s.add_argument("--col", required=True, help="complex loop-gain vector (two columns of that name)")
-        s.add_argument("--name", default=f"{name}_{'deg' if name == 'pm' else 'db'}")
+        source = s.add_mutually_exclusive_group(required=True)
+        source.add_argument("--col", help="complex loop-gain vector (two columns of that name)")
+        source.add_argument("--inject", nargs=3, metavar=("VD", "VR", "I"),
+                            help="complex vectors of a double injection: v(D) and v(R) under the voltage, the "
+                                 "probe current under the current; T = (Tv Ti - 1)/(Tv + Ti + 2), "
+                                 "Tv = -VD/VR, Ti = (1 - I)/I")
+        source.add_argument("--follower", nargs=2, metavar=("OUT", "IN"),
+                            help="complex output and input of a unity-gain follower; T = H/(1 - H), H = OUT/IN")
+        s.add_argument("--name", default=f"{name}_{unit}" if unit else name)
 
     s = waveform_command(sub, "settle", settling)
     s.add_argument("--edge-end", type=num, required=True, metavar="T_E",
@@ -438,7 +501,18 @@ def parser():
                    help="wrdata AC files (or under $SIGNOFF_DIR); the largest peaking of all")
     s.add_argument("--col", required=True, help="complex vector (two columns of that name)")
     s.add_argument("--ref-freq", type=num, required=True, metavar="F", help="hertz; within the sweep")
+    s.add_argument("--times-freq", action="store_true", help="take |Z| f in place of |Z|")
     s.add_argument("--name", default="peaking_db")
+
+    s = sub.add_parser("psrr", help=rejection.__doc__.split(":")[0], description=rejection.__doc__)
+    s.add_argument("file", nargs="+", metavar="FILE",
+                   help="wrdata AC files (or under $SIGNOFF_DIR); the smallest rejection of all")
+    s.add_argument("--out-col", required=True, metavar="OUT", help="complex output vector")
+    s.add_argument("--in-col", required=True, metavar="IN", help="complex input vector")
+    spot = s.add_mutually_exclusive_group(required=True)
+    spot.add_argument("--at", type=num, metavar="F", help="hertz; within the sweep")
+    spot.add_argument("--worst", action="store_true", help="the least rejection over the sweep")
+    s.add_argument("--name", default="psrr_db")
     return p
 
 

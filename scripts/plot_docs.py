@@ -12,6 +12,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import middlebrook  # noqa: E402
+
 
 LABEL = None
 NETLISTS = "schematic"
@@ -72,10 +75,10 @@ def load(run, out):
 
 def loop(run, out):
     fig, (am, ap) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    for fname, col, label in (("loop_light.dat", "tl", "0.1 mA"), ("loop_full.dat", "tf", "20 mA")):
+    for fname, label in (("loop_100u.dat", "0.1 mA"), ("loop_20m.dat", "20 mA")):
         names, d = read(os.path.join(run, "loop", "tt", fname))
         f = d[:, 0]
-        lg = column(names, d, col)
+        lg = middlebrook(*(column(names, d, c) for c in ("vpd", "vvout", "ivprb")))
         am.semilogx(f, 20 * np.log10(np.abs(lg)), label=label)
         ap.semilogx(f, np.degrees(np.unwrap(np.angle(lg))), label=label)
     am.axhline(0, color="k", lw=0.5)
@@ -95,7 +98,8 @@ def psrr(run, out):
     fig, ax = plt.subplots(figsize=(7, 3.5))
     for corner in CORNERS:
         names, d = read(os.path.join(run, "psrr", corner, "psrr.dat"))
-        ax.semilogx(d[:, 0], -column(names, d, "vdb(vout)"), lw=1, label=corner)
+        gain = column(names, d, "v(vout)") / column(names, d, "v(vin)")
+        ax.semilogx(d[:, 0], -20 * np.log10(np.abs(gain)), lw=1, label=corner)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("PSRR (dB)")
     ax.set_title("rejection of VIN ripple at VOUT, 20 mA, 100 pF", fontsize=9)

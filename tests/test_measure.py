@@ -19,6 +19,9 @@ C = "tests/cases/"
 _spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
 mc = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(mc)
+_spec = importlib.util.spec_from_file_location("measure", SCRIPT)
+measure = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(measure)
 
 
 def run(*args, cwd=ROOT, signoff_dir=None):
@@ -194,8 +197,14 @@ def gain_phase(f, a0, poles, zeros):
     return mag, phase
 
 
-def exact_margins(case):
-    """180 + phase at every unity crossing, each crossing found by bisection on log |LG|."""
+def principal_margin(phase):
+    """180 minus the magnitude of a phase in degrees taken into (-180, 180]."""
+    return 180 - abs(180 - (180 - phase) % 360)
+
+
+def exact_margins(case, principal=True):
+    """The margin at every unity crossing, each crossing found by bisection on log |LG|: from the
+    principal phase, or 180 + the unwrapped phase."""
     f = np.logspace(2, 10, 20001)
     above = gain_phase(f, **case)[0] > 1
     margins = []
@@ -207,7 +216,8 @@ def exact_margins(case):
                 lo = mid
             else:
                 hi = mid
-        margins.append(180 + float(gain_phase(np.exp(lo), **case)[1]))
+        phase = float(gain_phase(np.exp(lo), **case)[1])
+        margins.append(principal_margin(phase) if principal else 180 + phase)
     return margins
 
 
@@ -229,10 +239,18 @@ def test_pm_two_poles():
     assert exact_margins(mc.LG_2POLE) == pytest.approx([exact], abs=1e-6)   # the bisection agrees
 
 
-def test_pm_past_minus_180_is_negative():
+def test_pm_past_minus_180_is_the_principal_value():
+    # The phase is -203 deg at the crossover, 157 deg as a principal value: the margin reads 23 deg, not -23.
+    (unwrapped,) = exact_margins(mc.LG_3POLE, principal=False)
     (exact,) = exact_margins(mc.LG_3POLE)
-    assert exact < -10
+    assert unwrapped < -10 and exact == pytest.approx(-unwrapped, abs=1e-9)
     assert figure("pm", C + "lg_3pole.txt", "--col", "lg") == pytest.approx(exact, abs=0.2)
+
+
+def test_pm_of_a_mirrored_phase_is_the_same():
+    # The conjugate loop gain climbs to +128 deg where the original falls to -128.
+    got = figure("pm", C + "lg_2pole.txt", "--col", "lg")
+    assert figure("pm", C + "lg_mirrored.txt", "--col", "lg") == pytest.approx(got, abs=1e-6)
 
 
 @pytest.mark.parametrize("col, worst_at", [("lg_a", 0), ("lg_b", -1)])
@@ -407,6 +425,226 @@ def test_ac_figures_fail_on_a_real_column_or_a_transient(command):
     extra = ["--ref-freq", "1k"] if command == "peaking" else []
     assert "not complex" in fails(command, C + "lg_1pole.txt", "--col", "mag(lg)", *extra)
     assert "not 'frequency'" in fails(command, C + "step.txt", "--col", "v(out)", *extra)
+
+
+# --- loop gains from raw vectors: double injection and followers ------------------------------
+
+MB = {"below": ("mb_one_pole.txt", "", mc.MB_BELOW), "above": ("mb_one_pole.txt", "2", mc.MB_ABOVE),
+      "two_pole": ("mb_two_pole.txt", "", mc.MB_TWO_POLE), "two_pole_b": ("mb_two_pole.txt", "2", mc.MB_TWO_POLE_B)}
+INJECT = ("vpd", "vvout", "ivprb")
+
+
+def read(path, *names):
+    table = measure.Table(str(path))
+    return table.scale, [table.vector(n, complex_wanted=True) for n in names]
+
+
+def within(got, exact, db=0.1, deg=1.0):
+    """Whether got follows exact within db in magnitude and deg in phase at every point."""
+    ratio = got / exact
+    return (np.max(np.abs(20 * np.log10(np.abs(ratio)))) < db
+            and np.max(np.abs(np.degrees(np.angle(ratio)))) < deg)
+
+
+def above_rounding(exact):
+    """Where |T| is above -100 dB. Below that, T is lost in the rounding of eight digits, because Tv Ti is then
+    within a part in 1e5 of 1."""
+    return np.abs(exact) > 1e-5
+
+
+def sign_slips(v_drain, v_return, i_probe):
+    """T with the sign of either injection's ratio turned."""
+    tv, ti = -v_drain / v_return, (1 - i_probe) / i_probe
+    return [(a * b - 1) / (a + b + 2) for a, b in ((-tv, ti), (tv, -ti))]
+
+
+def exact_pm_of(loop, f_low=10.0):
+    """The principal margin at each unity crossing of the closed form loop(f), by bisection."""
+    f = np.logspace(math.log10(f_low), 10, 40001)
+    above = np.abs(loop(f)) > 1
+    margins = []
+    for i in np.nonzero(above[:-1] != above[1:])[0]:
+        f_cross = bisect(lambda x: (abs(loop(np.array([x]))[0]) > 1) == above[i], f[i], f[i + 1])
+        margins.append(principal_margin(math.degrees(np.angle(loop(np.array([f_cross]))[0]))))
+    return margins
+
+
+def closed(function, **case):
+    return lambda f: function(f, **case)
+
+
+@pytest.mark.parametrize("key", list(MB))
+def test_double_injection_gives_the_true_return_ratio(key):
+    name, suffix, case = MB[key]
+    print(f"double injection on {key}: T against gm Zd Zl / (Zd + Zl)")
+    f, vectors = read(CASES / name, *(n + suffix for n in INJECT))
+    exact = mc.true_loop(f, **case)
+    shown = above_rounding(exact)
+    assert within(measure.middlebrook(*vectors)[shown], exact[shown])
+    for slipped in sign_slips(*vectors):
+        assert not within(slipped[shown], exact[shown])
+
+
+def test_the_one_pole_cases_put_the_load_on_either_side_of_the_driver():
+    assert mc.MB_BELOW["r_load"] < mc.MB_BELOW["r_drive"] and mc.MB_ABOVE["r_load"] > mc.MB_ABOVE["r_drive"]
+
+
+@pytest.mark.parametrize("key", list(MB))
+def test_pm_from_a_double_injection(key):
+    name, suffix, case = MB[key]
+    (exact,) = exact_pm_of(closed(mc.true_loop, **case))
+    got = figure("pm", C + name, "--inject", *(n + suffix for n in INJECT))
+    print(f"pm on {key}: {got:.3f} deg, closed form {exact:.3f}")
+    assert got == pytest.approx(exact, abs=0.1)
+
+
+@pytest.mark.parametrize("files", [["mb_one_pole.txt", "mb_two_pole.txt"], ["mb_two_pole.txt", "mb_one_pole.txt"]])
+def test_pm_from_injections_worst_of_several_files_in_either_order(files):
+    one, two = (exact_pm_of(closed(mc.true_loop, **c))[0] for c in (mc.MB_BELOW, mc.MB_TWO_POLE))
+    assert one - two > 10
+    got = figure("pm", *[C + f for f in files], "--inject", *INJECT, "--name", "pm_min_deg")
+    assert got == pytest.approx(two, abs=0.1)
+
+
+def test_gm_and_hfpeak_from_a_double_injection():
+    f, vectors = read(CASES / "mb_two_pole.txt", *(n + "2" for n in INJECT))
+    exact = mc.true_loop(f, **mc.MB_TWO_POLE_B)
+    got = figures("gm", C + "mb_two_pole.txt", "--inject", *(n + "2" for n in INJECT), "+",
+                  "hfpeak", C + "mb_two_pole.txt", "--inject", *(n + "2" for n in INJECT))
+    assert got["gm_db"] == pytest.approx(measure.gain_margin(f, exact), abs=0.1)
+    assert got["hfpeak_db"] == pytest.approx(measure.hf_peak(f, exact), abs=0.1)
+
+
+@pytest.mark.parametrize("key", ["below", "two_pole_b"])
+def test_near_is_the_least_distance_to_minus_one(key):
+    name, suffix, case = MB[key]
+    f = np.logspace(2, 10, 8 * 20 + 1)
+    exact = np.abs(1 + mc.true_loop(f, **case)).min()
+    got = figure("near", C + name, "--inject", *(n + suffix for n in INJECT))
+    print(f"near on {key}: {got:.5f}, closed form {exact:.5f}")
+    assert got == pytest.approx(exact, abs=1e-4)
+
+
+@pytest.mark.parametrize("files", [["mb_one_pole.txt", "mb_two_pole.txt"], ["mb_two_pole.txt", "mb_one_pole.txt"]])
+def test_near_worst_of_several_files_in_either_order(files):
+    f = np.logspace(2, 10, 8 * 20 + 1)
+    one, two = (np.abs(1 + mc.true_loop(f, **c)).min() for c in (mc.MB_ABOVE, mc.MB_TWO_POLE_B))
+    assert one - two > 0.1
+    got = figure("near", *[C + f for f in files], "--inject", *(n + "2" for n in INJECT))
+    assert got == pytest.approx(two, abs=1e-4)
+
+
+@pytest.mark.parametrize("command", ["pm", "gm", "hfpeak", "near"])
+def test_injection_figures_fail_on_a_broken_file_or_column(command):
+    figure(command, C + "mb_one_pole.txt", "--inject", *INJECT)             # the intact file measures
+    assert "truncated" in fails(command, C + "mb_truncated.txt", "--inject", *INJECT)
+    assert "truncated" in fails(command, C + "mb_one_pole.txt", C + "mb_truncated.txt", "--inject", *INJECT)
+    assert "no column 'ivprb3'" in fails(command, C + "mb_one_pole.txt", "--inject", "vpd", "vvout", "ivprb3")
+    assert "no such file" in fails(command, C + "missing.txt", "--inject", *INJECT)
+
+
+@pytest.mark.parametrize("args", [
+    ["--inject", "vpd", "vvout"],
+    ["--inject", *INJECT, "--col", "vpd"],
+    ["--follower", "vpd", "vvout", "--inject", *INJECT],
+    [],
+])
+def test_loop_commands_take_exactly_one_source(args):
+    fails("pm", C + "mb_one_pole.txt", *args)
+
+
+FOLLOWERS = {"p": ("vhqp", "vvqp", mc.FOLLOW_P), "n": ("vhqn", "vvqn", mc.FOLLOW_N)}
+
+
+@pytest.mark.parametrize("key", list(FOLLOWERS))
+def test_follower_loop_gain_is_the_open_loop_gain(key):
+    out, into, case = FOLLOWERS[key]
+    print(f"follower {key}: H/(1 - H) against A")
+    f, (v_out, v_in) = read(CASES / "follower.txt", out, into)
+    assert within(measure.follower_loop(v_out, v_in), mc.loop_gain(f, **case))
+    (exact,) = exact_pm_of(closed(mc.loop_gain, **case), f_low=100.0)
+    assert figure("pm", C + "follower.txt", "--follower", out, into) == pytest.approx(exact, abs=0.1)
+
+
+def test_follower_worst_of_two_in_either_order(tmp_path):
+    # The second file holds the same followers under each other's names.
+    f, vectors = read(CASES / "follower.txt", "vhqn", "vvqn", "vhqp", "vvqp")
+    names = ["frequency"]
+    columns = [f]
+    for name, v in zip(("vhqp", "vvqp", "vhqn", "vvqn"), vectors):
+        names += [name, name]
+        columns += [v.real, v.imag]
+    mc.wrdata(tmp_path / "swapped.txt", names, columns)
+    p_margin, n_margin = (exact_pm_of(closed(mc.loop_gain, **c), f_low=100.0)[0] for c in (mc.FOLLOW_P, mc.FOLLOW_N))
+    assert p_margin - n_margin > 10
+    for files in ([C + "follower.txt", tmp_path / "swapped.txt"], [tmp_path / "swapped.txt", C + "follower.txt"]):
+        assert figure("pm", *files, "--follower", "vhqp", "vvqp") == pytest.approx(n_margin, abs=0.1)
+
+
+# --- output impedance scaled by frequency, rejection of the input ------------------------------
+
+def db(x):
+    return 20 * np.log10(np.abs(x))
+
+
+@pytest.mark.parametrize("f_ref", [1e9, 3.3e7])
+def test_peaking_times_freq_on_an_rc(f_ref):
+    z = mc.parallel_rc(AC_GRID, **mc.RC_LIGHT)
+    exact = db(z * AC_GRID).max() - db(mc.parallel_rc(f_ref, **mc.RC_LIGHT) * f_ref)
+    plain = db(z).max() - db(mc.parallel_rc(f_ref, **mc.RC_LIGHT))
+    assert abs(exact - plain) > 10
+    got = figures("peaking", C + "z_rc.txt", "--col", "v(vout)", "--times-freq", "--ref-freq", f_ref, "+",
+                  "peaking", C + "z_rc.txt", "--col", "v(vout)", "--ref-freq", f_ref, "--name", "plain_db")
+    assert got["peaking_db"] == pytest.approx(exact, abs=0.02)
+    assert got["plain_db"] == pytest.approx(plain, abs=0.02)
+
+
+def test_peaking_times_freq_fails_on_a_broken_file():
+    assert "truncated" in fails("peaking", C + "lg_truncated.txt", "--col", "lg", "--times-freq", "--ref-freq", "1g")
+
+
+def exact_psrr(case, f):
+    out, into = mc.divider(np.atleast_1d(f), **case)
+    return -db(out / into)
+
+
+@pytest.mark.parametrize("f_at", ["1k", "33k", "1meg"])
+def test_psrr_at_a_spot_frequency(f_at):
+    exact = exact_psrr(mc.DIVIDER, measure.spice_number(f_at))[0]
+    got = figure("psrr", C + "divider.txt", "--out-col", "v(vout)", "--in-col", "v(vin)", "--at", f_at)
+    print(f"psrr at {f_at}: {got:.4f} dB, closed form {exact:.4f}")
+    assert got == pytest.approx(exact, abs=0.02)
+
+
+def test_psrr_worst_is_the_least_over_the_sweep():
+    exact = exact_psrr(mc.DIVIDER, AC_GRID).min()
+    assert exact == pytest.approx(-db(mc.DIVIDER["r2"] / (mc.DIVIDER["r1"] + mc.DIVIDER["r2"])), abs=0.01)
+    got = figure("psrr", C + "divider.txt", "--out-col", "v(vout)", "--in-col", "v(vin)", "--worst")
+    assert got == pytest.approx(exact, abs=1e-4)
+
+
+@pytest.mark.parametrize("files", [["divider.txt", "divider_b.txt"], ["divider_b.txt", "divider.txt"]])
+def test_psrr_worst_of_several_files_in_either_order(files):
+    low, high = (exact_psrr(c, 1e3)[0] for c in (mc.DIVIDER_B, mc.DIVIDER))
+    assert high - low > 5
+    got = figure("psrr", *[C + f for f in files], "--out-col", "v(vout)", "--in-col", "v(vin)", "--at", "1k")
+    assert got == pytest.approx(low, abs=0.02)
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--at", "10"], "outside the sweep"),
+    (["--at", "1k", "--worst"], "not allowed with"),
+    ([], "one of the arguments"),
+])
+def test_psrr_fails(args, message):
+    assert message in fails("psrr", C + "divider.txt", "--out-col", "v(vout)", "--in-col", "v(vin)", *args)
+
+
+def test_psrr_fails_on_a_missing_column_or_file():
+    assert "no column 'v(out)'" in fails("psrr", C + "divider.txt", "--out-col", "v(out)", "--in-col", "v(vin)",
+                                          "--worst")
+    assert "no such file" in fails("psrr", C + "missing.txt", "--out-col", "v(vout)", "--in-col", "v(vin)",
+                                   "--worst")
 
 
 # --- peaking: the top of |Z| above its level at a reference frequency -------------------------
@@ -664,11 +902,19 @@ def test_cases_are_as_the_generator_writes_them(tmp_path):
             assert a == b or float(a) == pytest.approx(float(b), rel=1e-7), name
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+# --- ngspice's own files ----------------------------------------------------------------------
+
+def ngspice(deck, folder):
+    """Run a deck of tests/cases in folder. A missing ngspice fails the test, because the check cannot run."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    print(f"running ngspice on {deck}")
+    shutil.copy(CASES / deck, folder)
+    subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, timeout=300, check=True)
+
+
 def test_real_ngspice_files(tmp_path):
     """wrdata's own output, read back: an RC enable response and a one-pole loop gain."""
-    shutil.copy(CASES / "rc_probe.sp", tmp_path)
-    subprocess.run(["ngspice", "-b", "rc_probe.sp"], cwd=tmp_path, capture_output=True, timeout=300, check=True)
+    ngspice("rc_probe.sp", tmp_path)
     # The generator writes the format ngspice writes, byte for byte.
     text = (tmp_path / "rc_tran.txt").read_text()
     names = text.split("\n", 1)[0].split()
@@ -681,3 +927,102 @@ def test_real_ngspice_files(tmp_path):
     tau = 1e3 * 1e-9
     assert got["t_wake_us"] == pytest.approx(tau * math.log(50) * 1e6, abs=5e-3)
     assert got["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(math.sqrt(1000 ** 2 - 1))), abs=0.02)
+
+
+def control_lines(path):
+    """A deck's let and wrdata lines, the file names left out."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "let":
+            lines.append(" ".join(words))
+        elif words and words[0] == "wrdata":
+            lines.append(" ".join(words[:1] + words[2:]))
+    return lines
+
+
+@pytest.mark.parametrize("probe, bench", [("loop_probe.sp", "loop.sp"), ("hold_probe.sp", "holdloop.sp"),
+                                          ("zout_probe.sp", "zout.sp"), ("psrr_probe.sp", "psrr.sp")])
+def test_probes_write_what_their_benches_write(probe, bench):
+    lines = control_lines(ROOT / "benches" / bench)
+    assert lines and control_lines(CASES / probe) == lines
+
+
+# The loop probe's two loops: 1 mS into 1 Meg, RL || 1 nF; the second behind a pole of 1 / (2 pi 1k 795.775p).
+PROBE_POLE = 1 / (2 * math.pi * 1e3 * 795.775e-12)
+
+
+def probe_loops(load):
+    one = dict(gm=1e-3, gm_pole=None, r_drive=1e6, c_drive=0.0, r_load=load, c_load=1e-9)
+    return {"": one, "2": dict(one, gm_pole=PROBE_POLE)}
+
+
+def test_loop_probe_through_measure(tmp_path):
+    ngspice("loop_probe.sp", tmp_path)
+    header = (tmp_path / "loop_100k.dat").read_text().split("\n", 1)[0].split()
+    assert header == ["frequency"] + [n for n in ("vpd", "vvout", "ivprb", "vpd2", "vvout2", "ivprb2") for _ in "ri"]
+    margins = {}
+    for load, tag in ((100e3, "100k"), (10e3, "10k")):
+        for suffix, case in probe_loops(load).items():
+            f, vectors = read(tmp_path / f"loop_{tag}.dat", *(n + suffix for n in INJECT))
+            exact = mc.true_loop(f, **case)
+            shown = above_rounding(exact)
+            assert within(measure.middlebrook(*vectors)[shown], exact[shown]), (tag, suffix)
+            for slipped in sign_slips(*vectors):
+                assert not within(slipped[shown], exact[shown]), (tag, suffix)
+            (margins[tag, suffix],) = exact_pm_of(closed(mc.true_loop, **case))
+    got = figures(*[x for tag in ("100k", "10k") for suffix in ("", "2") for x in
+                    ("pm", f"loop_{tag}.dat", "--inject", *(n + suffix for n in INJECT),
+                     "--name", f"pm_{tag}{suffix}", "+")][:-1], signoff_dir=tmp_path)
+    print("loop probe margins:", got)
+    for (tag, suffix), exact in margins.items():
+        assert got[f"pm_{tag}{suffix}"] == pytest.approx(exact, abs=0.1)
+
+    # the smallest over both loads, given in either order
+    worst = min(margins["100k", "2"], margins["10k", "2"])
+    assert abs(margins["100k", "2"] - margins["10k", "2"]) > 5
+    for files in (["loop_100k.dat", "loop_10k.dat"], ["loop_10k.dat", "loop_100k.dat"]):
+        got = figure("pm", *files, "--inject", "vpd2", "vvout2", "ivprb2", signoff_dir=tmp_path)
+        assert got == pytest.approx(worst, abs=0.1)
+
+
+def test_hold_probe_through_measure(tmp_path):
+    ngspice("hold_probe.sp", tmp_path)
+    loops = {"p": dict(a0=1000.0, poles=(1 / (2 * math.pi * 1e3 * 15.9155e-9),), zeros=())}
+    loops["n"] = dict(loops["p"], poles=loops["p"]["poles"] + (1 / (2 * math.pi * 1e3 * 15.9155e-12),))
+    for key, case in loops.items():
+        f, (v_out, v_in) = read(tmp_path / "holdloop.dat", f"vhq{key}", f"vvq{key}")
+        assert within(measure.follower_loop(v_out, v_in), mc.loop_gain(f, **case)), key
+        (exact,) = exact_pm_of(closed(mc.loop_gain, **case))
+        got = figure("pm", "holdloop.dat", "--follower", f"vhq{key}", f"vvq{key}", signoff_dir=tmp_path)
+        print(f"hold probe {key}: {got:.3f} deg, closed form {exact:.3f}")
+        assert got == pytest.approx(exact, abs=0.1)
+
+
+def test_zout_probe_through_measure(tmp_path):
+    ngspice("zout_probe.sp", tmp_path)
+    f = np.logspace(2, 9, 7 * 20 + 1)
+    exact = {}
+    for name, r in (("zout_light.dat", 10.0), ("zout_full.dat", 100.0)):
+        z = mc.parallel_rc(f, r, 100e-12)
+        exact[name] = (db(z * f).max() - db(mc.parallel_rc(1e7, r, 100e-12) * 1e7), db(z).max() - db(z[-1]))
+    assert abs(exact["zout_light.dat"][0] - exact["zout_full.dat"][0]) > 5
+    for files in (["zout_light.dat", "zout_full.dat"], ["zout_full.dat", "zout_light.dat"]):
+        got = figures("peaking", *files, "--col", "v(vout)", "--times-freq", "--ref-freq", "10meg", "--name", "zres",
+                      "+", "peaking", *files, "--col", "v(vout)", "--ref-freq", "1g", "--name", "zpeak",
+                      signoff_dir=tmp_path)
+        assert got["zres"] == pytest.approx(max(e[0] for e in exact.values()), abs=0.02)
+        assert got["zpeak"] == pytest.approx(max(e[1] for e in exact.values()), abs=0.02)
+
+
+def test_psrr_probe_through_measure(tmp_path):
+    ngspice("psrr_probe.sp", tmp_path)
+    case = dict(r1=9e3, r2=1e3, c=10e-9, vin=1.0)
+    got = figures("psrr", "psrr.dat", "--out-col", "v(vout)", "--in-col", "v(vin)", "--at", "1k", "--name", "p1k", "+",
+                  "psrr", "psrr.dat", "--out-col", "v(vout)", "--in-col", "v(vin)", "--at", "100k", "--name", "p100k",
+                  "+", "psrr", "psrr.dat", "--out-col", "v(vout)", "--in-col", "v(vin)", "--worst", "--name", "worst",
+                  signoff_dir=tmp_path)
+    print("psrr probe:", got)
+    assert got["p1k"] == pytest.approx(exact_psrr(case, 1e3)[0], abs=0.01)
+    assert got["p100k"] == pytest.approx(exact_psrr(case, 1e5)[0], abs=0.01)
+    assert got["worst"] == pytest.approx(exact_psrr(case, np.logspace(3, 8, 101)).min(), abs=0.01)

@@ -63,6 +63,24 @@ LG_RES = dict(a0=100.0, poles=(1e4, 1e7, 1e7), zeros=(), resonances=((1.5e7, 8.0
 Z_A = dict(a0=0.5, poles=(), zeros=(1e4,), resonances=((1e6, 2.0),))
 Z_B = dict(a0=0.5, poles=(), zeros=(1e4,), resonances=((1e6, 0.8),))
 
+# Double injection at a break between a transconductor's output D and its load R, in the loop bench's layout:
+# v(D) and v(R) under a 1 V probe voltage, the probe's current under a 1 A current into D. gm may have a pole
+# (gm_pole); the driver and the load are each a resistance, with a parallel capacitance where given.
+# The true return ratio is gm Zd Zl / (Zd + Zl).
+MB_BELOW = dict(gm=1e-3, gm_pole=None, r_drive=100e3, c_drive=0.0, r_load=10e3, c_load=1e-9)
+MB_ABOVE = dict(gm=1e-3, gm_pole=None, r_drive=10e3, c_drive=0.0, r_load=100e3, c_load=1e-9)
+MB_TWO_POLE = dict(gm=1e-3, gm_pole=1e6, r_drive=1e6, c_drive=1e-12, r_load=100e3, c_load=1e-9)
+MB_TWO_POLE_B = dict(gm=1e-3, gm_pole=2e5, r_drive=1e6, c_drive=1e-12, r_load=100e3, c_load=1e-9)
+# Unity-gain followers around an open-loop gain A (a loop gain of the form above); the input under test varies.
+FOLLOW_P = dict(a0=1000.0, poles=(1e4,), zeros=())
+FOLLOW_N = dict(a0=1000.0, poles=(1e4, 1e7), zeros=())
+FOLLOW_IN = dict(a0=2.0, poles=(1e6,), zeros=())
+# Parallel RC driven by 1 A (ohms, farads), and RC dividers from VIN (R1 in series, R2 || C to ground).
+RC_LIGHT = dict(r=10.0, c=100e-12)
+RC_FULL = dict(r=1.0, c=100e-12)
+DIVIDER = dict(r1=9e3, r2=1e3, c=10e-9, vin=0.5)
+DIVIDER_B = dict(r1=7e3, r2=3e3, c=10e-9, vin=0.5)
+
 
 def wrdata(path, names, columns):
     """One file as ngspice wrdata writes it."""
@@ -89,6 +107,33 @@ def loop_gain(f, a0, poles, zeros, resonances=()):
     for f0, q in resonances:
         gain = gain / (1 - (f / f0) ** 2 + s / (f0 * q))
     return gain
+
+
+def injections(f, gm, gm_pole, r_drive, c_drive, r_load, c_load):
+    """v(D), v(R) under the probe voltage and the probe current under the injected current, from the nodes'
+    equations: gm v(R) leaves D, Zd and the probe also; the probe current enters Zl."""
+    s = 2j * np.pi * f
+    a = gm / (1 + 1j * f / gm_pole) if gm_pole else gm + 0 * s
+    y_drive, y_load = 1 / r_drive + s * c_drive, 1 / r_load + s * c_load
+    v_return = -y_drive / (a + y_drive + y_load)
+    probe_current = y_load / (a + y_drive + y_load)
+    return v_return + 1, v_return, probe_current
+
+
+def true_loop(f, gm, gm_pole, r_drive, c_drive, r_load, c_load):
+    s = 2j * np.pi * f
+    a = gm / (1 + 1j * f / gm_pole) if gm_pole else gm + 0 * s
+    z_drive, z_load = 1 / (1 / r_drive + s * c_drive), 1 / (1 / r_load + s * c_load)
+    return a * z_drive * z_load / (z_drive + z_load)
+
+
+def parallel_rc(f, r, c):
+    return r / (1 + 2j * np.pi * f * r * c)
+
+
+def divider(f, r1, r2, c, vin):
+    z2 = parallel_rc(f, r2, c)
+    return vin * z2 / (r1 + z2), np.full(f.shape, vin, dtype=complex)
 
 
 def wake_case(out):
@@ -148,6 +193,7 @@ def ac_cases(out):
     ac("lg_3pole.txt", ("lg", loop_gain(f, **LG_3POLE)))
     ac("lg_multi.txt", ("lg_a", loop_gain(f, **LG_A)), ("lg_b", loop_gain(f, **LG_B)))
     ac("lg_inverted.txt", ("lg", -lg1))                                   # sign of the return ratio
+    ac("lg_mirrored.txt", ("lg", np.conj(loop_gain(f, **LG_2POLE))))
     ac("lg_low.txt", ("lg", lg1 / 2000))                                  # below 1 from the start
     keep = f <= 1e6
     wrdata(out / "lg_short.txt", ["frequency", "lg", "lg"], [f[keep], lg1.real[keep], lg1.imag[keep]])
@@ -157,6 +203,23 @@ def ac_cases(out):
     ac("lg_gm_b.txt", ("lg", loop_gain(f, **LG_GM_B)))
     ac("z_a.txt", ("z", loop_gain(f, **Z_A)))
     ac("z_b.txt", ("z", loop_gain(f, **Z_B)))
+
+    # Raw vectors of the loop, hold, output impedance and rejection benches, in their layouts.
+    ac("mb_one_pole.txt", *zip(("vpd", "vvout", "ivprb"), injections(f, **MB_BELOW)),
+       *zip(("vpd2", "vvout2", "ivprb2"), injections(f, **MB_ABOVE)))
+    ac("mb_two_pole.txt", *zip(("vpd", "vvout", "ivprb"), injections(f, **MB_TWO_POLE)),
+       *zip(("vpd2", "vvout2", "ivprb2"), injections(f, **MB_TWO_POLE_B)))
+    follower_in = loop_gain(f, **FOLLOW_IN)
+    closed = {}
+    for key, case in (("p", FOLLOW_P), ("n", FOLLOW_N)):
+        a = loop_gain(f, **case)
+        closed[key] = a / (1 + a) * follower_in
+    ac("follower.txt", ("vhqp", closed["p"]), ("vvqp", follower_in), ("vhqn", closed["n"]), ("vvqn", follower_in))
+    ac("z_rc.txt", ("v(vout)", parallel_rc(f, **RC_LIGHT)), ("v(vout2)", parallel_rc(f, **RC_FULL)))
+    ac("divider.txt", *zip(("v(vout)", "v(vin)"), divider(f, **DIVIDER)))
+    ac("divider_b.txt", *zip(("v(vout)", "v(vin)"), divider(f, **DIVIDER_B)))
+    lines = (out / "mb_one_pole.txt").read_text().splitlines(keepends=True)
+    (out / "mb_truncated.txt").write_text("".join(lines)[:-10])
 
     # Broken AC files, from lg_gm_b.txt: cut in its last row, and a number garbled in row 100.
     lines = (out / "lg_gm_b.txt").read_text().splitlines(keepends=True)
