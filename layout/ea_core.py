@@ -25,24 +25,24 @@ XMB1     pfet_01v8      2     2     1       1      VCN    VBP        VIN   VIN
 XMCN     nfet_01v8      0.42  8     1       1      VCN    VCN        VSS   VSS
 XMB2     nfet_01v8      1     2     1       1      VCP    VBN        VSS   VSS
 XMCP     pfet_01v8      0.5   4     1       1      VCP    VCP        VIN   VIN
-XMT      pfet_01v8      64    2     8       1      TAIL   VBPW       VIN   VIN
+XMT      pfet_01v8      32    2     4       1      TAIL   VBPW       VIN   VIN
 XMIN1A   pfet_01v8      30    0.5   4       1      X1     FB         TAIL  TAIL
 XMIN1B   pfet_01v8      30    0.5   4       1      X1     FB         TAIL  TAIL
 XMIN2A   pfet_01v8      30    0.5   4       1      X2     VREF       TAIL  TAIL
 XMIN2B   pfet_01v8      30    0.5   4       1      X2     VREF       TAIL  TAIL
 DUM      pfet_01v8      7.5   0.5   1       2      TAIL   TAIL       TAIL  TAIL
-XMS1     nfet_01v8      36    4     6       1      X1     VBNW       VSS   VSS
-XMS2     nfet_01v8      36    4     6       1      X2     VBNW       VSS   VSS
-XMNC1    nfet_01v8      4     0.5   1       1      PG     VCN        X1    VSS
-XMNC2    nfet_01v8      4     0.5   1       1      VG     VCN        X2    VSS
+XMS1     nfet_01v8      42    4     6       1      X1     VBNW       VSS   VSS
+XMS2     nfet_01v8      42    4     6       1      X2     VBNW       VSS   VSS
+XMNC1    nfet_01v8      32    0.15  4       1      PG     VCN        X1    VSS
+XMNC2    nfet_01v8      32    0.15  4       1      VG     VCN        X2    VSS
 XMP1     pfet_01v8      16    2     4       1      Y1     PG         VIN   VIN
 XMP2     pfet_01v8      16    2     4       1      Y2     PG         VIN   VIN
 XMPC1    pfet_01v8      4     0.5   1       1      PG     VCP        Y1    VIN
 XMPC2    pfet_01v8      4     0.5   1       1      VG     VCP        Y2    VIN
 XMB3     nfet_01v8      1     2     1       1      VQP    VBN        VSS   VSS
-XMFREF   pfet_01v8_lvt  8     4     1       5      VQP    VQP        VIN   VIN
-XMFREF2  pfet_01v8_lvt  8     4     1       5      VQN    VQP        VIN   VIN
-XMQN     nfet_01v8      4     2     1       5      VQN    VQN        VSS   VSS
+XMFREF   pfet_01v8_lvt  4     4     1       20     VQP    VQP        VIN   VIN
+XMFREF2  pfet_01v8_lvt  4     4     1       20     VQN    VQP        VIN   VIN
+XMQN     nfet_01v8      4     2     1       20     VQN    VQN        VSS   VSS
 XMB6A    nfet_01v8      0.42  8     1       1      VRF    VBN        N6    VSS
 XMB6B    nfet_01v8      0.42  8     1       1      N6     VBN        VSS   VSS
 XMRFD    pfet_01v8_lvt  0.42  1     1       1      VRF    VRF        VQP   VIN
@@ -74,8 +74,8 @@ XMHNK    nfet_01v8      0.42  0.15  1       1      HQN    QFG_HOLDB  VQN   VSS
 XMHF     pfet_01v8_lvt  4     0.35  1       1      QF     QFG_HOLDB  HQP   VIN
 XMHFN    nfet_01v8_lvt  2     0.15  1       1      QF     QFG_HOLD   HQP   VSS
 XMHR     nfet_01v8      2     0.15  1       1      QR     QFG_HOLD   HQN   VSS
-XMFD     pfet_01v8_lvt  8     4     1       1      GN     QF         VIN   VIN
-XMFT     pfet_01v8_lvt  8     4     1       1      TAIL   QF         VIN   VIN
+XMFD     pfet_01v8_lvt  4     4     1       1      GN     QF         VIN   VIN
+XMFT     pfet_01v8_lvt  4     4     1       1      TAIL   QF         VIN   VIN
 XMND     nfet_01v8      2     1     1       1      GN     GN         VSS   VSS
 XMNPD    nfet_01v8      2     1     1       4      X2     GN         VSS   VSS
 XMRD     nfet_01v8      4     2     1       1      GP     QR         VSS   VSS
@@ -86,9 +86,10 @@ XMPPU    pfet_01v8      2     1     1       4      Y2     GP         VIN   VIN
 # MIM capacitors: the top plate (capm, met4) first, the bottom plate (met3) second
 CAPS = """
 name  W   L   top  bottom  channel
+XCM   20  20  VG   VOUT    1
 XCC   34  34  X2   VOUT    2
 XCQR  7   26  QR   VOUTQ   4
-XCQF  7   26  QF   VOUTQ   5
+XCQF  7   26  QF   VOUTQ   6
 """
 
 # floorplan, top row first
@@ -461,8 +462,9 @@ def build():
             half.setdefault(net, []).append(x)
     for cap in caps:
         channel = channels[int(cap["channel"])]
+        # a plate whose net has no track there gets one in the lower half, beside the plate's middle
         if cap["top"] not in channel.upper and cap["top"] not in channel.lower:
-            channel.upper[cap["top"]] = []
+            channel.lower[cap["top"]] = []
 
     # stack channels and rows from the top down
     y = 0.0

@@ -251,18 +251,24 @@ def gain_margin(f, lg):
     from the lowest frequency, meets an odd multiple of 180 deg (-180 for an ordinary loop; a
     phase that climbs through +180 counts too). Log |LG| and the phase are linear in log f
     between the bracketing points. When the phase meets none up to the top of the sweep, the
-    figure is -20 log10 (1 - m), m being the least |1 + LG| of the points above the crossover:
-    LG meets the negative real axis there nowhere nearer to 0 than 1 - m, so the figure bounds
-    the margin from below; where m >= 1 no bound follows, and that is an error. The smallest
-    over all files. LG at the lowest frequency must exceed 1 and be positive real
+    margin within the sweep is unbounded and the figure bounds the margin from below, the smaller of two:
+    -20 log10 (1 - m), m being the least |1 + LG| of the points above the crossover (LG meets
+    the negative real axis nowhere nearer to 0 than 1 - m), where m < 1; and -20 log10 |LG| at
+    the top of the sweep, which bounds a crossing above the sweep while |LG| falls there. |LG|
+    at the top must lie below its value a decade lower, or else no bound follows and that is an error.
+    The smallest over all files. LG at the lowest frequency must exceed 1 and be positive real
     (|phase| < 90)."""
     lm, c, found = phase_crossing(f, lg)
     if found is None:
+        decade = f >= f[-1] / 10
+        if f[-1] / f[0] < 10 or lm[-1] >= lm[decade][0]:
+            raise MeasureError("LG meets no odd multiple of 180 deg above the crossover and |LG| does not fall "
+                               "over the sweep's last decade: no gain margin can be bounded in this sweep")
+        bound = -20 / math.log(10) * lm[-1]
         nearest = np.abs(1 + lg[c + 1:]).min()
-        if nearest >= 1:
-            raise MeasureError("LG meets no odd multiple of 180 deg above the crossover and stays at least "
-                               "1 from -1: no gain margin can be bounded in this sweep")
-        return -20 * math.log10(1 - nearest)
+        if nearest < 1:
+            bound = min(bound, -20 * math.log10(1 - nearest))
+        return bound
     i, x = found
     return -20 / math.log(10) * (lm[i] + x * (lm[i + 1] - lm[i]))
 

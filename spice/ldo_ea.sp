@@ -15,19 +15,19 @@ XMB2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=
 XMCP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * --- input stage
-* tail: 8 x the line, 7.1 uA; L = 2 for common-mode and supply rejection
-XMT TAIL VBPW VIN VIN sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* pair: L = 0.5 for headroom, bulk on TAIL; ABBA halves, 30 um^2 a side, 3.7 uA a side, gm/ID 17
+* tail: 4 x the line, 3.6 uA; a low gm keeps the divider path's zero below the light-load crossover
+XMT TAIL VBPW VIN VIN sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* pair: L = 0.5 for headroom, bulk on TAIL; ABBA halves, 30 um^2 a side, 1.8 uA a side
 XMIN1A X1 FB TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN1B X1 FB TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN2A X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN2B X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* folding sinks: 9 x the line, 9.6 uA, keeps the X2 pole above crossover; 144 um^2 for matching
-XMS1 X1 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XMS2 X2 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* NMOS cascodes: 5.8 and 6.7 uA, L = 0.5 for gain, gm/ID 18; VG reaches 0.35 V
-XMNC1 PG VCN X1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNC2 VG VCN X2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* folding sinks: 10.5 x the line, 11 uA; 168 um^2 for matching
+XMS1 X1 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMS2 X2 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
+* NMOS cascodes: 9 uA, wide and short for gm (weak inversion), so Cc's current reaches VG past crossover
+XMNC1 PG VCN X1 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNC2 VG VCN X2 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * mirror load: 32 um^2 for matching, gm/ID 11.6
 XMP1 Y1 PG VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2 Y2 PG VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -35,17 +35,20 @@ XMP2 Y2 PG VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=
 XMPC1 PG VCP Y1 VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC2 VG VCP Y2 VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --- Ahuja compensation
-* 2.3 pF, bottom plate on VOUT; sized for light-load damping
+* --- compensation
+* Ahuja: 2.3 pF, bottom plate on VOUT; sets the load-step response
 XCC X2 VOUT sky130_fd_pr__cap_mim_m3_1 W=34 L=34
+* Miller: 0.8 pF across the pass device, for the 3 to 20 mA loop where Cc's path saturates at the cascode's gm
+XCM VG VOUT sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * --- detector bias
-* fall reference: 1 uA into five detector-sized lvt diodes, so each detector idles at 0.2 uA
+* fall reference: 1 uA into 20 detector-sized lvt diodes, so each detector idles at 50 nA and its
+* small-signal gain stays a few percent of the loop's
 XMB3 VQP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFREF VQP VQP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
+XMFREF VQP VQP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
 * rise reference: a copy of the fall reference, so both detectors idle at one current
-XMFREF2 VQN VQP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
-XMQN VQN VQN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
+XMFREF2 VQN VQP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
+XMQN VQN VQN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
 
 * --- coupling capacitors
 * 0.37 pF: half a VOUT step reaches the gate; larger lifts the held gates at wake
@@ -109,15 +112,15 @@ XMHFN QF QFG_HOLD HQP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58
 XMHR QR QFG_HOLD HQN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- fall detector and tail booster
-* one reference unit each, 0.2 uA at rest
-XMFD GN QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFT TAIL QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* one reference unit each, 50 nA at rest; small gates, so Cq couples most of a dip
+XMFD GN QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFT TAIL QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pull-down 1:4 into X2, so the cascode carries it to VG
 XMND GN GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNPD X2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 
 * --- rise detector
-* one MQN unit, 0.2 uA at rest
+* one MQN unit, 50 nA at rest
 XMRD GP QR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pull-up 1:4 into Y2, equal to the pull-down at rest
 XMPD GP GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

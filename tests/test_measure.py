@@ -377,9 +377,29 @@ def test_gm_without_a_crossing_bounds_it_by_the_nearest_approach_to_minus_one():
     assert figure("gm", C + "lg_2pole.txt", "--col", "lg") == pytest.approx(bound, abs=1e-3)
 
 
-def test_gm_fails_where_no_bound_follows():
-    # One pole: LG stays in the right half plane, |1 + LG| > 1 everywhere.
-    assert "no gain margin can be bounded" in fails("gm", C + "lg_1pole.txt", "--col", "lg")
+def test_gm_without_a_crossing_or_an_approach_is_bounded_by_the_top_of_the_sweep():
+    # One pole: LG stays in the right half plane, |1 + LG| > 1 everywhere, so only the sweep's top bounds it.
+    top = AC_GRID[-1:]
+    mag, _ = response(top, **mc.LG_1POLE)
+    bound = -20 * math.log10(mag[0])
+    assert 55 < bound < 65
+    assert figure("gm", C + "lg_1pole.txt", "--col", "lg") == pytest.approx(bound, abs=1e-3)
+
+
+def test_gm_fails_where_no_bound_follows(tmp_path):
+    # One pole with |LG| rising again over the last decade: no bound.
+    text = (CASES / "lg_1pole.txt").read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    count = len(rows)
+    for k, row in enumerate(rows[-20:]):
+        re_, im = float(row[1]), float(row[2])
+        scale = 1.3 ** (k + 1)
+        row[1], row[2] = f"{re_ * scale: .8e}", f"{im * scale: .8e}"
+    body = "\n".join(" ".join(r) for r in rows)
+    path = tmp_path / "lg_rising.txt"
+    path.write_text(text[0] + "\n" + body + "\n")
+    assert count > 40
+    assert "no gain margin can be bounded" in fails("gm", str(path), "--col", "lg")
 
 
 @pytest.mark.parametrize("files", [["lg_gm.txt", "lg_gm_b.txt"], ["lg_gm_b.txt", "lg_gm.txt"]])
