@@ -25,7 +25,7 @@ XMB1     pfet_01v8      2     2     1       1      VCN    VBP        VIN   VIN
 XMCN     nfet_01v8      0.42  8     1       1      VCN    VCN        VSS   VSS
 XMB2     nfet_01v8      1     2     1       1      VCP    VBN        VSS   VSS
 XMCP     pfet_01v8      0.5   4     1       1      VCP    VCP        VIN   VIN
-XMT      pfet_01v8      32    2     4       1      TAIL   VBPW       VIN   VIN
+XMT      pfet_01v8      64    2     8       1      TAIL   VBPW       VIN   VIN
 XMIN1A   pfet_01v8      30    0.5   4       1      X1     FB         TAIL  TAIL
 XMIN1B   pfet_01v8      30    0.5   4       1      X1     FB         TAIL  TAIL
 XMIN2A   pfet_01v8      30    0.5   4       1      X2     VREF       TAIL  TAIL

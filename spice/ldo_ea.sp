@@ -15,17 +15,17 @@ XMB2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=
 XMCP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * --- input stage
-* tail: 4 x the line, 3.6 uA; a low gm keeps the divider path's zero below the light-load crossover
-XMT TAIL VBPW VIN VIN sky130_fd_pr__pfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* pair: L = 0.5 for headroom, bulk on TAIL; ABBA halves, 30 um^2 a side, 1.8 uA a side
+* tail: 8 x the line, 7.1 uA; L = 2 for common-mode and supply rejection
+XMT TAIL VBPW VIN VIN sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* pair: L = 0.5 for headroom, bulk on TAIL; ABBA halves, 30 um^2 a side, 3.6 uA a side
 XMIN1A X1 FB TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN1B X1 FB TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN2A X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN2B X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* folding sinks: 10.5 x the line, 11 uA; 168 um^2 for matching
+* folding sinks: 10.5 x the line; 168 um^2 for matching
 XMS1 X1 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
 XMS2 X2 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
-* NMOS cascodes: 9 uA, wide and short for gm (weak inversion), so Cc's current reaches VG past crossover
+* NMOS cascodes: about 7 uA, wide and short for gm in weak inversion, so Cc's current reaches VG past crossover
 XMNC1 PG VCN X1 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMNC2 VG VCN X2 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * mirror load: 32 um^2 for matching, gm/ID 11.6
