@@ -28,10 +28,10 @@ tran 5n 10u
 wrdata wake.dat v(en) v(vout) v(xdut.xana.xea.qf) v(xdut.xana.xea.qr) v(xdut.xana.vg) v(rdy) v(xdut.xana.vqp) v(xdut.xana.hqp) v(xdut.xana.vqn) v(xdut.xana.hqn)
 let vmin = vecmin(v(vout))
 echo "vout_min_v = $&vmin"
-* hold error: each held gate just before READY (6.04 us) against its settled level
-meas tran m_qf0 find v(xdut.xana.xea.qf) at=5.95u
+* hold error: each held gate just before the release (5.33 us) against its settled level
+meas tran m_qf0 find v(xdut.xana.xea.qf) at=5.25u
 meas tran m_qf1 avg v(xdut.xana.xea.qf) from=9u to=10u
-meas tran m_qr0 find v(xdut.xana.xea.qr) at=5.95u
+meas tran m_qr0 find v(xdut.xana.xea.qr) at=5.25u
 meas tran m_qr1 avg v(xdut.xana.xea.qr) from=9u to=10u
 let sh = abs(m_qf0 - m_qf1) * 1000
 if abs(m_qr0 - m_qr1) * 1000 > sh
@@ -39,10 +39,10 @@ if abs(m_qr0 - m_qr1) * 1000 > sh
 end
 echo "hold_error_mv = $&sh"
 * hold lift: how far VOUT's rise moves either held gate during the hold
-meas tran m_qfhi max v(xdut.xana.xea.qf) from=3.1u to=5.9u
-meas tran m_qflo min v(xdut.xana.xea.qf) from=3.1u to=5.9u
-meas tran m_qrhi max v(xdut.xana.xea.qr) from=3.1u to=5.9u
-meas tran m_qrlo min v(xdut.xana.xea.qr) from=3.1u to=5.9u
+meas tran m_qfhi max v(xdut.xana.xea.qf) from=3.1u to=5.2u
+meas tran m_qflo min v(xdut.xana.xea.qf) from=3.1u to=5.2u
+meas tran m_qrhi max v(xdut.xana.xea.qr) from=3.1u to=5.2u
+meas tran m_qrlo min v(xdut.xana.xea.qr) from=3.1u to=5.2u
 let lift = abs(m_qfhi - m_qf0) * 1000
 if abs(m_qflo - m_qf0) * 1000 > lift
   let lift = abs(m_qflo - m_qf0) * 1000
@@ -58,5 +58,9 @@ echo "hold_lift_mv = $&lift"
 meas tran m_rdy when v(rdy)=0.9 rise=1
 let trdy = (m_rdy - 2u) * 1e6
 echo "t_rdy_us = $&trdy"
+* hold release to RDY, 0.7 us when the sequencer counts right
+meas tran m_rel when v(xdut.qfg_hold)=0.9 fall=last
+let lead = (m_rdy - m_rel) * 1e6
+echo "t_lead_us = $&lead"
 .endc
 .end

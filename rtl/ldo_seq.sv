@@ -2,7 +2,8 @@
 
 module ldo_seq #(
     parameter int unsigned N_BIAS = 8,   // BIAS cycles, 0.8 us at 10 MHz
-    parameter int unsigned N_RDY  = 30   // RUN cycles, 3 us at 10 MHz
+    parameter int unsigned N_RDY  = 30,  // RUN cycles, 3 us at 10 MHz
+    parameter int unsigned N_LEAD = 7    // cycles from the hold's release to RDY, 0.7 us at 10 MHz
 ) (
     input  logic CLK,       // loads only the ICG
     input  logic RST_N,     // asynchronous
@@ -20,6 +21,9 @@ module ldo_seq #(
     if (N_BIAS < 1 || N_RDY < 1) begin : g_bad_param
         $error("ldo_seq: N_BIAS and N_RDY must be at least 1");
     end
+    if (N_LEAD < 1 || N_LEAD >= N_RDY) begin : g_bad_lead
+        $error("ldo_seq: N_LEAD must be at least 1 and below N_RDY");
+    end
 
     typedef enum logic [1:0] {
         S_OFF   = 2'd0,
@@ -35,6 +39,7 @@ module ldo_seq #(
     logic [CW-1:0] cnt, cnt_d;
     logic          st_on;              // the state's idea of EN
     logic          busy;
+    logic          release_d;          // the detectors run from the next edge
 
     // Kit clock gate, instantiated so that synthesis keeps it
     sky130_fd_sc_hd__dlclkp_1 u_icg (
@@ -96,6 +101,10 @@ module ldo_seq #(
         end
     end
 
+    // Hold release, N_LEAD edges ahead of RDY
+    // The release kicks VG and VOUT, so it must settle before RDY tells the domain that VOUT is in its band.
+    assign release_d = en_s2 && (st == S_READY || (st == S_RUN && cnt <= CW'(N_LEAD)));
+
     // State and outputs, cleared in reset
     always_ff @(posedge gclk or negedge RST_N) begin
         if (!RST_N) begin
@@ -118,7 +127,7 @@ module ldo_seq #(
             qfg_hold <= 1'b1;
         end else begin
             pre      <= (st_d == S_OFF) || (st_d == S_BIAS);
-            qfg_hold <= (st_d != S_READY);
+            qfg_hold <= !release_d;
         end
     end
 

@@ -320,6 +320,9 @@ def rebound(t, v, ref, window, final):
 
 
 def measure(args, table):
+    if args.cmd == "ready":
+        t = table.need_scale("time")
+        return ready_excursion(t, table.vector(args.rdy_col), table.vector(args.out_col), args.span, *args.final)
     if args.cmd == "undershoot":
         return undershoot(table.need_scale("time"), table.vector(args.col), args.window, args.ref)
     if args.cmd == "wake":
@@ -439,7 +442,38 @@ def parser():
     s.add_argument("--col", required=True, help="complex vector (two columns of that name)")
     s.add_argument("--ref-freq", type=num, required=True, metavar="F", help="hertz; within the sweep")
     s.add_argument("--name", default="peaking_db")
+
+    ready_command(sub)
     return p
+
+
+def ready_excursion(t, rdy, out, span, t_a, t_b):
+    """Excursion after RDY, mV: t_rdy = first rising crossing of RDY through the middle of its
+    swing (min..max). final = time average of out over [T_A, T_B], which must start after t_rdy.
+    The figure is the largest |out - final| over [t_rdy, t_rdy + SPAN], its ends interpolated."""
+    if span <= 0:
+        raise MeasureError("--span must be positive")
+    mid = (rdy.min() + rdy.max()) / 2
+    rise = np.nonzero((rdy[:-1] < mid) & (rdy[1:] >= mid))[0]
+    if not rise.size:
+        raise MeasureError("RDY never rises through the middle of its swing")
+    i = rise[0]
+    t_rdy = t[i] + (mid - rdy[i]) / (rdy[i + 1] - rdy[i]) * (t[i + 1] - t[i])
+    if t_a <= t_rdy:
+        raise MeasureError(f"RDY rises at {t_rdy:g}, not before T_A = {t_a:g}")
+    final = mean(t, out, t_a, t_b)
+    return np.max(np.abs(segment(t, out - final, t_rdy, t_rdy + span)[1])) * 1e3
+
+
+def ready_command(sub):
+    s = sub.add_parser("ready", help=ready_excursion.__doc__.split(":")[0], description=ready_excursion.__doc__)
+    s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
+    s.add_argument("--rdy-col", required=True, help="ready vector")
+    s.add_argument("--out-col", required=True, help="output vector")
+    s.add_argument("--span", type=spice_number, required=True, metavar="SPAN", help="seconds after RDY rises")
+    s.add_argument("--final", nargs=2, type=spice_number, required=True, metavar=("T_A", "T_B"),
+                   help="seconds; the final level")
+    s.add_argument("--name", default="ready_excursion_mv")
 
 
 def main(argv):

@@ -9,6 +9,7 @@ module ldo_seq_tb;
     localparam realtime SETTLE = 5ns;     // outputs may move this long after a CLK edge or reset
     localparam int      N_BIAS = 8;
     localparam int      N_RDY  = 30;
+    localparam int      N_LEAD = 7;
     localparam int      N_WAKE = N_BIAS + N_RDY;
     localparam int      N_RANDOM = 600;
     localparam int      MAX_REPORTS = 20;
@@ -39,7 +40,7 @@ module ldo_seq_tb;
     // Reference model
     // The model ignores the clock gate, which must not change what the pins do.
     logic sync1 = 1'b0, sync2 = 1'b0;
-    logic awake = 1'b0;           // a wake is under way (BIAS, RUN or READY)
+    logic awake = 1'b0;           // a wake is under way (BIAS, RUN, RELEASE or READY)
     logic bias_on = 1'b0;         // bias stays on one edge past the end of a wake
     int   elapsed = 0;            // edges since the wake entered BIAS, saturating
 
@@ -68,19 +69,21 @@ module ldo_seq_tb;
     end
 
     function automatic logic [3:0] expected();
-        logic running, ready;
-        running = awake && elapsed >= N_BIAS;
-        ready   = awake && elapsed >= N_WAKE;
-        return {bias_on, !running, !ready, ready};
+        logic running, released, ready;
+        running  = awake && elapsed >= N_BIAS;
+        released = awake && elapsed >= N_WAKE - N_LEAD;
+        ready    = awake && elapsed >= N_WAKE;
+        return {bias_on, !running, !released, ready};
     endfunction
 
-    localparam int OFF = 0, BIAS = 1, RUN = 2, READY = 3, SHUTDOWN = 4;
+    localparam int OFF = 0, BIAS = 1, RUN = 2, RELEASE = 3, READY = 4, SHUTDOWN = 5;
 
     function automatic int state();
-        if (!awake)                return bias_on ? SHUTDOWN : OFF;
-        else if (elapsed < N_BIAS) return BIAS;
-        else if (elapsed < N_WAKE) return RUN;
-        else                       return READY;
+        if (!awake)                         return bias_on ? SHUTDOWN : OFF;
+        else if (elapsed < N_BIAS)          return BIAS;
+        else if (elapsed < N_WAKE - N_LEAD) return RUN;
+        else if (elapsed < N_WAKE)          return RELEASE;
+        else                                return READY;
     endfunction
 
     function automatic string name(int code);
@@ -88,6 +91,7 @@ module ldo_seq_tb;
             OFF:      return "OFF";
             BIAS:     return "BIAS";
             RUN:      return "RUN";
+            RELEASE:  return "RELEASE";
             READY:    return "READY";
             default:  return "SHUTDOWN";
         endcase
@@ -123,8 +127,8 @@ module ldo_seq_tb;
     end
 
     // Coverage of the cases the bench must reach
-    int en_falls [5] = '{0, 0, 0, 0, 0};
-    int resets_in [5] = '{0, 0, 0, 0, 0};
+    int en_falls [6] = '{0, 0, 0, 0, 0, 0};
+    int resets_in [6] = '{0, 0, 0, 0, 0, 0};
     int short_pulses = 0;
     int sampled_pulses = 0;
 
@@ -189,7 +193,7 @@ module ldo_seq_tb;
 
     // Directed cases
     task automatic directed();
-        int states [3] = '{BIAS, RUN, READY};
+        int states [4] = '{BIAS, RUN, RELEASE, READY};
 
         $display("ldo_seq_tb: full wake and shutdown");
         EN = 1'b1;
