@@ -70,7 +70,7 @@ XMHNLA   nfet_01v8_lvt  16    1     4       1      HND    HND        HNV   VSS
 XMHNLB   nfet_01v8_lvt  16    1     4       1      HQN    HND        HNV   VSS
 XMHNF    nfet_01v8      4     0.5   1       1      HNV    QFG_HOLD   VSS   VSS
 XMHPK    pfet_01v8      0.42  0.15  1       1      HQP    QFG_HOLD   VQP   VIN
-XMHNK    nfet_01v8      0.42  0.15  1       1      HQN    QFG_HOLDB  VQN   VSS
+XMHNK    nfet_01v8      0.42  8     1       1      HQN    QFG_HOLDB  VQN   VSS
 XMHF     pfet_01v8_lvt  4     0.35  1       1      QF     QFG_HOLDB  HQP   VIN
 XMHFN    nfet_01v8_lvt  2     0.15  1       1      QF     QFG_HOLD   HQP   VSS
 XMHR     nfet_01v8      2     0.15  1       1      QR     QFG_HOLD   HQN   VSS
