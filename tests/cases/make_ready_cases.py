@@ -21,8 +21,8 @@ T_END = 10e-6
 LOGIC = 1.8
 T_RDY, T_BOUNCE_FALL, T_BOUNCE_RISE, T_LATE = 6.005e-6, 3.005e-6, 7.005e-6, 9.505e-6
 
-# v(out) is 1.35 V with triangular dips (centre, half-width, depth) and a bump after 9 us: the first dip comes
-# before RDY, the second 65 ns after it, the third during BOUNCE's high time.
+# v(out) is 1.35 V with three triangular dips (centre, depth) and a bump after 9 us. The first dip comes before
+# RDY, the second 65 ns after it and the third after RDY_BOUNCE rises.
 V_FINAL = 1.35
 HALF = 40e-9
 DIPS = ((4.0e-6, 0.100), (6.07e-6, 0.020), (8.0e-6, 0.007))
