@@ -256,3 +256,81 @@ Figures here are from `signoff sim signoff/ldo.toml model` at the corner named, 
     against 307 s on the first flow netlist, run alone. The wakeload bench was also split in two (wakeload and
     wakefull, one macro each), so that no single run sets the length of CI: each took about 4 minutes at tt
     against 10 minutes for the pair.
+
+## The loop measured right and mended (review of the landed macro, V9 to V12)
+
+Notes 22 to 27 stand as they were written. The margins they quote, and the choices they made from those margins,
+came from a loop bench whose current-injection ratio had the wrong sign (note 51). Unless said otherwise, figures
+below are loop and load benches at tt with ldo_ea extracted from its layout. "Working copy" figures come from a
+scratch deck that runs the schematic of ldo_ea with every wire capacitor of the extraction added. At tt that copy
+read the original loop 1 to 3 deg above the extracted core.
+
+51. **Loop gain combined with the wrong sign (V9).** The loop bench combined its two injections with
+    Ti = -(1 - i(VPRB))/i(VPRB). The probe's current source drives the pass drain, so the ratio is
+    (1 - i)/i. On a known transconductor loop (1 mS, 1 MOhm, into 100 kOhm and 1 nF, true T 90.9 at 0 deg) the
+    wrong sign gives 110.9 at 180 deg, with the phase mirrored about the real axis. The magnitude stays nearly
+    right while the load impedance is far below the pass device's output impedance. Note 8 checked the formula
+    on a one-pole loop with an ideal driver, where the sign of Ti does not show. The "phase climbing to +170
+    deg" of note 25 was that mirror. The margins printed were 206 deg at 0.1 mA and 125 deg at 20 mA (tt). The
+    corrected figures on the same netlists were 36.4 / 33.9 / 28.3 / 28.3 / 36.7 / 46.0 deg at 0.1 / 0.3 / 1 /
+    3 / 10 / 20 mA, and 50.8 / 43.5 / 32.9 / 31.0 / 38.0 / 46.6 deg without the detectors. The least |1 + T| was
+    0.44 to 0.64. Fix: the bench writes the raw vectors of both injections at all six loads, and
+    `scripts/measure.py` combines them and reads the margin as a principal value. Tests check the combination
+    on analytic loops whose driver impedance is finite, with the load impedance below and above it, and on small
+    ngspice decks that write their vectors exactly as the bench does. A sign slip in either injection fails them.
+52. **Gain margin with no phase crossing.** With the mended loop the phase of T never reaches -180 deg up to
+    1 GHz at any load, and at 20 mA T never comes within 1 of -1, so the bound from the nearest approach (note
+    25) did not exist and the bench failed. The figure is now the smaller of that bound and the attenuation at
+    the top of the sweep. The second is a bound only while |T| keeps falling, so measure.py fails unless |T|
+    at 1 GHz lies below its value at 100 MHz.
+53. **Mend, attempt 1: Cc alone.** Cc at 0.58 / 1.15 / 2.3 / 4.6 pF left 22 / 32 / 20 / 10 deg at the worst load
+    (schematic). A larger Cc helps 0.1 mA and hurts 1 to 10 mA. In working copies, 1.6 pF gave 34.4 deg at
+    0.1 mA and 38.4 deg at 3 mA. Cause: Cc's current enters X2, whose impedance is 1/gm of the VG-side cascode.
+    Above gm/(2 pi Cc), about 8 MHz, X2 follows VOUT and the compensating current stops rising with frequency.
+    From 1 to 10 mA the crossover lies at 15 to 35 MHz, above that corner and above the output pole, so VG and
+    VOUT integrate together and the phase nears -180 deg.
+54. **Mend, attempt 2: a lower tail, quieter detectors and a smaller Cc.** The tail at 3.6 uA lowers the
+    divider path's zero (beta gm1/Cc) under the light-load crossover. Detectors idling at 25 to 100 nA (20 to 40
+    reference units) cost 3 to 8 deg at 0.1 mA where 200 nA cost 14 deg. Wide, short cascodes (W 32, L 0.15)
+    raise the X2 corner. In working copies the best balance reached 53 deg at its worst load, with Cc at
+    1.35 pF. Cc sets the undershoot, though: 1.35 / 1.6 / 1.8 / 2.3 pF gave 185 / 167 / 151 / 122 mV, and the
+    detectors then bought nothing (185 against 198 mV at best). No Cc met both.
+55. **Mend, attempt 3: a Miller capacitor across the pass device.** A 0.8 pF cap_mim_m3_1 from VG to VOUT (XCM)
+    keeps a capacitive path where Cc's has saturated. Its right-half-plane zero, gm of the pass device over XCM,
+    lies above 500 MHz at 0.1 mA. With the tail at 3.6 uA the extracted loop read 64 to 94 deg at every load and
+    corner, and the undershoot 142 / 115 / 169 mV (150 / 126 / 176 without the detectors). The dc bench failed it,
+    however: 8.5 mV of systematic error and 37.0 mV in the worst of 30 mismatch samples (sigma 8.8 mV), with the
+    release settling in 2.3 us. The short cascodes' lower output resistance and the halved pair gm raise the
+    offset. Mirror loads at L = 4 made it worse, with 18.2 mV systematic error and 41.8 mV in the worst sample.
+56. **Mend, attempt 4, kept: the Miller capacitor with the tail at 7.1 uA.** With XCM the light-load margin no
+    longer needs the low tail. The tail went back to 7.1 uA and the sinks to 10.5 units (W 42). The
+    cascodes stayed W 32, L 0.15, the detectors idle at 50 nA (20 units of W 4, L 4), and Cc stayed 2.3 pF. The
+    loop reads 62.9 / 67.1 / 62.8 / 67.3 / 79.9 / 88.2 deg at 0.1 to 20 mA, and within 3.4 deg of the loop
+    without the detectors at every load. The dc bench gives 3.1 mV, and 18.2 mV in the worst mismatch sample. The
+    undershoot is 131.7 mV against 133.5 mV without the detectors. Other figures are in the README's table.
+57. **The detectors' boost at 50 nA.** The aim was detectors that are quiet in small signal and strong in a
+    large step. They are quiet, but their boost is weak: a subthreshold device's current grows by e for each
+    35 mV at its gate, whatever it idles at, so an idle current four times lower buys four times less boost
+    from the same dip. With the tail at 7.1 uA the pair does not slew in a 1 us step, and the loop's own bandwidth
+    sets the dip. Tried at tt (undershoot with and without the detectors): the tail booster XMFT at 8 and 16 units
+    gave 134.9 / 134.5 and 139.4 / 135.4 mV, 14 reference units 130.2 / 131.5 mV with 5.3 deg lost at 0.1 mA,
+    and 14 units with an 8-unit booster 135.4 / 132.5 mV. None was kept. A stronger boost needs a larger share
+    of VOUT's dip at the detector gate (Cq against the gate's wiring), and Cq is held by the hold lift (note 27).
+58. **Detectors released on RDY's edge (V12).** The hold ended on the same clock edge as RDY. The release lifted
+    VG about 13 mV, and VOUT fell 27.9 mV below its final value 60 to 70 ns after RDY, outside the 2% band
+    promised at RDY (wake bench, ss, 1.62 V, 100 C). Most of the kick comes from the HQN buffer switching off. Its
+    tail gate going to VIN pulls HNS up, and with it VQN (about 60 mV, through the buffer's pair) and HQN
+    (about 180 mV). VQN lifts QR through the rise pseudo-resistor, and the rise detector lifts VG. Fix: the
+    sequencer ends the hold 7 cycles (0.7 us) before RDY (N_LEAD), and EN to RDY stays 4.03 us. At the slowest
+    recovery VOUT was within 5 mV of its final value 0.5 us after the release. The count's low bits decide the
+    release, so no cells were added. With the switch unchanged, VOUT from RDY on stayed within 2.9 / 1.2 / 4.9 mV
+    of final (tt, slow, fast), and 3.9 mV at ss, 1.62 V, 100 C. The dip (28.2 mV) still left the band before RDY,
+    though, and the wake time there read 3.40 us. The HQN tie switch XMHNK went from L = 0.15 to L = 8, so
+    HQN's charge reaches VQN over about a microsecond, and the dip fell to 20.7 / 23.1 / 23.5 mV (23.5 mV at ss,
+    1.62 V, 100 C). L = 2 gave 25.1 mV in a working deck. These figures come from the amplifier before notes 55
+    and 56. Row `ready_band` holds the band from RDY to 3 us later.
+59. **The drawn core with the new devices.** XCM stands at the top of the capacitor column, beside the first
+    channel, where a VG track joins the VG spine. Its bottom plate joins Cc's on metal3. With the references at
+    20 units, the floorplan first put 40 fingers of L = 4 in one row and the core grew to 274 um wide. Half of the
+    rise reference moved to the mirror-load row and half to the last row, so the core is 185 x 154 um
+    (28476 um^2, against 26157 um^2 before).
