@@ -109,7 +109,7 @@ tables:
 # ngspice runs one thread a run; JOBS of them run at once (every core by default)
 JOBS ?= $(shell nproc)
 
-characterise: seq seq-final layout
+characterise: seq flow seq-final layout model
 	$(PYTHON) scripts/characterise.py -j $(JOBS)
 
 # writes docs/crossings.md; not part of the test command

@@ -6,6 +6,7 @@ import re
 import string
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -26,6 +27,11 @@ LOAD = ("PWL(0 100u 5u 100u 6u 20m 12u 20m 13u 100u 13.2u 100u 14.2u 20m 18u 20m
         "20.5u 20m 24u 20m 25u 100u 26u 100u 27u 20m 30u 20m 31u 100u)")
 LOAD_REF = (3e-6, 5e-6)
 LOAD_WINDOWS = [(3e-6, 5e-6, 12e-6), (12e-6, 13.2e-6, 18e-6), (18e-6, 19.5e-6, 24e-6), (24e-6, 26e-6, 30e-6)]
+
+# A co-simulator that does not load leaves ngspice waiting for it at 0% CPU after one warning, so the run is
+# killed on that warning or on Icarus's own error. The time bound is a safety stop well above a slow corner's run.
+COSIM_FAILED = re.compile(r"mismatched XSPICE/co-simulator|Icarus shim failed|Unable to open input file")
+SAFETY_STOP = 3600
 
 
 class BenchError(Exception):
@@ -56,9 +62,35 @@ def run_deck(workdir, name, **values):
     deck = os.path.join(workdir, name + ".sp")
     with open(deck, "w") as f:
         f.write(text)
+
+    # watch the log as it is written
     log = os.path.join(workdir, name + ".log")
-    with open(log, "w") as out:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+    process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck], cwd=workdir,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    stopped = []
+
+    def stop(reason):
+        stopped.append(reason)
+        process.kill()
+    safety = threading.Timer(SAFETY_STOP, stop, [f"no end after {SAFETY_STOP} s"])
+    safety.start()
+    try:
+        with open(log, "w") as out:
+            for line in process.stdout:
+                out.write(line)
+                out.flush()
+                if not stopped and COSIM_FAILED.search(line):
+                    stop(f"the co-simulator did not load: {line.strip()}")
+        rc = process.wait()
+    finally:
+        safety.cancel()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    if stopped:
+        raise BenchError(f"{name}: ngspice stopped: {stopped[0]}")
+
+    # check the log for a failed run
     with open(log) as f:
         text = f.read()
     failed = re.search(r"^(error|.*\berror\b.*:|.*simulation\(s\) aborted|.*timestep too small)", text,
@@ -520,7 +552,9 @@ def long_record(fitted, common, workdir, clock, vdd):
     if built.returncode != 0:
         raise BenchError(f"iverilog: {built.stderr.strip()}")
     enable, load, cycles, stop = record_plan(vdd)
-    run_deck(workdir, "record", **common, parameters=model_card(fitted), osdi=OSDI, vvp=vvp, enable=enable,
+    # pass the vvp file relative to the run folder, because ngspice lowercases the paths in sim_args
+    run_deck(workdir, "record", **common, parameters=model_card(fitted), osdi=OSDI, vvp=os.path.basename(vvp),
+             enable=enable,
              load=load, vhalf=vdd / 2, stop=f"{stop:.4g}u")
     clock.lap(f"long record, {stop:.0f} us")
     rec = table(workdir, "record.dat")
