@@ -1,7 +1,8 @@
 iq: quiescent VIN current, enabled and settled, no load, clock running
 .include $ROOT/spice/ldo_analog.sp
 .include $ROOT/spice/ldo.sp
-.option num_threads=1 gmin=1e-15 reltol=1e-4
+* KLU for run time; a .noise analysis added here would need the default solver
+.option num_threads=1 gmin=1e-15 reltol=1e-4 klu
 VIN vin 0 {vdd}
 
 * --- digital sources through kit buffers

@@ -1,7 +1,8 @@
 startup: VIN ramp from 0 to {vdd} in 20 us and a brown-out to 1.0 V, EN held high
 .include $ROOT/spice/ldo_analog.sp
 .include $ROOT/spice/ldo.sp
-.option num_threads=1 gmin=1e-15 reltol=1e-4
+* KLU for run time; a .noise analysis added here would need the default solver
+.option num_threads=1 gmin=1e-15 reltol=1e-4 klu
 VIN vin 0 PWL(0 0 20u {vdd} 24u {vdd} 25u 1.0 27u 1.0 28u {vdd})
 
 * --- digital sources through kit buffers
