@@ -1,7 +1,8 @@
 model: error amplifier, output current against FB and against VG (DC)
 .include ${header}
 .include ${netlist}
-.option num_threads=1 gmin=1e-15
+* KLU for run time; a .noise analysis added here would need the default solver
+.option num_threads=1 gmin=1e-15 klu
 VIN vin 0 ${vdd}
 VREF vref 0 ${vref}
 VFB fb 0 ${vref}

@@ -1,7 +1,8 @@
 model: error amplifier, Ahuja path and QFG detectors against VOUT steps (transient)
 .include ${header}
 .include ${netlist}
-.option num_threads=1 gmin=1e-15
+* KLU for run time; a .noise analysis added here would need the default solver
+.option num_threads=1 gmin=1e-15 klu
 VIN vin 0 ${vdd}
 VREF vref 0 ${vref}
 XTIE 0 0 vin vin hi lo sky130_fd_sc_hd__conb_1

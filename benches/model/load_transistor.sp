@@ -2,7 +2,8 @@ model: the load bench's steps on ldo_analog, detectors live
 .include ${header}
 .include ${netlist}
 .include ${root}/spice/ldo_analog.sp
-.option num_threads=1 gmin=1e-15
+* KLU for run time; a .noise analysis added here would need the default solver
+.option num_threads=1 gmin=1e-15 klu
 VIN vin 0 ${vdd}
 VREFS vrefs 0 ${vref}
 XTIE 0 0 vin vin hi lo sky130_fd_sc_hd__conb_1
