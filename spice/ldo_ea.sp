@@ -22,18 +22,18 @@ XMIN1A X1 FB TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58
 XMIN1B X1 FB TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN2A X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN2B X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* folding sinks: 10.5 x the line; 168 um^2 for matching
-XMS1 X1 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
-XMS2 X2 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
-* NMOS cascodes: about 7 uA, wide and short for gm in weak inversion, so Cc's current reaches VG past crossover
+* folding sinks: 9 x the line, 9.6 uA, 144 um^2 for matching
+XMS1 X1 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMS2 X2 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* NMOS cascodes: about 6 uA, wide and short for gm in weak inversion, so Cc's current reaches VG past crossover
 XMNC1 PG VCN X1 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMNC2 VG VCN X2 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * mirror load: 32 um^2 for matching, gm/ID 11.6
 XMP1 Y1 PG VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2 Y2 PG VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* PMOS cascodes: L = 0.5, gm/ID 11
-XMPC1 PG VCP Y1 VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPC2 VG VCP Y2 VIN sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS cascodes: W = 16 so they stay saturated with VG at its top (ff 100 C, no load)
+XMPC1 PG VCP Y1 VIN sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPC2 VG VCP Y2 VIN sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * --- compensation
 * Ahuja: 2.3 pF, bottom plate on VOUT; sets the load-step response
@@ -43,12 +43,13 @@ XCM VG VOUT sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * --- detector bias
 * fall reference: 1 uA into 20 detector-sized lvt diodes, so each detector idles at 50 nA and its
-* small-signal gain stays a few percent of the loop's
+* small-signal gain stays a few percent of the loop's. W = 1 units keep VQP's gate area small, so the
+* reference settles within BIAS
 XMB3 VQP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFREF VQP VQP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
+XMFREF VQP VQP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20
 * rise reference: a copy of the fall reference, so both detectors idle at one current
-XMFREF2 VQN VQP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
-XMQN VQN VQN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
+XMFREF2 VQN VQP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20
+XMQN VQN VQN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20
 
 * --- coupling capacitors
 * 0.37 pF: half a VOUT step reaches the gate; larger lifts the held gates at wake
@@ -115,15 +116,15 @@ XMHR QR QFG_HOLD HQN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 
 * --- fall detector and tail booster
 * one reference unit each, 50 nA at rest; small gates, so Cq couples most of a dip
-XMFD GN QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFT TAIL QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFD GN QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFT TAIL QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-down 1:4 into X2, so the cascode carries it to VG
 XMND GN GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNPD X2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 
 * --- rise detector
 * one MQN unit, 50 nA at rest
-XMRD GP QR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRD GP QR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-up 1:4 into Y2, equal to the pull-down at rest
 XMPD GP GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPPU Y2 GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
