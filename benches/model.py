@@ -128,17 +128,42 @@ def two_poles(f, h):
     return h0, np.median(f[use] / np.tan(phase[use] / 2))
 
 
-def pole_frequency(f, h):
-    """The frequency where |h| falls 3 dB under its largest value, above that value's frequency;
-    the search ends where |h| turns up again (coupling past the path at the top of the sweep)."""
+def ahuja_path(f, y):
+    """Cc and X2's time constant (Cc + Cx2) / g from the admittance y = j w Cc / (1 + j w (Cc + Cx2) / g)."""
+    w = 2 * np.pi * f
+    z = 1 / y
+    c_c = np.median(-1 / (w * z.imag))
+    return c_c, np.median(z.real) * c_c
+
+
+def detector_band(f, h, f_x2):
+    """Gain, high-pass corner and mirror pole of the detectors' path
+    h = a (j f / fl) / (1 + j f / fl) / (1 + j f / fm) / (1 + j f / fx2) + j w cp, fitted up to the first dip of
+    |h| after its peak, where coupling past the path takes over. The pole is held at that dip if the fit puts it
+    beyond."""
     mag = np.abs(h)
-    peak = np.argmax(mag[:np.argmin(mag[np.argmax(mag[f < 1e8]):]) + np.argmax(mag[f < 1e8]) + 1])
-    below = np.nonzero(mag[peak:] < mag[peak] / math.sqrt(2))[0]
-    if not below.size:
-        raise BenchError("the response does not fall within the sweep")
-    k = peak + below[0]
-    return math.exp(np.interp(math.log(mag[peak] / math.sqrt(2)), np.log(mag[[k, k - 1]]),
-                              np.log(f[[k, k - 1]])))
+    rising = np.diff(mag) > 0
+    peak = np.argmax(~rising)
+    if peak == 0:
+        raise BenchError("the detectors' path shows no peak within the sweep")
+    dip = peak + np.argmax(rising[peak:]) if rising[peak:].any() else len(f) - 1
+    top = f[dip]
+    ceiling = np.array([np.inf, np.inf, math.log(top), np.inf])
+
+    def form(p, x):
+        a, f_low, f_pole, c_p = np.exp(np.minimum(p, ceiling))
+        return (a * (1j * x / f_low) / (1 + 1j * x / f_low) / (1 + 1j * x / f_pole) / (1 + 1j * x / f_x2)
+                + 2j * np.pi * x * c_p)
+
+    def residual(p):
+        r = (form(p, f[:dip + 1]) - h[:dip + 1]) / mag[:dip + 1]
+        return np.concatenate((r.real, r.imag))
+    start = [math.log(mag[peak]), math.log(f[peak] / 5), math.log(min(2 * f[peak], top)),
+             math.log(mag[dip] / (2 * np.pi * top) / 10)]
+    p, cost = levenberg(residual, start)
+    gain, f_low, f_pole, _ = np.exp(np.minimum(p, ceiling))
+    return dict(gain=gain, f_low=f_low, f_pole=f_pole, rms=math.sqrt(cost / (2 * (dip + 1))),
+                held=f_pole >= top * (1 - 1e-9), f_peak=f[peak], peak=mag[peak], top=top)
 
 
 def grid_fit(model, x, y, grids, weight=None):
@@ -158,8 +183,38 @@ def grid_fit(model, x, y, grids, weight=None):
     return best[1]
 
 
+def warn(message):
+    print(f"# warning: {message}", flush=True)
+
+
+def check_grid_bounds(fit, names, grids, values):
+    """Name every parameter of a grid fit that ends on its grid's edge."""
+    for name, grid, value in zip(names, grids, values):
+        if len(grid) > 1 and value in (grid[0], grid[-1]):
+            warn(f"{fit}: {name} = {value:.4g} ends at the bound of its grid [{grid[0]:.4g}, {grid[-1]:.4g}]")
+
+
+def floor(name, value, low):
+    """VALUE, or LOW with a warning when the fit gave less."""
+    if value < low:
+        warn(f"{name} fitted as {value:.4g}, held at its floor {low:.4g}")
+        return low
+    return value
+
+
 def ekv(x):
     return np.log1p(np.exp(np.minimum(x / 2, 80))) ** 2
+
+
+def detector_current(q, i_s, v0, n, ut):
+    """Change of an EKV detector's current as its gate moves q from its bias, towards more current for q > 0."""
+    return i_s * (ekv((v0 + q) / (n * ut)) - ekv(v0 / (n * ut)))
+
+
+def ekv_gm(i_s, v0, n, ut):
+    """Slope of i_s ekv(v0 / (n ut)) against v0, the detector's transconductance at its bias."""
+    half = np.exp(np.minimum(v0 / (2 * n * ut), 80))
+    return i_s / (n * ut) * np.log1p(half) * half / (1 + half)
 
 
 def levenberg(residual, p0, steps=200):
@@ -315,55 +370,78 @@ def main():
                   v_knee=(knee_top + knee_bottom) / 2)
     clock.lap("amplifier DC")
 
+    # measure the drawn capacitors and the pass device's gate charge
+    run_deck(workdir, "pass_ac", **common, **pass_ac_values(vdd, fitted, ut),
+             cq_size=cap_size(netlist_text, "qf"), cc_size=cap_size(netlist_text, "x2"),
+             cm_size=cap_size(netlist_text, "vg"))
+    pac = table(workdir, "pass_ac.dat")
+    w_pac = 2 * np.pi * pac.scale[0]
+    c_q = -pac.vector("i(vcq)", complex_wanted=True)[0].imag / w_pac
+    c_c_drawn = -pac.vector("i(vcc)", complex_wanted=True)[0].imag / w_pac
+    c_m = -pac.vector("i(vcm)", complex_wanted=True)[0].imag / w_pac
+    fit_gate_charge(pac, vdd, fitted)
+    fitted["c_m"] = c_m
+    report("c_c_drawn", c_c_drawn)
+    clock.lap("pass device AC and capacitors")
+
     run_deck(workdir, "amp_ac", **amp)
     ac = table(workdir, "amp_ac.dat")
     f = ac.scale
     w = 2 * np.pi * f
     _, f_pair = two_poles(f, ac.vector("i(vga)", complex_wanted=True))
     y_out = -ac.vector("i(vgb)", complex_wanted=True)
-    # the bias lines' slow loops make VG's admittance inductive below 1 MHz: its capacitance is read above
+    # Take Cm's current out of every reading at VG, because VG is held in each copy. Read VG's capacitance
+    # above 1 MHz, because the bias lines' slow loops make its admittance inductive below.
     band = (f >= 1e6) & (f <= 1e7)
-    c_out = np.median(y_out.imag[band] / w[band])
+    c_out = np.median(y_out.imag[band] / w[band]) - c_m
     low_f = f < 1e6
-    y_ah = ac.vector("i(vgc)", complex_wanted=True)
-    z_ah = 1 / y_ah
-    c_c = np.median(-1 / (w[low_f] * z_ah.imag[low_f]))
-    tau_x2 = np.median(z_ah.real[low_f]) * c_c
-    f_detector = pole_frequency(f, ac.vector("i(vgd)", complex_wanted=True) - y_ah)
-    fitted.update(f_pair=f_pair, c_out=max(c_out, 1e-15), c_c=c_c)
+    y_ah = ac.vector("i(vgc)", complex_wanted=True) - 1j * w * c_m
+    c_c, tau_x2 = ahuja_path(f[low_f], y_ah[low_f])
+    report("c_c_fitted", c_c)
+    fitted.update(f_pair=f_pair, c_out=floor("c_out", c_out, 1e-15), c_c=c_c)
+
+    # fit the detectors' path (Cm cancels in the difference)
+    f_x2 = 1 / (2 * math.pi * tau_x2)
+    y_det = ac.vector("i(vgd)", complex_wanted=True) - ac.vector("i(vgc)", complex_wanted=True)
+    path = detector_band(f, y_det, f_x2)
+    share = path["peak"] / np.interp(path["f_peak"], f, np.abs(y_ah))
+    report("detector_ac_peak_ua_per_v", 1e6 * path["peak"])
+    report("detector_ac_share_pct", 100 * share)
+    report("detector_ac_fit_rms_pct", 100 * path["rms"])
+    if path["rms"] > 0.3:
+        raise BenchError(f"detectors' path fit: rms error {100 * path['rms']:.0f} %")
+    f_mirror = path["f_pole"]
+    if share < 0.01:
+        warn(f"the detectors' path is {100 * share:.2g} % of the Ahuja path, too small to measure its pole; "
+             f"f_mirror is held at the band's top, {path['top']:.3g} Hz")
+        f_mirror = path["top"]
+    elif path["held"]:
+        warn(f"the detectors' mirror pole ends at the top of its band, {path['top']:.3g} Hz")
+    report("detector_ac_pole_hz", f_mirror)
+    fitted["f_mirror"] = f_mirror
     clock.lap("amplifier AC")
 
     # fit the Ahuja path's large signal and the detectors
-    run_deck(workdir, "pass_ac", **common, **pass_ac_values(vdd, fitted, ut),
-             cq_size=cap_size(netlist_text, "qf"), cc_size=cap_size(netlist_text, "x2"))
-    pac = table(workdir, "pass_ac.dat")
-    c_q = -pac.vector("i(vcq)", complex_wanted=True)[0].imag / (2 * np.pi * pac.scale[0])
-    c_c_drawn = -pac.vector("i(vcc)", complex_wanted=True)[0].imag / (2 * np.pi * pac.scale[0])
-    fit_gate_charge(pac, vdd, fitted)
-    report("c_c_drawn", c_c_drawn)
-    clock.lap("pass device AC and capacitors")
-
     run_deck(workdir, "amp_tran", **amp)
     tr = table(workdir, "amp_tran.dat")
     t = tr.scale
 
     x2 = tr.vector("v(xeac.x2)")
-    i_c = tr.vector("i(vgc)")
+    i_c = tr.vector("i(vgc)") - c_m * np.gradient(tr.vector("v(voutc)"), t)
     rest = window(t, 0.5e-6, 1e-6)
     x2_dev = x2 - x2[rest].mean()
     i_ah = i_c - i_c[rest].mean()
     moving = np.abs(x2_dev) > 1e-3
-    i_cas, g_cas = grid_fit(lambda x, g: (1 - np.exp(-x * g)), x2_dev[moving], i_ah[moving],
-                            [np.geomspace(0.5, 200, 300)])
+    grids = [np.geomspace(0.5, 200, 300)]
+    i_cas, g_cas = grid_fit(lambda x, g: (1 - np.exp(-x * g)), x2_dev[moving], i_ah[moving], grids)
+    check_grid_bounds("Ahuja path", ["g_cas / i_cas"], grids, [g_cas])
     g_cas *= i_cas
-    c_x2 = max(tau_x2 * g_cas - c_c, 1e-15)
-    # the pull-down reaches VG through X2: the mirror takes what X2's pole leaves of the detectors' corner
-    f_x2 = g_cas / (2 * math.pi * (c_c + c_x2))
-    f_mirror = 1 / math.sqrt(1 / f_detector ** 2 - 1 / f_x2 ** 2) if f_detector < f_x2 else 10 * f_detector
-    fitted.update(i_cas=i_cas, g_cas=g_cas, c_x2=c_x2, f_mirror=f_mirror)
+    c_x2 = floor("c_x2", tau_x2 * g_cas - c_c, 1e-15)
+    fitted.update(i_cas=i_cas, g_cas=g_cas, c_x2=c_x2)
 
     qf, qr = tr.vector("v(xead.qf)"), tr.vector("v(xead.qr)")
-    i_d, i_e = tr.vector("i(vgd)"), tr.vector("i(vge)")
+    i_miller = c_m * np.gradient(tr.vector("v(voutd)"), t)
+    i_d, i_e = tr.vector("i(vgd)") - i_miller, tr.vector("i(vge)") - i_miller
     qf_dev, qr_dev = qf - qf[rest].mean(), qr - qr[rest].mean()
     d_dev, e_dev = i_d - i_d[rest].mean(), i_e - i_e[rest].mean()
     after_fall = np.argmax(t >= 1.06e-6)
@@ -377,24 +455,30 @@ def main():
 
     fall = window(t, 1.1e-6, 3.95e-6)
     i_prf = recovery_rate(t[fall], qf_dev[fall], True, ut) * (c_q + c_qf)
-    f_is, f_v0, f_n = grid_fit(lambda q, v0, n: ekv((v0 - q) / (n * ut)) - ekv(v0 / (n * ut)),
-                               qf_dev[fall], -d_dev[fall],
-                               [np.linspace(-0.3, 0.3, 61), np.linspace(1.0, 3.0, 41)])
+    grids = [np.linspace(-0.3, 0.3, 61), np.linspace(1.0, 3.0, 41)]
+    f_is, f_v0, f_n = grid_fit(lambda q, v0, n: detector_current(-q, 1, v0, n, ut), qf_dev[fall], -d_dev[fall],
+                               grids)
+    check_grid_bounds("fall detector", ["f_v0", "f_n"], grids, [f_v0, f_n])
     boosted = np.abs(d_dev[fall]) > 0.2 * np.abs(d_dev[fall]).max()
     k_tail = np.sum(e_dev[fall][boosted] * d_dev[fall][boosted]) / np.sum(d_dev[fall][boosted] ** 2) - 1
 
     rise = window(t, 6.1e-6, 8.95e-6)
     i_prr = recovery_rate(t[rise], qr_dev[rise] - qr_dev[np.argmax(t >= 5.9e-6)], False, ut) * (c_q + c_qr)
-    base = d_dev[window(t, 5.5e-6, 5.95e-6)].mean()
-    q_base = qr_dev[window(t, 5.5e-6, 5.95e-6)].mean()
-    r_is, r_v0, r_n = grid_fit(lambda q, v0, n: ekv((v0 + q) / (n * ut)) - ekv(v0 / (n * ut)),
-                               qr_dev[rise] - q_base, d_dev[rise] - base,
-                               [np.linspace(-0.3, 0.3, 61), np.linspace(1.0, 3.0, 41)])
+    # Take the fall detector's share out of the rise. QR returns within a few hundred ns while QF stays raised
+    # for microseconds, so the fall detector's cut would otherwise be read as rise current at QR's bias.
+    up = d_dev + detector_current(-qf_dev, f_is, f_v0, f_n, ut)
+    before = window(t, 5.5e-6, 5.95e-6)
+    r_is, r_v0, r_n = grid_fit(lambda q, v0, n: detector_current(q, 1, v0, n, ut), qr_dev[rise] - qr_dev[before].mean(),
+                               up[rise] - up[before].mean(), grids)
+    check_grid_bounds("rise detector", ["r_v0", "r_n"], grids, [r_v0, r_n])
+    # deep in weak inversion only i_s e^(v0 / n ut) is defined, so v0 may sit on its bound while gm stays fixed
+    report("detector_fall_gm_us", 1e6 * ekv_gm(f_is, f_v0, f_n, ut))
+    report("detector_rise_gm_us", 1e6 * ekv_gm(r_is, r_v0, r_n, ut))
 
     back = window(t, 4.1e-6, 5.9e-6)
-    r_prf = max(decay_time(t[back], qf_dev[back], 0.01, 0.08) / (c_q + c_qf) - ut / i_prf, 1e3)
+    r_prf = floor("r_prf", decay_time(t[back], qf_dev[back], 0.01, 0.08) / (c_q + c_qf) - ut / i_prf, 1e3)
     back = window(t, 1.06e-6, 1.9e-6)
-    r_prr = max(decay_time(t[back], qr_dev[back], 0.005, 0.05) / (c_q + c_qr) - ut / i_prr, 1e3)
+    r_prr = floor("r_prr", decay_time(t[back], qr_dev[back], 0.005, 0.05) / (c_q + c_qr) - ut / i_prr, 1e3)
 
     held = window(t, 1.3e-6, 1.5e-6)
     slope = STEP / 0.5e-6
@@ -402,7 +486,7 @@ def main():
     lift_r = np.abs(tr.vector("v(xeaf.qr)") - tr.vector("v(xeaf.qr)")[rest].mean())[held].mean()
     g_hold = c_q * slope / max((lift + lift_r) / 2, 1e-6)
     fitted.update(c_q=c_q, c_qf=c_qf, c_qr=c_qr, i_prf=i_prf, i_prr=i_prr, r_prf=r_prf, r_prr=r_prr, f_is=f_is, f_v0=f_v0, f_n=f_n,
-                  r_is=r_is, r_v0=r_v0, r_n=r_n, k_tail=max(k_tail, 0.0), g_hold=g_hold)
+                  r_is=r_is, r_v0=r_v0, r_n=r_n, k_tail=floor("k_tail", k_tail, 0.0), g_hold=g_hold)
     clock.lap("Ahuja path and detectors")
 
     # fit the bias start-up and the pull-up

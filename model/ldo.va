@@ -29,6 +29,9 @@ module ldo(VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD);
     parameter real i_cas = 6e-6 from (0:inf);
     parameter real g_cas = 1.5e-4 from (0:inf);
 
+    // Miller capacitor from VG to VOUT
+    parameter real c_m = 0.8e-12 from [0:inf);
+
     // pass device
     parameter real p_is = 1e-3 from (0:inf);
     parameter real p_vth = 0.5;
@@ -159,6 +162,7 @@ module ldo(VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD);
         I(vg, VSS) <+ -down * bottom;
         I(VIN, vg) <+ ddt(c_out * V(VIN, vg));
         I(VIN, vg) <+ (pre * g_pu + 1e-12) * V(VIN, vg);
+        I(VOUT, vg) <+ ddt(c_m * V(VOUT, vg));
 
         // pass device: EKV current with mobility, length and drain terms and a deep-off roll-off; the channel's
         // charge is shared between source (VIN) and drain (VOUT)

@@ -43,15 +43,40 @@ def test_edge_both_ways():
 
 
 def test_poles():
-    print("two equal poles, and a band's upper corner, from complex responses")
+    print("two equal poles from a complex response")
     f = np.logspace(3, 9, 121)
     h0, fp = bench.two_poles(f, 7e-5 / (1 + 1j * f / 2e7) ** 2)
     assert h0 == pytest.approx(7e-5, rel=1e-3)
     assert fp == pytest.approx(2e7, rel=1e-3)
-    band = 1e-6 * (1j * f / 1e5) / (1 + 1j * f / 1e5) / (1 + 1j * f / 3e7)
-    assert bench.pole_frequency(f, band) == pytest.approx(3e7, rel=0.05)
+
+
+def test_ahuja_path_without_miller():
+    print("Ahuja path's Cc and X2 time constant, the Miller capacitor taken out first")
+    f = np.logspace(3, 6, 61)
+    s = 2j * np.pi * f
+    c_c, c_x2, g, c_m = 2.3e-12, 0.3e-12, 1.8e-4, 0.8e-12
+    y = s * c_c * g / (g + s * (c_c + c_x2)) + s * c_m
+    found, tau = bench.ahuja_path(f, y - s * c_m)
+    assert found == pytest.approx(c_c, rel=1e-6)
+    assert tau == pytest.approx((c_c + c_x2) / g, rel=1e-6)
+
+
+def test_detector_band():
+    print("detectors' band-pass path under a coupling capacitance, its pole held at the dip")
+    f = np.logspace(3, 9, 121)
+    path = 4e-6 * (1j * f / 3e5) / (1 + 1j * f / 3e5) / (1 + 1j * f / 5e6) / (1 + 1j * f / 1.3e7)
+    band = bench.detector_band(f, path + 2j * np.pi * f * 2e-15, 1.3e7)
+    assert band["gain"] == pytest.approx(4e-6, rel=0.05)
+    assert band["f_low"] == pytest.approx(3e5, rel=0.05)
+    assert band["f_pole"] == pytest.approx(5e6, rel=0.05)
+    assert not band["held"]
+    assert band["f_peak"] < band["top"] < 1e8
+    fast = 4e-6 * (1j * f / 3e5) / (1 + 1j * f / 3e5) / (1 + 1j * f / 5e8) / (1 + 1j * f / 1.3e7)
+    band = bench.detector_band(f, fast + 2j * np.pi * f * 20e-15, 1.3e7)
+    assert band["held"]
+    assert band["f_pole"] == pytest.approx(band["top"])
     with pytest.raises(bench.BenchError):
-        bench.pole_frequency(f, 1e-6 + 0 * f)
+        bench.detector_band(f, 2j * np.pi * f * 1e-15, 1.3e7)
 
 
 def test_decay_and_recovery():
@@ -80,3 +105,44 @@ def test_pass_fit_recovers_its_own_curve():
     for v in (0.5, 1.0, 1.5):
         assert bench.pass_current(p, np.array([v]), np.array([0.45]), ut)[0] == pytest.approx(
             bench.pass_current(truth, np.array([v]), np.array([0.45]), ut)[0], rel=0.1)
+
+
+def test_bounds_are_named(capsys):
+    print("a grid fit on its grid's edge and a value under its floor are named")
+    grids = [np.linspace(-0.3, 0.3, 61), np.linspace(1.0, 3.0, 41)]
+    bench.check_grid_bounds("fall detector", ["f_v0", "f_n"], grids, [grids[0][0], grids[1][20]])
+    assert bench.floor("k_tail", -0.2, 0.0) == 0.0
+    assert bench.floor("r_prf", 5e4, 1e3) == 5e4
+    out = capsys.readouterr().out
+    assert "f_v0 = -0.3 ends at the bound" in out
+    assert "f_n" not in out
+    assert "k_tail fitted as -0.2, held at its floor 0" in out
+    assert "r_prf" not in out
+
+
+def test_detector_gm():
+    print("detector transconductance against a numerical slope, in weak and strong inversion")
+    ut = 0.02585
+    for v0 in (-0.3, 0.0, 0.2):
+        step = 1e-6
+        slope = 1e-7 * (bench.ekv(np.array([(v0 + step) / (1.5 * ut)])) -
+                        bench.ekv(np.array([(v0 - step) / (1.5 * ut)])))[0] / (2 * step)
+        assert bench.ekv_gm(1e-7, v0, 1.5, ut) == pytest.approx(slope, rel=1e-5)
+    assert bench.ekv_gm(1e-7, -0.5, 1.5, ut) == pytest.approx(
+        1e-7 * math.exp(-0.5 / (1.5 * ut)) / (1.5 * ut), rel=5e-3)
+
+
+def test_rise_fit_after_the_fall_share():
+    print("rise detector fitted from a current that also holds the fall detector's cut")
+    ut = 0.02585
+    t = np.linspace(0, 3e-6, 301)
+    qf = 0.1 * np.exp(-t / 2e-6)
+    qr = 0.07 * np.exp(-t / 0.1e-6)
+    grids = [np.linspace(-0.3, 0.3, 61), np.linspace(1.0, 3.0, 41)]
+    rise = bench.detector_current(qr, 2e-7, -0.05, 1.5, ut)
+    current = rise - bench.detector_current(-qf, 3e-7, 0.0, 1.4, ut)
+    up = current + bench.detector_current(-qf, 3e-7, 0.0, 1.4, ut)
+    i_s, v0, n = bench.grid_fit(lambda q, v0, n: bench.detector_current(q, 1, v0, n, ut), qr, up, grids)
+    assert bench.ekv_gm(i_s, v0, n, ut) == pytest.approx(bench.ekv_gm(2e-7, -0.05, 1.5, ut), rel=1e-3)
+    assert bench.detector_current(np.array([0.1]), 1e-7, -0.5, 1.5, ut)[0] == pytest.approx(
+        1e-7 * math.exp(-0.5 / (1.5 * ut)) * (math.exp(0.1 / (1.5 * ut)) - 1), rel=2e-2)
