@@ -97,3 +97,107 @@ named; the CI run's figures are in the README.
      - Yosys writes the gate netlist as JSON (``scripts/netlist_json.tcl``) and ``scripts/netlist_to_spice.py``
        orders each cell's pins as the kit's .subckt lines do, for the synthesised and the final netlist alike
      - ``make seq`` and ``make seq-final`` in every build, and the converter's pytest cases
+
+Review of the landed macro (V9 to V15)
+======================================
+
+The macro that had reported SIGNOFF PASS was read again, benches were run singly, and the loop findings were
+checked on a known loop. V14 (the model's fit) is handled with the model's next revision and is listed as open in
+the project's review table. Figures are tt / slow / fast with the error amplifier extracted from its layout. The
+CI run that the README's table comes from gives them at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - fix
+     - covered by
+   * - V9: the loop bench combined its two injections with the wrong sign, so every loop figure was wrong (206
+       deg printed at 0.1 mA where the loop had 36 deg)
+     - serious
+     - the bench writes the raw vectors of both injections at six loads, and ``measure.py`` combines them with
+       Ti = (1 - i)/i and reads the margin as a principal value (design note 51)
+     - pytest cases on analytic loops with a finite driver impedance and on small ngspice decks that write
+       their vectors as the bench does, so that either sign slip fails
+   * - V10: 28 to 38 deg of phase margin between 0.1 and 3 mA
+     - serious
+     - a Miller capacitor (0.8 pF) from VG to VOUT beside the Ahuja Cc, wide short cascodes, detectors idling at
+       50 nA (design notes 53 to 57, four recorded attempts)
+     - loop bench at 0.1, 0.3, 1, 3, 10 and 20 mA (rows ``pm_light``, ``pm_full``, ``pm_min``, and
+       ``pm_min_mismatch`` over 10 mismatch samples, at least 45 deg)
+   * - V11: the 20 mA loop sat on its limits (46 deg, gain margin bound 9 dB)
+     - serious
+     - with V10
+     - rows ``pm_full``, ``gm_full``; the gain margin is bounded at the sweep's top where the phase never meets
+       -180 deg (design note 52)
+   * - V12: the detectors were released on RDY's edge, and VOUT left the 2% band 60 ns after RDY
+     - moderate
+     - the sequencer releases the hold 7 cycles before RDY, and the HQN tie switch is long (design note 58)
+     - wake bench (row ``ready_band``, at most 27 mV from RDY to 3 us later, every corner); the sequencer's
+       testbench checks the release's cycle
+   * - V13: CI had reached its 30 minutes
+     - moderate
+     - the macro benches and three model decks solve with KLU, which leaves every row's figure unchanged to the
+       printed digits; the longest benches start first
+     - the CI budget in the README, from the CI run
+   * - V15: the model's long record hung under a folder whose name has capitals
+     - serious
+     - the co-simulator gets a path relative to the run folder, and the bench stops at once when ngspice reports
+       that the co-simulator did not load
+     - ``.ci/run`` run from a folder with capitals (README)
+
+Review of the mended loop
+=========================
+
+The mend of V10 adds a compensation path, so one reviewer who had no part in it read the change against the
+specification and worked cases through it on the extracted amplifier. The first three findings were on an
+intermediate version, with the tail at 3.6 uA and the sinks at 11 uA. Each is mended in the kept version and shown
+by the row named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - fix
+     - covered by
+   * - VG no longer reached its top at fast. With 11.6 uA through the PMOS cascode (W 4) it sat in triode, VOUT
+       read 1.428 V at no load (dc bench, fast) and the pass device leaked 3.3 uA
+     - critical
+     - tail back to 7.1 uA, sinks back to 9.6 uA, PMOS cascodes W 16
+     - dc bench at every corner (``vout_accuracy``), passleak bench (``pass_leakage``), noload bench
+   * - mismatch at slow reached 63 mV (dc bench, 30 samples), from the mirror load's mismatch over the halved
+       pair gm, with the mirror near triode
+     - critical
+     - with the above
+     - ``vout_mismatch`` (30 samples at tt), and the dc bench's samples at slow and fast run while designing
+   * - the held detector gates lifted 342 mV at slow: the 20 reference units doubled VQP's gate area, so VQP and
+       VQN had not settled when RUN began
+     - serious
+     - reference and detector units of W 1, which halve VQP's gate area against the first circuit
+     - wake bench (``qfg_hold_lift``, ``qfg_hold``, every corner)
+   * - the wake took 4.5 us at slow and RDY came with VOUT 4.7% low, since the low tail slews Cc and the Miller
+       capacitor slowly
+     - serious
+     - tail back to 7.1 uA
+     - rows ``wake`` and ``ready_band``
+   * - the detectors hardly boost: at 50 nA idle their peak currents are a third of what they were
+     - moderate
+     - attempts recorded (design note 57); none kept. The detectors' benefit is printed beside the undershoot
+     - load bench (``undershoot_mv`` and ``undershoot_noqfg_mv``)
+   * - the compensation is no longer Ahuja alone: with Cc alone the margin is 38 deg at 3 mA, with the Miller
+       capacitor alone 41 deg at 0.1 mA
+     - moderate
+     - both capacitors are kept and documented as the amplifier's compensation (README, datasheet). The Ahuja
+       capacitor holds the light-load loop and sets the load-step response, and the Miller capacitor holds
+       1 to 20 mA. Attempts with Cc alone are design notes 53 and 54
+     - loop bench at six loads
+   * - the datasheet and the design notes did not describe the change
+     - minor
+     - design notes 51 to 59, datasheet regenerated from the CI run
+     - the datasheet's figures against the run's ``spec/values.csv``
+
+The reviewer found nothing at these points: the Miller capacitor's right-half-plane zero (about 420 MHz at 0.1 mA),
+headroom at ss, -40 C, 1.62 V and 20 mA (VG 0.389 V, every device saturated), line regulation, PSRR and the
+quiescent current.
