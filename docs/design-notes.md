@@ -307,7 +307,8 @@ read the original loop 1 to 3 deg above the extracted core.
     cascodes stayed W 32, L 0.15, the detectors idle at 50 nA (20 units of W 4, L 4), and Cc stayed 2.3 pF. The
     loop reads 62.9 / 67.1 / 62.8 / 67.3 / 79.9 / 88.2 deg at 0.1 to 20 mA, and within 3.4 deg of the loop
     without the detectors at every load. The dc bench gives 3.1 mV, and 18.2 mV in the worst mismatch sample. The
-    undershoot is 131.7 mV against 133.5 mV without the detectors. Other figures are in the README's table.
+    undershoot is 131.7 mV against 133.5 mV without the detectors. The review of the change (note 60) sent the
+    sinks back to 9.6 uA.
 57. **The detectors' boost at 50 nA.** The aim was detectors that are quiet in small signal and strong in a
     large step. They are quiet, but their boost is weak: a subthreshold device's current grows by e for each
     35 mV at its gate, whatever it idles at, so an idle current four times lower buys four times less boost
@@ -334,3 +335,44 @@ read the original loop 1 to 3 deg above the extracted core.
     20 units, the floorplan first put 40 fingers of L = 4 in one row and the core grew to 274 um wide. Half of the
     rise reference moved to the mirror-load row and half to the last row, so the core is 185 x 154 um
     (28476 um^2, against 26157 um^2 before).
+60. **After the review of the mended loop.** Three faults of attempt 3 were still present in a weaker form in
+    attempt 4. With 11 uA of sink current the PMOS cascodes (W 4) and the mirror sat near triode with VG at its
+    top, so at fast, with no load, VOUT read 19.5 mV high (dc bench, fast), and the dc bench's 30 samples at fast
+    reached 40.7 mV. The 20 reference units of W 4 doubled VQP's gate area, so at slow VQP and VQN had not settled
+    when RUN began and the held gates lifted 342 mV (wake bench, slow). Fix: sinks back to 9.6 uA, PMOS cascodes
+    W 16, and reference and detector units of W 1. At tt the dc bench then gave 2.0 mV, and 15.2 mV in the worst
+    mismatch sample. At fast it gave 7.3 mV and the pass device leaked 0.21 uA. The loop read 60.8 deg at its worst
+    load, 57.6 deg in its worst mismatch sample, and the lift at slow was 6.5 mV. At fast the detectors now cost
+    undershoot in the step 0.2 us after a release (187 against 182 mV) and help in the later ones. The pull-up
+    mirror at 1:2, the rise pseudo-resistor at 16 units and the pull-down at 1:8 gave 187.2 / 181.6, 187.1 / 182.1
+    and 191.3 / 180.7 mV at fast, so none was kept.
+
+## CI time and the co-simulator
+
+61. **The macro benches' solver (V13).** With the sequencer on the kit cells' transistors, the macro benches spent
+    most of their time in the sparse solver. The macro benches (startup, func, wakeload, wakefull, wake,
+    shutdown, iq) and the model bench's amp_dc, amp_tran and load_transistor decks solve with KLU. Run side by
+    side under the same load, each took 24 to 33% less time. Startup took 846 s with the default solver and
+    582 s with KLU at tt, and 728 and 551 s at slow. Wakeload took 217 and 146 s, and wakefull 222 and 161 s. Every
+    row's figure is the same to the printed digits, except func at slow, where reg_err_mv moved from 3.57975 to
+    3.57985 mV, within reltol 1e-4. The tolerance of note 13 (reltol 1e-4) and the 5 ns maximum step stay. KLU
+    cannot run .noise, so a noise bench needs the default solver. The longest benches are listed first in the
+    configuration.
+62. **The co-simulator's path lowercased (V15).** In a folder whose name has capitals, ngspice lowercased the vvp
+    path in the d_cosim model's sim_args. Icarus could not open the file, ngspice only warned of mismatched input
+    counts, and the run then waited at 0% CPU. The model bench passes the vvp file relative to its run folder. It
+    stops a run as soon as ngspice prints that warning or Icarus's error, and holds each deck to a 3600 s safety
+    stop that fails. A scratch copy with the absolute path put back failed within a second of its record
+    starting.
+
+## Behavioural model, after the loop's mend
+
+63. **The model bench after the Miller capacitor and the 50 nA detectors.** The model bench stopped in its
+    amplifier AC step at tt, because the detectors' response did not fall within the sweep. With the detectors
+    idling at 50 nA, their path peaks near 2 MHz and falls only to about half by 14 MHz, where coupling past the
+    path takes over, so the -3 dB search found no fall. XCM's current also appeared in every reading at the held
+    VG. The Ahuja fit therefore read Cc and Cm together, and the model had no capacitor from VG to VOUT. Fix: the
+    model gained `c_m`, read from the drawn capacitor, and its current is removed from the Ahuja path's readings
+    and from VG's capacitance. The detectors' path is fitted as a band-pass, which gives `f_mirror`, and the rise
+    detector is fitted after the fall detector's share is removed. Every fit that ends at a bound, and every value
+    held at a floor, prints a warning. The README's table gives the model's agreement from the CI run.
