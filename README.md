@@ -3,9 +3,9 @@
 A capacitor-less 1.35 V, 20 mA low-dropout regulator, a hard macro on SKY130 (sky130A, 1.8 V devices), for the
 duty-cycled receive and clock-recovery domains of an optical-link transceiver. VIN 1.62 to 1.98 V, -40 to 100 C,
 load 0 to 20 mA on the domain's 100 pF of on-chip decoupling. It sleeps under 0.5 uA with its 10 MHz clock running
-and wakes into regulation within 5 us. Its error amplifier is a folded cascode with cascode (Ahuja) compensation;
-quasi-floating-gate (QFG) detectors coupled to the output add tail and pull-down current only during a load
-transient, so the quiescent current stays low.
+and wakes into regulation within 5 us. Its error amplifier is a folded cascode with cascode (Ahuja) compensation
+and a Miller capacitor across the pass device; quasi-floating-gate (QFG) detectors coupled to the output add tail
+and pull-down current only during a load transient, so the quiescent current stays low.
 
 Every block is on transistors. The error amplifier (with its QFG detectors, hold buffers and capacitors) is drawn
 by a gdstk script, passes DRC and LVS, and every bench simulates its extracted netlist; the other analog blocks are
@@ -34,7 +34,7 @@ simulated on their transistors.
 | file | what |
 |---|---|
 | `spice/ldo_bias.sp` | constant-gm bias, res_high_po, start-up gated by BIAS_EN, lines clamped off in power-down |
-| `spice/ldo_ea.sp` | folded-cascode error amplifier, Ahuja Cc, QFG fall and rise detectors, their hold buffers and hold switches |
+| `spice/ldo_ea.sp` | folded-cascode error amplifier, Ahuja Cc and Miller Cm, QFG fall and rise detectors, their hold buffers and hold switches |
 | `layout/ea_core.py` | the error amplifier's layout (gdstk, `make layout`); `layout/plot_layout.py` draws `docs/ea_core.png` |
 | `spice/ldo_pass.sp` | the pass device |
 | `spice/ldo_div.sp` | the feedback divider |
@@ -52,7 +52,8 @@ simulated on their transistors.
 | `benches/smallstep.sp` | 20 uA load steps at 0.1 and 20 mA, 50 ns edges, with and without the detectors: rebound in percent of the dip (V1) |
 | `benches/settle.sp` | one 0.1 to 20 mA step and release (1 us edges): settling within 5 mV and release overshoot, with and without the detectors (V3) |
 | `benches/holdloop.sp` | loop gain of the two detector hold buffers in RUN at 1 mA, by current injection at their inputs: phase margins (V6) |
-| `scripts/measure.py` | undershoot, wake time, regulation error, settling time, overshoot, rebound, broken-loop phase and gain margins, high-frequency loop-gain peak and impedance peaking from the benches' waveforms |
+| `benches/loop.sp` | the loop broken between the pass drain and VOUT at 0.1, 0.3, 1, 3, 10 and 20 mA, with and without the detectors: the raw vectors of a voltage and a current injection |
+| `scripts/measure.py` | undershoot, wake time, regulation error, settling time, overshoot, rebound, VOUT's band after RDY; the loop gain from the two injections (or a follower's gain), its phase and gain margins, nearest approach to -1 and high-frequency peak; impedance peaking and PSRR from the benches' raw vectors |
 | `scripts/gmid.py` | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt from ngspice sweeps (tt, ss, ff) |
 | `docs/design-notes.md` | each design failure met, with its cause and fix |
 | `docs/review.md` | the design review's findings and the second review's cases, each with what shows it handled |
@@ -168,7 +169,7 @@ with its source. The crossings of the specification's ranges, run once outside C
     make flow            # the sequencer through the stock OpenROAD flow, into build/flow (about 80 s)
     make seq-final       # the macro's sequencer netlist, build/ldo_seq.sp, from the flow's final netlist
     make plots datasheet RUN=build/signoff/ldo LABEL="..."   # the plots and the datasheet's tables from a run
-    make characterise    # builds the sequencer netlist and runs every bench at the typical corner (signoff sim)
+    make characterise    # builds what its benches need (sequencer, flow netlist, layout, model) and runs every bench at tt
     make crossings       # the blocks' shortest benches at the crossings of the ranges, into docs/crossings.md
     make test            # the test command: builds everything, runs pytest, then signoff run on signoff/*.toml
 

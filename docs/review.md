@@ -44,3 +44,17 @@ Figures tt / slow / fast with the error amplifier extracted from its layout, fro
 | V6: hold buffers' stability unshown | nothing to mend | holdloop bench (rows `hold_p_pm`, `hold_n_pm`) | 91 / 104 / 91 deg and 88 / 98 / 89 deg |
 | V7: files open with summaries and explain in paragraphs | every netlist, bench, RTL file, script and the Makefile opens with a title line; groups carry short labels and sizes a reason of a few words; the explanations moved to the datasheet and the design notes (notes 35 to 39) | reading the files (style is not checked in CI) | done |
 | V8: a hand-written Verilog and Liberty parser | `scripts/netlist_json.tcl` has Yosys read a gate netlist with the kit's cells as black boxes and write JSON; `scripts/netlist_to_spice.py` (243 lines) writes each cell in the port order of the kit's .subckt lines, for the synthesised and the flow's final netlist alike | `make seq` and `make seq-final` in every build; pytest cases on a hand-written placed netlist (`tests/rtl/test_netlist_to_spice.py`); the wake bench at tt gave the same figures on the old and new netlists | done |
+
+## Review of the landed macro (V9 to V15)
+
+Figures at every corner are in the README's table, from the CI run it names.
+
+| finding | handled by | shown by | status |
+|---|---|---|---|
+| V9: the loop bench combined its injections with the wrong sign | raw vectors of both injections, combined in `scripts/measure.py` with Ti = (1 - i)/i; principal-value margin; nearest approach to -1 printed at each load | pytest on analytic loops with a finite driver impedance (load below and above it, two poles) and on small ngspice decks in `tests/cases/` that write their vectors as the benches do; the hold-loop, output-impedance and PSRR formulas tested the same way | done |
+| V10: 28 to 38 deg between 0.1 and 3 mA | Miller capacitor VG to VOUT beside Cc, wide short cascodes, PMOS cascodes W 16, detectors at 50 nA (design notes 53 to 57 and 60, reviewed in `doc/design_review.rst`) | loop bench at six loads (rows `pm_light`, `pm_full`, `pm_min` at every corner, `pm_min_mismatch` over 10 samples at tt) | done; the detectors' boost stays weak (pending) |
+| V11: the 20 mA loop on its limits | with V10 | rows `pm_full`, `gm_full` | done |
+| V12: the detectors released on RDY's edge | release 7 cycles before RDY, long HQN tie switch (design note 58) | wake bench, row `ready_band` at every corner; the sequencer's testbench and the wake bench's `t_lead_us` | done |
+| V13: CI at its 30 minutes | KLU on the macro benches and three model decks, every row's figure unchanged to the printed digits (design note 61); longest benches first | the CI budget in the README | done |
+| V14: the model's fit written by hand | not yet: the model's next revision | - | open |
+| V15: the long record hung under a folder with capitals | relative co-simulator path; the bench stops at once when the co-simulator does not load (design note 62) | `.ci/run` from a clean clone under a folder with capitals (README) | done |
