@@ -82,6 +82,16 @@ DIVIDER = dict(r1=9e3, r2=1e3, c=10e-9, vin=0.5)
 DIVIDER_B = dict(r1=7e3, r2=3e3, c=10e-9, vin=0.5)
 
 
+def truncated_and_garbled(source, truncated, garbled, row, column):
+    """SOURCE cut in its last row, and SOURCE with one number garbled in ROW, COLUMN."""
+    lines = source.read_text().splitlines(keepends=True)
+    truncated.write_text("".join(lines)[:-10])
+    fields = lines[row].split()
+    fields[column] = fields[column][:4] + "x" + fields[column][5:]
+    lines[row] = "".join(f"{x:>15} " for x in fields) + "\n"
+    garbled.write_text("".join(lines))
+
+
 def wrdata(path, names, columns):
     """One file as ngspice wrdata writes it."""
     header = " " + " ".join(f"{n:<15}" for n in names) + "\n"
@@ -222,12 +232,7 @@ def ac_cases(out):
     (out / "mb_truncated.txt").write_text("".join(lines)[:-10])
 
     # Broken AC files, from lg_gm_b.txt: cut in its last row, and a number garbled in row 100.
-    lines = (out / "lg_gm_b.txt").read_text().splitlines(keepends=True)
-    (out / "lg_truncated.txt").write_text("".join(lines)[:-10])
-    fields = lines[100].split()
-    fields[1] = fields[1][:4] + "x" + fields[1][5:]
-    lines[100] = "".join(f"{x:>15} " for x in fields) + "\n"
-    (out / "lg_garbled.txt").write_text("".join(lines))
+    truncated_and_garbled(out / "lg_gm_b.txt", out / "lg_truncated.txt", out / "lg_garbled.txt", 100, 1)
 
 
 def broken_cases(out):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from make_cases import wrdata  # noqa: E402
+from make_cases import truncated_and_garbled, wrdata  # noqa: E402
 
 # Written into ready/, apart from the cases of make_cases.py, which are checked against that generator alone.
 
@@ -67,12 +67,7 @@ def ready_case(out):
 
 def broken_ready_cases(out):
     """ready.txt cut in its last row, and with one number garbled in row 40 of v(out)."""
-    lines = (out / "ready.txt").read_text().splitlines(keepends=True)
-    (out / "ready_truncated.txt").write_text("".join(lines)[:-10])
-    fields = lines[40].split()
-    fields[5] = fields[5][:4] + "x" + fields[5][5:]
-    lines[40] = "".join(f"{x:>15} " for x in fields) + "\n"
-    (out / "ready_garbled.txt").write_text("".join(lines))
+    truncated_and_garbled(out / "ready.txt", out / "ready_truncated.txt", out / "ready_garbled.txt", 40, 5)
 
 
 def main(out):
