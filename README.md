@@ -72,7 +72,8 @@ channels are joined by metal4 columns on the right. The hold buffers' switching 
 high-impedance tracks. The input pair sits in its own n-well on TAIL inside a tap ring, as ABBA halves (XMIN1A,
 XMIN2A, XMIN2B, XMIN1B) with a dummy finger at each end. The folding sinks, the mirror loads and the hold buffers'
 pairs and loads are interdigitated, and the QN buffer's lvt pair has its own ringed n-well on HNS. Cc and the two
-Cq stand in a column on the left, Cc facing the channel that carries X2. `signoff/ldo_ea.toml` judges the drawn
+Cq stand in a column on the left, Cc facing the channel that carries X2,
+with the Miller capacitor Cm above them. `signoff/ldo_ea.toml` judges the drawn
 core (KLayout's and Magic's DRC, LVS, extraction of capacitance) and its locked phase-margin row with the
 extracted amplifier in the loop; in `signoff/ldo.toml` every bench simulates that extracted netlist. The layout is
 shown in `docs/ea_core.png` (`make layout-png`, with KLayout's Python module).
