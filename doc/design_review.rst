@@ -122,8 +122,8 @@ CI run that the README's table comes from gives them at every corner.
        their vectors as the bench does, so that either sign slip fails
    * - V10: 28 to 38 deg of phase margin between 0.1 and 3 mA
      - serious
-     - a Miller capacitor (0.8 pF) from VG to VOUT beside the Ahuja Cc, wide short cascodes, detectors idling at
-       50 nA (design notes 53 to 57, four recorded attempts)
+     - a Miller capacitor (0.8 pF) from VG to VOUT beside the Ahuja Cc, PMOS cascodes W 16, detectors idling at
+       50 nA (design notes 53 to 57, 60 and 64, four recorded attempts)
      - loop bench at 0.1, 0.3, 1, 3, 10 and 20 mA (rows ``pm_light``, ``pm_full``, ``pm_min``, and
        ``pm_min_mismatch`` over 10 mismatch samples, at least 45 deg)
    * - V11: the 20 mA loop sat on its limits (46 deg, gain margin bound 9 dB)
@@ -193,6 +193,11 @@ by the row named.
        capacitor holds the light-load loop and sets the load-step response, and the Miller capacitor holds
        1 to 20 mA. Attempts with Cc alone are design notes 53 and 54
      - loop bench at six loads
+   * - (found by the CI run of the kept version, not by the reviewer) after a run, shutdown drew 0.589 uA at tt
+       (limit 0.5): the wide NMOS cascodes fed VOUT's discharge through Cc from VG, which is parked at VIN
+     - serious
+     - NMOS cascodes back to W 4, L 0.5 (design note 64)
+     - shutdown bench (``shutdown``, after a run and from reset)
    * - the datasheet and the design notes did not describe the change
      - minor
      - design notes 51 to 59, datasheet regenerated from the CI run

@@ -33,8 +33,8 @@ XMIN2B   pfet_01v8      30    0.5   4       1      X2     VREF       TAIL  TAIL
 DUM      pfet_01v8      7.5   0.5   1       2      TAIL   TAIL       TAIL  TAIL
 XMS1     nfet_01v8      36    4     6       1      X1     VBNW       VSS   VSS
 XMS2     nfet_01v8      36    4     6       1      X2     VBNW       VSS   VSS
-XMNC1    nfet_01v8      32    0.15  4       1      PG     VCN        X1    VSS
-XMNC2    nfet_01v8      32    0.15  4       1      VG     VCN        X2    VSS
+XMNC1    nfet_01v8      4     0.5   1       1      PG     VCN        X1    VSS
+XMNC2    nfet_01v8      4     0.5   1       1      VG     VCN        X2    VSS
 XMP1     pfet_01v8      16    2     4       1      Y1     PG         VIN   VIN
 XMP2     pfet_01v8      16    2     4       1      Y2     PG         VIN   VIN
 XMPC1    pfet_01v8      16    0.5   4       1      PG     VCP        Y1    VIN
@@ -77,10 +77,10 @@ XMHR     nfet_01v8      2     0.15  1       1      QR     QFG_HOLD   HQN   VSS
 XMFD     pfet_01v8_lvt  1     4     1       1      GN     QF         VIN   VIN
 XMFT     pfet_01v8_lvt  1     4     1       1      TAIL   QF         VIN   VIN
 XMND     nfet_01v8      2     1     1       1      GN     GN         VSS   VSS
-XMNPD    nfet_01v8      2     1     1       4      X2     GN         VSS   VSS
+XMNPD    nfet_01v8      2     1     1       2      X2     GN         VSS   VSS
 XMRD     nfet_01v8      1     2     1       1      GP     QR         VSS   VSS
 XMPD     pfet_01v8      2     1     1       1      GP     GP         VIN   VIN
-XMPPU    pfet_01v8      2     1     1       4      Y2     GP         VIN   VIN
+XMPPU    pfet_01v8      2     1     1       2      Y2     GP         VIN   VIN
 """
 
 # MIM capacitors: the top plate (capm, met4) first, the bottom plate (met3) second

@@ -25,9 +25,9 @@ XMIN2B X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.
 * folding sinks: 9 x the line, 9.6 uA, 144 um^2 for matching
 XMS1 X1 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMS2 X2 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* NMOS cascodes: about 6 uA, wide and short for gm in weak inversion, so Cc's current reaches VG past crossover
-XMNC1 PG VCN X1 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMNC2 VG VCN X2 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* NMOS cascodes: about 6 uA, L = 0.5 for gain. Wider ones feed VOUT's discharge through Cc from VIN after EN falls
+XMNC1 PG VCN X1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNC2 VG VCN X2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror load: 32 um^2 for matching, gm/ID 11.6
 XMP1 Y1 PG VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2 Y2 PG VIN VIN sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -118,14 +118,14 @@ XMHR QR QFG_HOLD HQN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 * one reference unit each, 50 nA at rest; small gates, so Cq couples most of a dip
 XMFD GN QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFT TAIL QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-down 1:4 into X2, so the cascode carries it to VG
+* pull-down 1:2 into X2, so the cascode carries it to VG
 XMND GN GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNPD X2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+XMNPD X2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=4
 
 * --- rise detector
 * one MQN unit, 50 nA at rest
 XMRD GP QR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-up 1:4 into Y2, equal to the pull-down at rest
+* pull-up 1:2 into Y2, equal to the pull-down at rest
 XMPD GP GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPPU Y2 GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+XMPPU Y2 GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=4
 .ends ldo_ea

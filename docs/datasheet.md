@@ -93,8 +93,8 @@ capacitor (0.8 pF) from VG to VOUT holds the loop from 1 to 20 mA.
 The fall detector's gate QF and the rise detector's gate QR are each coupled to VOUT by 0.37 pF and tied to their
 bias nodes by replica-biased MOS pseudo-resistors, which pass about 50 nA in one direction and conduct freely in
 the other. A fall of VOUT opens the PMOS fall detectors, which add tail current and pull the VG-side cascode's
-source down through a 1:4 mirror. A rise opens the NMOS rise detector, which pushes current into the source of the
-VG-side PMOS cascode through another 1:4 mirror. At rest both detectors carry one mirrored current, so their pull-down and pull-up
+source down through a 1:2 mirror. A rise opens the NMOS rise detector, which pushes current into the source of the
+VG-side PMOS cascode through another 1:2 mirror. At rest both detectors carry one mirrored current, so their pull-down and pull-up
 cancel. Each detector idles at 50 nA, so its small-signal gain stays small beside the amplifier's, and their boost
 is small too (see the notes below the table). During a wake, two unity-gain hold buffers hold QF and QR at copies of
 their bias levels, and they are switched off 0.7 us before RDY.

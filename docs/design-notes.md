@@ -376,3 +376,19 @@ read the original loop 1 to 3 deg above the extracted core.
     and from VG's capacitance. The detectors' path is fitted as a band-pass, which gives `f_mirror`, and the rise
     detector is fitted after the fall detector's share is removed. Every fit that ends at a bound, and every value
     held at a floor, prints a warning. The README's table gives the model's agreement from the CI run.
+
+## Shutdown after the loop's mend
+
+64. **Shutdown current after a run, 0.589 uA.** The first CI run of the mended macro failed the shutdown row at tt
+    (0.589 uA after a run, 0.076 uA from reset, limit 0.5). After EN falls, VOUT discharges through the divider
+    over about 13 us, and the bench reads VIN's current 4 to 6 us after EN falls. The wide, short NMOS cascodes
+    (W 32, L 0.15) still conduct while VCN decays, so they feed Cc's share of that discharge from VG, which the
+    pull-up holds at VIN. Narrow cascodes cannot, and X2's junctions supply it from VSS. On the schematic (shutdown
+    bench, tt) the cascodes at W 4, L 0.5 gave 0.251 uA after a run, against 0.526 uA at W 32, L 0.15, 0.533 uA at
+    W 16, L 0.5 and 0.586 uA at W 16, L 0.15. A 10 fF XCM in place of 0.8 pF gave 0.471 uA, and no other change of
+    note 56 moved it. Extracted, W 4, L 0.5 gave 0.390 uA and W 8, L 0.5 0.462 uA. Fix: the cascodes went back to
+    W 4, L 0.5. The loop then read 57.3 deg at its worst load and 52.7 deg in its worst mismatch sample (tt,
+    extracted), and the undershoot 144.3 mV against 138.6 mV without the detectors. The detectors' mirrors then
+    went from 1:4 to 1:2, since at this idle current they cost more margin than they buy: at fast the worst load
+    went from 53.7 to 55.3 deg (49.4 to 53.3 deg over 10 mismatch samples run at fast while designing), and the
+    undershoot from 198.9 to 196.3 mV at fast (193 mV without the detectors) and from 144.3 to 140.5 mV at tt.

@@ -52,7 +52,7 @@ Figures at every corner are in the README's table, from the CI run it names.
 | finding | handled by | shown by | status |
 |---|---|---|---|
 | V9: the loop bench combined its injections with the wrong sign | raw vectors of both injections, combined in `scripts/measure.py` with Ti = (1 - i)/i; principal-value margin; nearest approach to -1 printed at each load | pytest on analytic loops with a finite driver impedance (load below and above it, two poles) and on small ngspice decks in `tests/cases/` that write their vectors as the benches do; the hold-loop, output-impedance and PSRR formulas tested the same way | done |
-| V10: 28 to 38 deg between 0.1 and 3 mA | Miller capacitor VG to VOUT beside Cc, wide short cascodes, PMOS cascodes W 16, detectors at 50 nA (design notes 53 to 57 and 60, reviewed in `doc/design_review.rst`) | loop bench at six loads (rows `pm_light`, `pm_full`, `pm_min` at every corner, `pm_min_mismatch` over 10 samples at tt) | done; the detectors' boost stays weak (pending) |
+| V10: 28 to 38 deg between 0.1 and 3 mA | Miller capacitor VG to VOUT beside Cc, PMOS cascodes W 16, detectors at 50 nA (design notes 53 to 57, 60 and 64, reviewed in `doc/design_review.rst`) | loop bench at six loads (rows `pm_light`, `pm_full`, `pm_min` at every corner, `pm_min_mismatch` over 10 samples at tt) | done; the detectors' boost stays weak (pending) |
 | V11: the 20 mA loop on its limits | with V10 | rows `pm_full`, `gm_full` | done |
 | V12: the detectors released on RDY's edge | release 7 cycles before RDY, long HQN tie switch (design note 58) | wake bench, row `ready_band` at every corner; the sequencer's testbench and the wake bench's `t_lead_us` | done |
 | V13: CI at its 30 minutes | KLU on the macro benches and three model decks, every row's figure unchanged to the printed digits (design note 61); longest benches first | the CI budget in the README | done |
