@@ -392,3 +392,4 @@ read the original loop 1 to 3 deg above the extracted core.
     went from 1:4 to 1:2, since at this idle current they cost more margin than they buy: at fast the worst load
     went from 53.7 to 55.3 deg (49.4 to 53.3 deg over 10 mismatch samples run at fast while designing), and the
     undershoot from 198.9 to 196.3 mV at fast (193 mV without the detectors) and from 144.3 to 140.5 mV at tt.
+    The CI run that the README's table names gives the kept circuit's figures at every corner.
