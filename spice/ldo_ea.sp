@@ -38,7 +38,7 @@ XMPC2 VG VCP Y2 VIN sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 
 * --- compensation
 * Ahuja: 2.3 pF, bottom plate on VOUT; sets the load-step response
 XCC X2 VOUT sky130_fd_pr__cap_mim_m3_1 W=34 L=34
-* Miller: 0.8 pF across the pass device, for the 3 to 20 mA loop where Cc's path saturates at the cascode's gm
+* Miller: 0.8 pF across the pass device, for the 1 to 20 mA loop where Cc's path saturates at the cascode's gm
 XCM VG VOUT sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * --- detector bias
@@ -52,7 +52,7 @@ XMFREF2 VQN VQP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2
 XMQN VQN VQN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20
 
 * --- coupling capacitors
-* 0.37 pF: half a VOUT step reaches the gate; larger lifts the held gates at wake
+* 0.37 pF: most of a VOUT step reaches the small gates; larger lifts the held gates at wake
 XCQF QF VOUTQ sky130_fd_pr__cap_mim_m3_1 W=7 L=26
 XCQR QR VOUTQ sky130_fd_pr__cap_mim_m3_1 W=7 L=26
 
@@ -120,12 +120,12 @@ XMFD GN QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 p
 XMFT TAIL QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-down 1:2 into X2, so the cascode carries it to VG
 XMND GN GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNPD X2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=4
+XMNPD X2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
 * --- rise detector
 * one MQN unit, 50 nA at rest
 XMRD GP QR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-up 1:2 into Y2, equal to the pull-down at rest
 XMPD GP GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPPU Y2 GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=4
+XMPPU Y2 GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 .ends ldo_ea
