@@ -85,7 +85,10 @@ run of commit a324efb (`.ci/run` on a clean clone under `/tmp/tmp.QF3USc4M3W`, a
 beside a copy of shared/, empty HOME, 2026-12-25). `signoff run` ended SIGNOFF PASS on `signoff/ldo.toml` (44 of 44
 rows, 4 of 4 planted faults caught) and SIGNOFF PASS on `signoff/ldo_ea.toml`. The commits after it change only
 this README, the datasheet's generated tables and text, the plots redrawn from that run, `docs/crossings.md`, the
-pending list's comments and the design notes. In every bench that contains the error amplifier it is the netlist
+pending list's comments and the design notes, except bc6be71, which makes the detector mirrors' `mult` match their
+`m` in the schematic and mends two comments. A last `.ci/run` on bc6be71 (same procedure, under
+`/tmp/tmp.bsJOpD5gb1`) ended SIGNOFF PASS on both configurations with every row's figure identical to this table's
+and took 1002 s (16.7 min). In every bench that contains the error amplifier it is the netlist
 extracted from its layout. The other analog blocks are schematics with estimated wire loads, and the sequencer runs
 on the kit cells' transistors from the stock flow's routed netlist ("from" says which, read from each run's netlist;
 signoff's own tables say "on the schematic" for every run that has a schematic block in it, the extracted
