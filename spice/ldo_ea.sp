@@ -105,8 +105,8 @@ XMHNF HNV QFG_HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=
 * Tie each hold level to its bias node outside the hold. A floating HQP leaks into QF through the lvt switch
 * (VOUT 38 mV low at ff 100 C).
 XMHPK HQP QFG_HOLD VQP VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* XMHNK is long so that the charge the HQN buffer's shutdown leaves on HQN reaches VQN slowly. The release
-* dips VOUT 23.5 mV, inside the 2% band, against 28.2 mV at L = 0.15 (wake bench, ss 1.62 V 100 C).
+* Make XMHNK long, so the charge that the HQN buffer's shutdown leaves on HQN reaches VQN slowly and the
+* release kicks VG less.
 XMHNK HQN QFG_HOLDB VQN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * QF sits 0.5 to 0.7 V below VIN, so its switch is an lvt transmission gate
 XMHF QF QFG_HOLDB HQP VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
