@@ -10,6 +10,7 @@ import threading
 import time
 
 import numpy as np
+from scipy.optimize import least_squares
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
@@ -121,16 +122,23 @@ def crossing(x, y, level=0.0):
 
 def fit_pair(fb, i_out):
     """Tail current, transconductance and the FB of zero output current, from I(FB) at a held VG:
-    I = i_tail tanh((FB - FB0) gm / i_tail) + offset."""
+    I = i_tail tanh((FB - FB0) gm / i_tail) + offset, currents in units of half the swing."""
     high, low = i_out[-5:].mean(), i_out[:5].mean()
     if not high > 0 > low:
         raise BenchError(f"output current does not change sign over the FB sweep ({low:g} .. {high:g})")
     scale = (high - low) / 2
+    span = fb[-1] - fb[0]
 
     def residual(p):
-        return (p[0] * np.tanh((fb - p[1]) / p[2]) + p[3] - i_out) / scale
-    p, _ = levenberg(residual, [scale, crossing(fb, i_out), 0.05, 0.0])
-    i_tail, v_lin = p[0], p[2]
+        return p[0] * np.tanh((fb - p[1]) / p[2]) + p[3] - i_out / scale
+    p, _, _ = solve("pair", residual, [[1.0, crossing(fb, i_out), 0.05, 0.0]], {
+        "i_tail": Bound(0, np.inf, "a tail current is positive"),
+        "fb0": Bound(fb[0], fb[-1], "the pair balances within the sweep", "the pair balances within the sweep"),
+        "v_lin": Bound(1e-4, span, "narrower than 0.1 mV the tanh is a step between the sweep's points",
+                       "wider than the sweep neither plateau is reached"),
+        "offset": Bound(-1, 1, "an offset beyond half the swing leaves no sign change",
+                        "an offset beyond half the swing leaves no sign change")})
+    i_tail, v_lin = p[0] * scale, p[2]
     return i_tail, i_tail / v_lin, crossing(fb, i_out)
 
 
@@ -157,7 +165,9 @@ def two_poles(f, h):
     use = (phase > np.radians(10)) & (phase < np.radians(120))
     if use.sum() < 3:
         raise BenchError("no pole in the response")
-    return h0, np.median(f[use] / np.tan(phase[use] / 2))
+    f_pole = np.median(f[use] / np.tan(phase[use] / 2))
+    misfit("pair_poles", h0 / (1 + 1j * f[use] / f_pole) ** 2, h[use])
+    return h0, f_pole
 
 
 def ahuja_path(f, y):
@@ -165,7 +175,9 @@ def ahuja_path(f, y):
     w = 2 * np.pi * f
     z = 1 / y
     c_c = np.median(-1 / (w * z.imag))
-    return c_c, np.median(z.real) * c_c
+    tau = np.median(z.real) * c_c
+    misfit("ahuja_ac", 1j * w * c_c / (1 + 1j * w * tau), y)
+    return c_c, tau
 
 
 def detector_band(f, h, f_x2):
@@ -180,10 +192,9 @@ def detector_band(f, h, f_x2):
         raise BenchError("the detectors' path shows no peak within the sweep")
     dip = peak + np.argmax(rising[peak:]) if rising[peak:].any() else len(f) - 1
     top = f[dip]
-    ceiling = np.array([np.inf, np.inf, math.log(top), np.inf])
 
     def form(p, x):
-        a, f_low, f_pole, c_p = np.exp(np.minimum(p, ceiling))
+        a, f_low, f_pole, c_p = np.exp(p)
         return (a * (1j * x / f_low) / (1 + 1j * x / f_low) / (1 + 1j * x / f_pole) / (1 + 1j * x / f_x2)
                 + 2j * np.pi * x * c_p)
 
@@ -192,38 +203,77 @@ def detector_band(f, h, f_x2):
         return np.concatenate((r.real, r.imag))
     start = [math.log(mag[peak]), math.log(f[peak] / 5), math.log(min(2 * f[peak], top)),
              math.log(mag[dip] / (2 * np.pi * top) / 10)]
-    p, cost = levenberg(residual, start)
-    gain, f_low, f_pole, _ = np.exp(np.minimum(p, ceiling))
-    return dict(gain=gain, f_low=f_low, f_pole=f_pole, rms=math.sqrt(cost / (2 * (dip + 1))),
-                held=f_pole >= top * (1 - 1e-9), f_peak=f[peak], peak=mag[peak], top=top)
-
-
-def grid_fit(model, x, y, grids, weight=None):
-    """Least squares over a grid of nonlinear parameters, the scale solved in closed form."""
-    w = np.ones_like(y) if weight is None else weight
-    best = (math.inf, None)
-    for point in np.array(np.meshgrid(*grids, indexing="ij")).reshape(len(grids), -1).T:
-        g = model(x, *point)
-        scale = np.sum(w * g * y) / np.sum(w * g * g)
-        if not scale > 0:
-            continue
-        err = np.sum(w * (scale * g - y) ** 2)
-        if err < best[0]:
-            best = (err, (scale, *point))
-    if best[1] is None:
-        raise BenchError("no grid point fits")
-    return best[1]
+    band = "the band fitted, up to the first dip of |h| after its peak"
+    p, rms, side = solve("detector_ac", residual, [start], {
+        "log_gain": Bound(-np.inf, np.inf),
+        "log_f_low": Bound(math.log(f[0]), math.log(top), band, band),
+        "log_f_pole": Bound(math.log(f[0]), math.log(top), band,
+                            "above the dip coupling past the path takes over, so the pole is held there"),
+        "log_c_p": Bound(-np.inf, np.inf)})
+    gain, f_low, f_pole, _ = np.exp(p)
+    held = side[2] > 0
+    return dict(gain=gain, f_low=f_low, f_pole=top if held else f_pole, rms=rms, held=held, f_peak=f[peak],
+                peak=mag[peak], top=top)
 
 
 def warn(message):
     print(f"# warning: {message}", flush=True)
 
 
-def check_grid_bounds(fit, names, grids, values):
-    """Name every parameter of a grid fit that ends on its grid's edge."""
-    for name, grid, value in zip(names, grids, values):
-        if len(grid) > 1 and value in (grid[0], grid[-1]):
-            warn(f"{fit}: {name} = {value:.4g} ends at the bound of its grid [{grid[0]:.4g}, {grid[-1]:.4g}]")
+def misfit(name, model, data):
+    """Print the rms of (model - data) / |data| of an estimate made in closed form, as NAME_fit_rms_pct."""
+    r = np.abs((model - data) / np.abs(data))
+    rms = math.sqrt(np.mean(r ** 2))
+    report(f"{name}_fit_rms_pct", 100 * rms)
+    return rms
+
+
+class Bound:
+    """A fitted parameter's range, and why each finite end stands there."""
+
+    def __init__(self, low, high, why_low=None, why_high=None):
+        if (math.isfinite(low) and not why_low) or (math.isfinite(high) and not why_high):
+            raise ValueError("a finite bound needs its reason")
+        self.low, self.high, self.why_low, self.why_high = low, high, why_low, why_high
+
+
+def solve(fit, residual, starts, bounds):
+    """Least squares with bounds, by scipy's trust-region reflective method, from each start in turn; the best
+    stands. Prints its rms residual as FIT_fit_rms_pct (residuals are relative) and warns of each parameter that
+    ends at a bound, with the bound's reason. BOUNDS maps each parameter's name to its Bound, in the order of a
+    start. Returns the parameters, the rms residual and, for each parameter, -1, 0 or 1 for the lower bound, none
+    or the upper bound."""
+    names = list(bounds)
+    low = np.array([bounds[n].low for n in names], dtype=float)
+    high = np.array([bounds[n].high for n in names], dtype=float)
+    span = high - low
+    best = None
+    for start in starts:
+        x0 = np.asarray(start, dtype=float)
+        margin = np.where(np.isfinite(span), 1e-6 * span, 0)
+        x0 = np.minimum(np.maximum(x0, low + margin), high - margin)
+        try:
+            result = least_squares(residual, x0, bounds=(low, high), method="trf", x_scale="jac")
+        except ValueError as e:
+            raise BenchError(f"{fit} fit: {e}") from None
+        if result.status > 0 and np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise BenchError(f"{fit} fit did not converge from any start")
+    rms = math.sqrt(np.mean(best.fun ** 2))
+    report(f"{fit}_fit_rms_pct", 100 * rms)
+    # the method's iterates stay strictly inside, so a parameter within a millionth of its range of a bound is on it
+    # (an infinite end is never reached: a parameter that runs far out there is a finite number all the same)
+    near = 1e-6 * np.where(np.isfinite(span), span, 1 + np.abs(best.x))
+    at_low = np.isfinite(low) & (best.x - low <= near)
+    at_high = np.isfinite(high) & (high - best.x <= near)
+    sides = np.where(at_low, -1, np.where(at_high, 1, best.active_mask))
+    for name, side, value in zip(names, sides, best.x):
+        if side:
+            b = bounds[name]
+            edge, why, which = (b.low, b.why_low, "lower") if side < 0 else (b.high, b.why_high, "upper")
+            warn(f"{fit}: {name} = {value:.4g} ends at its {which} bound {edge:.4g}: {why}")
+    return best.x, rms, sides
 
 
 def floor(name, value, low):
@@ -249,42 +299,26 @@ def ekv_gm(i_s, v0, n, ut):
     return i_s / (n * ut) * np.log1p(half) * half / (1 + half)
 
 
-def levenberg(residual, p0, steps=200):
-    """Levenberg-Marquardt on a residual vector, numerical Jacobian."""
-    p = np.array(p0, dtype=float)
-    r = residual(p)
-    cost = r @ r
-    lam = 1e-3
-    for _ in range(steps):
-        jac = np.empty((r.size, p.size))
-        for k in range(p.size):
-            dp = np.zeros_like(p)
-            dp[k] = 1e-6 * max(abs(p[k]), 1e-3)
-            jac[:, k] = (residual(p + dp) - r) / dp[k]
-        a = jac.T @ jac
-        g = jac.T @ r
-        while True:
-            step = np.linalg.solve(a + lam * np.diag(np.diag(a) + 1e-30), -g)
-            trial = p + step
-            rt = residual(trial)
-            if np.all(np.isfinite(rt)) and rt @ rt < cost:
-                p, r, cost = trial, rt, rt @ rt
-                lam = max(lam / 3, 1e-9)
-                break
-            lam *= 10
-            if lam > 1e9:
-                return p, cost
-        if np.max(np.abs(step)) < 1e-9:
-            break
-    return p, cost
-
-
 def pass_current(p, vsg, vsd, ut):
     log_is, vth, n, theta, lam, eta, v_off, s_off = p
     vp = (vsg - vth + eta * vsd) / n
     i = math.exp(log_is) * (ekv(vp / ut) - ekv((vp - vsd) / ut)) * (1 + lam * np.sqrt(vsd * vsd + 1e-4))
     i = i / (1 + theta * ut * np.log1p(np.exp(np.minimum(vp / ut, 80))))
     return i / (1 + np.exp(np.minimum((v_off - vsg) / s_off, 80)))
+
+
+PASS_BOUNDS = {
+    "log_is": Bound(-np.inf, np.inf),
+    "vth": Bound(0.0, 1.8, "a PMOS threshold lies within the supply", "a PMOS threshold lies within the supply"),
+    "n": Bound(1.0, 5.0, "a slope factor is at least 1", "a slope of 5 UT per e-fold is beyond a bulk MOSFET"),
+    "theta": Bound(0.0, np.inf, "mobility degradation lowers the current, never raises it"),
+    "lambda": Bound(0.0, np.inf, "the output conductance is positive"),
+    "eta": Bound(0.0, 1.0, "drain-induced barrier lowering raises the current with VSD",
+                 "at 1 the drain would hold the channel as strongly as the gate"),
+    "v_off": Bound(-1.0, 1.8, "1 V below VSS the roll-off is parked out of the supply",
+                   "the roll-off lies within the supply"),
+    "s_off": Bound(0.005, 1.0, "narrower than 5 mV the roll-off is a step between the sweep's points",
+                   "wider than 1 V the roll-off spans the whole sweep")}
 
 
 def fit_pass(vsg, vsd, i_drain, ut):
@@ -296,21 +330,20 @@ def fit_pass(vsg, vsd, i_drain, ut):
         def residual(p):
             full = np.concatenate((p, parked))
             return np.log(np.maximum(pass_current(full, vsg[use], vsd[use], ut), 1e-30)) - np.log(i_drain[use])
-        return residual, use.sum()
+        return residual
 
-    residual, _ = residual_above(1e-7, parked=(-1.0, 0.1))
-    first = min((levenberg(residual, [math.log(1e-3), vth, 1.5, 1.0, 0.5, 0.01]) for vth in (0.4, 0.7, 1.0)),
-                key=lambda fit: fit[1])[0]
-    residual, count = residual_above(1e-12)
-    p, cost = min((levenberg(residual, np.concatenate((first, [v_off, 0.1]))) for v_off in (0.2, 0.35, 0.5)),
-                  key=lambda fit: fit[1])
-    rms = math.sqrt(cost / count)
+    parked = (-1.0, 0.1)
+    first_bounds = {k: v for k, v in PASS_BOUNDS.items() if k not in ("v_off", "s_off")}
+    first, _, _ = solve("pass_above_0u1", residual_above(1e-7, parked),
+                        [[math.log(1e-3), vth, 1.5, 1.0, 0.5, 0.01] for vth in (0.4, 0.7, 1.0)], first_bounds)
+    p, rms, _ = solve("pass", residual_above(1e-12),
+                      [np.concatenate((first, [v_off, 0.1])) for v_off in (0.2, 0.35, 0.5)], PASS_BOUNDS)
     if rms > 0.2:
         raise BenchError(f"pass device fit: rms error {100 * rms:.0f} % of the current")
     return p, rms
 
 
-def recovery_rate(t, dev, limited_below, ut):
+def recovery_rate(name, t, dev, limited_below, ut):
     """I / C of a pseudo-resistor from the slope of a gate returning from a step."""
     slope = np.gradient(dev, t)
     x = (1 - np.exp(dev / ut)) if limited_below else (np.exp(-dev / ut) - 1)
@@ -318,18 +351,59 @@ def recovery_rate(t, dev, limited_below, ut):
     if use.sum() < 5:
         raise BenchError("the detector gate moved too little to fit its pseudo-resistor")
     rate = np.sum(slope[use] * x[use]) / np.sum(x[use] ** 2)
+    report(f"{name}_fit_rms_pct", 100 * math.sqrt(np.mean((rate * x[use] - slope[use]) ** 2))
+           / np.abs(slope[use]).max())
     return abs(rate)
 
 
-def decay_time(t, dev, low, high):
+def decay_time(name, t, dev, low, high):
     """Time constant of a gate returning towards its bias, from log |dev| between two levels."""
     use = (np.abs(dev) > low) & (np.abs(dev) < high)
     if use.sum() < 5:
         raise BenchError("the detector gate gave too few points for its return time")
-    slope = np.polyfit(t[use], np.log(np.abs(dev[use])), 1)[0]
-    if slope >= 0:
+    line = np.polyfit(t[use], np.log(np.abs(dev[use])), 1)
+    if line[0] >= 0:
         raise BenchError("the detector gate does not return towards its bias")
-    return -1 / slope
+    report(f"{name}_fit_rms_pct", 100 * math.sqrt(np.mean((np.polyval(line, t[use]) - np.log(np.abs(dev[use])))
+                                                          ** 2)))
+    return -1 / line[0]
+
+
+def fit_cascode(x2_dev, i_ah):
+    """Standing current and transconductance of the Ahuja path's cascode from i = i_cas (1 - e^(-x g_cas / i_cas)),
+    X2's move x against the current it passes; the current in units of its largest."""
+    top = np.abs(i_ah).max()
+
+    def residual(p):
+        return p[0] * (1 - np.exp(-x2_dev * p[1])) - i_ah / top
+    p, _, _ = solve("cascode", residual, [[1.0, g] for g in (2.0, 10.0, 40.0)], {
+        "i_cas": Bound(0.0, np.inf, "the cascode's standing current is positive"),
+        "g_over_i": Bound(0.5, 200.0, "below 0.5 /V the exponential is a line over X2's swing, and i_cas is lost",
+                          "five times a MOSFET's largest gm / I, 1 / UT")})
+    i_cas = p[0] * top
+    return i_cas, p[1] * i_cas
+
+
+def fit_detector(name, q, current, ut):
+    """i_s, v0 and n of a detector, current = detector_current(q, i_s, v0, n); i_s is solved in closed form at each
+    (v0, n), and the residual is in units of the largest current."""
+    top = np.abs(current).max()
+
+    def scaled(p):
+        g = detector_current(q, 1, p[0], p[1], ut)
+        return g, np.sum(g * current) / np.sum(g * g)
+
+    def residual(p):
+        g, i_s = scaled(p)
+        return (i_s * g - current) / top
+    weak = "deep in weak inversion only i_s e^(v0 / n UT) is defined, so v0 goes down while gm holds"
+    p, _, _ = solve(name, residual, [[v0, 1.5] for v0 in (-0.2, 0.0, 0.2)], {
+        "v0": Bound(-0.3, 0.3, weak, "300 mV above threshold a 50 nA detector would be far wider than drawn"),
+        "n": Bound(1.0, 3.0, "a slope factor is at least 1", "a slope of 3 UT per e-fold is beyond a bulk MOSFET")})
+    _, i_s = scaled(p)
+    if not i_s > 0:
+        raise BenchError(f"{name}: the current does not follow the detector's gate")
+    return i_s, p[0], p[1]
 
 
 def window(t, a, b):
@@ -378,7 +452,6 @@ def main():
     p, rms = fit_pass(vsg, vsd, np.concatenate([dc.vector(name) for name in drains]), ut)
     fitted.update(p_is=math.exp(p[0]), p_vth=p[1], p_n=p[2], p_theta=p[3], p_lambda=p[4], p_eta=p[5],
                   p_voff=p[6], p_soff=p[7])
-    report("pass_fit_rms_pct", 100 * rms)
     clock.lap("pass device and divider")
 
     # fit the amplifier's pair and output stage
@@ -389,7 +462,11 @@ def main():
     i_tail, gm, fb_zero = fit_pair(sweep.scale, sweep.vector("i(vg)"))
     amp["fb_zero"] = fb_zero
     zero = table(workdir, "amp_vg_zero.dat")
-    r_out = -1 / np.polyfit(zero.scale, zero.vector("i(vg)"), 1)[0]
+    line = np.polyfit(zero.scale, zero.vector("i(vg)"), 1)
+    r_out = -1 / line[0]
+    i_zero = zero.vector("i(vg)")
+    report("r_out_fit_rms_pct", 100 * math.sqrt(np.mean((np.polyval(line, zero.scale) - i_zero) ** 2))
+           / np.ptp(i_zero))
     if r_out <= 0:
         raise BenchError(f"output resistance {r_out:g} is not positive")
     high = table(workdir, "amp_vg_high.dat")
@@ -439,7 +516,6 @@ def main():
     share = path["peak"] / np.interp(path["f_peak"], f, np.abs(y_ah))
     report("detector_ac_peak_ua_per_v", 1e6 * path["peak"])
     report("detector_ac_share_pct", 100 * share)
-    report("detector_ac_fit_rms_pct", 100 * path["rms"])
     if path["rms"] > 0.3:
         raise BenchError(f"detectors' path fit: rms error {100 * path['rms']:.0f} %")
     f_mirror = path["f_pole"]
@@ -464,10 +540,7 @@ def main():
     x2_dev = x2 - x2[rest].mean()
     i_ah = i_c - i_c[rest].mean()
     moving = np.abs(x2_dev) > 1e-3
-    grids = [np.geomspace(0.5, 200, 300)]
-    i_cas, g_cas = grid_fit(lambda x, g: (1 - np.exp(-x * g)), x2_dev[moving], i_ah[moving], grids)
-    check_grid_bounds("Ahuja path", ["g_cas / i_cas"], grids, [g_cas])
-    g_cas *= i_cas
+    i_cas, g_cas = fit_cascode(x2_dev[moving], i_ah[moving])
     c_x2 = floor("c_x2", tau_x2 * g_cas - c_c, 1e-15)
     fitted.update(i_cas=i_cas, g_cas=g_cas, c_x2=c_x2)
 
@@ -486,31 +559,26 @@ def main():
     c_qr = c_q * (1 / k_r - 1)
 
     fall = window(t, 1.1e-6, 3.95e-6)
-    i_prf = recovery_rate(t[fall], qf_dev[fall], True, ut) * (c_q + c_qf)
-    grids = [np.linspace(-0.3, 0.3, 61), np.linspace(1.0, 3.0, 41)]
-    f_is, f_v0, f_n = grid_fit(lambda q, v0, n: detector_current(-q, 1, v0, n, ut), qf_dev[fall], -d_dev[fall],
-                               grids)
-    check_grid_bounds("fall detector", ["f_v0", "f_n"], grids, [f_v0, f_n])
+    i_prf = recovery_rate("fall_slew", t[fall], qf_dev[fall], True, ut) * (c_q + c_qf)
+    f_is, f_v0, f_n = fit_detector("fall_detector", -qf_dev[fall], -d_dev[fall], ut)
     boosted = np.abs(d_dev[fall]) > 0.2 * np.abs(d_dev[fall]).max()
     k_tail = np.sum(e_dev[fall][boosted] * d_dev[fall][boosted]) / np.sum(d_dev[fall][boosted] ** 2) - 1
 
     rise = window(t, 6.1e-6, 8.95e-6)
-    i_prr = recovery_rate(t[rise], qr_dev[rise] - qr_dev[np.argmax(t >= 5.9e-6)], False, ut) * (c_q + c_qr)
+    i_prr = recovery_rate("rise_slew", t[rise], qr_dev[rise] - qr_dev[np.argmax(t >= 5.9e-6)], False, ut) * (c_q + c_qr)
     # Take the fall detector's share out of the rise. QR returns within a few hundred ns while QF stays raised
     # for microseconds, so the fall detector's cut would otherwise be read as rise current at QR's bias.
     up = d_dev + detector_current(-qf_dev, f_is, f_v0, f_n, ut)
     before = window(t, 5.5e-6, 5.95e-6)
-    r_is, r_v0, r_n = grid_fit(lambda q, v0, n: detector_current(q, 1, v0, n, ut), qr_dev[rise] - qr_dev[before].mean(),
-                               up[rise] - up[before].mean(), grids)
-    check_grid_bounds("rise detector", ["r_v0", "r_n"], grids, [r_v0, r_n])
-    # deep in weak inversion only i_s e^(v0 / n ut) is defined, so v0 may sit on its bound while gm stays fixed
+    r_is, r_v0, r_n = fit_detector("rise_detector", qr_dev[rise] - qr_dev[before].mean(),
+                                    up[rise] - up[before].mean(), ut)
     report("detector_fall_gm_us", 1e6 * ekv_gm(f_is, f_v0, f_n, ut))
     report("detector_rise_gm_us", 1e6 * ekv_gm(r_is, r_v0, r_n, ut))
 
     back = window(t, 4.1e-6, 5.9e-6)
-    r_prf = floor("r_prf", decay_time(t[back], qf_dev[back], 0.01, 0.08) / (c_q + c_qf) - ut / i_prf, 1e3)
+    r_prf = floor("r_prf", decay_time("fall_return", t[back], qf_dev[back], 0.01, 0.08) / (c_q + c_qf) - ut / i_prf, 1e3)
     back = window(t, 1.06e-6, 1.9e-6)
-    r_prr = floor("r_prr", decay_time(t[back], qr_dev[back], 0.005, 0.05) / (c_q + c_qr) - ut / i_prr, 1e3)
+    r_prr = floor("r_prr", decay_time("rise_return", t[back], qr_dev[back], 0.005, 0.05) / (c_q + c_qr) - ut / i_prr, 1e3)
 
     held = window(t, 1.3e-6, 1.5e-6)
     slope = STEP / 0.5e-6
@@ -567,14 +635,17 @@ def fit_gate_charge(pac, vdd, fitted):
     c_ch = cgg[-1] - cgg[0]
     if c_ch <= 0:
         raise BenchError("the pass device's gate capacitance does not grow as it turns on")
-    best = (math.inf, None)
-    for centre in np.linspace(vsg[0], vsg[-1], 61):
-        for width in np.geomspace(0.01, 0.5, 40):
-            err = np.sum((cgg[0] + c_ch / (1 + np.exp(-(vsg - centre) / width)) - cgg) ** 2)
-            if err < best[0]:
-                best = (err, (centre, width))
+
+    def residual(p):
+        return (cgg[0] + c_ch / (1 + np.exp(-(vsg - p[0]) / p[1])) - cgg) / c_ch
+    read = "the channel forms within the range read, from the amplifier's top to 20 mA"
+    starts = [[c, w] for c in np.linspace(vsg[0], vsg[-1], 5)[1:-1] for w in (0.03, 0.1, 0.3)]
+    p, _, _ = solve("gate_charge", residual, starts, {
+        "centre": Bound(vsg[0], vsg[-1], read, read),
+        "width": Bound(0.01, 0.5, "sharper than 10 mV the step falls between the five points read",
+                       "wider than 0.5 V the step spans the whole range read")})
     fitted.update(p_cgs_off=cgg[0] - cgd[0], p_cgd_off=cgd[0], p_cch=c_ch,
-                  p_xd=float(np.clip((cgd.max() - cgd[0]) / c_ch, 0, 1)), p_vcg=best[1][0], p_vc=best[1][1])
+                  p_xd=float(np.clip((cgd.max() - cgd[0]) / c_ch, 0, 1)), p_vcg=p[0], p_vc=p[1])
 
 
 def model_card(fitted):
@@ -598,6 +669,22 @@ def compare(fitted, common, workdir, clock):
     report("undershoot_model_mv", u_m)
     report("undershoot_model_noqfg_mv", u_q)
     report("undershoot_err_pct", 100 * abs(u_m - u_t) / u_t)
+
+
+def model_loop(fitted, common, workdir, clock):
+    """The model's phase margin at 0.1 and 20 mA, with and without the detectors, from the same double injection
+    as the loop bench on the transistors (its pm_100ua_deg and pm_20ma_deg stand beside these)."""
+    run_deck(workdir, "loop_model", **common, parameters=model_card(fitted), osdi=OSDI)
+    clock.lap("model loop")
+    for load, label in (("100u", "100ua"), ("20m", "20ma")):
+        tab = table(workdir, f"loop_model_{load}.dat")
+        for suffix, cols in (("", ("vpd", "vvout", "ivprb")), ("_noqfg", ("vpd2", "vvout2", "ivprb2"))):
+            lg = measure.middlebrook(*(tab.vector(c, complex_wanted=True) for c in cols))
+            try:
+                pm = measure.phase_margin(tab.need_scale("frequency"), lg)
+            except measure.MeasureError as e:
+                raise BenchError(f"model loop at {load}A: {e}") from None
+            report(f"pm_model_{label}{suffix}_deg", pm)
 
 
 def record_plan(vdd):
@@ -663,6 +750,7 @@ if __name__ == "__main__":
     try:
         fitted, common, workdir, clock, ut = main()
         compare(fitted, common, workdir, clock)
+        model_loop(fitted, common, workdir, clock)
         long_record(fitted, common, workdir, clock, common["vdd"])
     except BenchError as e:
         sys.exit(f"model bench: {e}")

@@ -3,9 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ldo(VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD);
-    inout VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD;
-    electrical VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD;
+// PD is the pass device's drain, tied to VOUT in use; a loop probe goes between them, as on the transistors.
+module ldo(VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD, PD);
+    inout VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD, PD;
+    electrical VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD, PD;
     electrical vg, x2, qf, qr, qf_pr, qr_pr, boost, pair1, pair, b1, b2, b3;
 
     // divider
@@ -165,15 +166,15 @@ module ldo(VIN, VSS, VOUT, VREF, BIAS_EN, PRE, QFG_HOLD);
         I(VOUT, vg) <+ ddt(c_m * V(VOUT, vg));
 
         // pass device: EKV current with mobility, length and drain terms and a deep-off roll-off; the channel's
-        // charge is shared between source (VIN) and drain (VOUT)
+        // charge is shared between source (VIN) and drain (PD)
         vsg = V(VIN, vg);
-        vsd = V(VIN, VOUT);
+        vsd = V(VIN, PD);
         vp = (vsg - p_vth + p_eta * vsd) / p_n;
         i_pass = p_is * (ekv(vp / ut) - ekv((vp - vsd) / ut)) * (1 + p_lambda * sqrt(vsd * vsd + 1e-4))
             / (1 + p_theta * ut * ln(1 + limexp(vp / ut))) / (1 + limexp((p_voff - vsg) / p_soff));
-        I(VIN, VOUT) <+ i_pass;
+        I(VIN, PD) <+ i_pass;
         q_ch = p_cch * p_vc * ln(1 + limexp((vsg - p_vcg) / p_vc));
         I(VIN, vg) <+ ddt(p_cgs_off * vsg + (1 - p_xd) * q_ch);
-        I(VOUT, vg) <+ ddt(p_cgd_off * V(VOUT, vg) + p_xd * q_ch);
+        I(PD, vg) <+ ddt(p_cgd_off * V(PD, vg) + p_xd * q_ch);
     end
 endmodule

@@ -50,15 +50,28 @@ CHARACTERISTICS = [
     ("Hold slack", "ss_n40C_1v60, 5 % derate", "flow", "hold_slack_slow_ns", "ns", "once"),
     ("Setup slack", "ff_100C_1v95, 5 % derate", "flow", "setup_slack_fast_ns", "ns", "once"),
     ("Hold slack", "ff_100C_1v95, 5 % derate", "flow", "hold_slack_fast_ns", "ns", "once"),
+    ("Output noise density", "1 kHz, 20 mA (.noise estimate)", "noise", "noise_1k_20ma_nv", "nV/rtHz", "all"),
+    ("Output noise density", "100 kHz, 20 mA (.noise estimate)", "noise", "noise_100k_20ma_nv", "nV/rtHz", "all"),
+    ("Output noise density", "1 kHz, 1 mA (.noise estimate)", "noise", "noise_1k_1ma_nv", "nV/rtHz", "all"),
+    ("Output noise density", "100 kHz, 1 mA (.noise estimate)", "noise", "noise_100k_1ma_nv", "nV/rtHz", "all"),
+    ("Output noise", "10 Hz to 10 MHz, 20 mA (.noise estimate)", "noise", "noise_20ma_uv", "uVrms", "all"),
+    ("Output noise, without VREF's resistor", "the same, its share taken out", "noise", "noise_20ma_amp_uv",
+     "uVrms", "all"),
+    ("Output noise", "10 Hz to 10 MHz, 1 mA (.noise estimate)", "noise", "noise_1ma_uv", "uVrms", "all"),
+    ("Output noise, without VREF's resistor", "the same, its share taken out", "noise", "noise_1ma_amp_uv",
+     "uVrms", "all"),
     ("Undershoot, model", "the load bench's steps", "model", "undershoot_model_mv", "mV", "all"),
     ("Undershoot, model, detectors off", "the same", "model", "undershoot_model_noqfg_mv", "mV", "all"),
-    ("Model against transistors", "undershoot, same load sequence", "model", "undershoot_err_pct", "%", "tt"),
-    ("Pass device fit error", "rms over its gate voltage range", "model", "pass_fit_rms_pct", "%", "all"),
+    ("Model against transistors", "undershoot, same load sequence", "model", "undershoot_err_pct", "%", "all"),
+    ("Phase margin, model", "0.1 mA, loop broken as on the transistors", "model", "pm_model_100ua_deg", "deg", "all"),
+    ("Phase margin, model", "20 mA, loop broken as on the transistors", "model", "pm_model_20ma_deg", "deg", "all"),
     ("Undershoot over the long record", "model, EN and load bursts", "model", "burst_undershoot_mv", "mV", "all"),
 ]
 
 # figures of the model bench that are results, not fitted parameters
-MODEL_RESULTS = ("undershoot_", "burst_", "pass_fit_")
+MODEL_RESULTS = ("undershoot_", "burst_", "pm_model_")
+FIT = "_fit_rms_pct"
+WARNING = re.compile(r"^# warning: (.*)$")
 
 
 def figures(folder):
@@ -151,12 +164,145 @@ def characteristics(run):
 
 def model_parameters(run):
     per_corner = {c: figures(os.path.join(run, "spec", "model", c)) for c in CORNERS}
-    names = [n for n in per_corner[CORNERS[0]] if not n.startswith(MODEL_RESULTS)]
+    names = [n for n in per_corner[CORNERS[0]] if not n.startswith(MODEL_RESULTS) and not n.endswith(FIT)]
     if not names:
         return ["The model bench printed no parameters in this run."]
     lines = ["| parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for n in names:
         lines.append(f"| `{n}` | " + " | ".join(fmt(per_corner[c].get(n)) for c in CORNERS) + " |")
+    return lines
+
+
+def model_fits(run):
+    """Each fit's rms residual at each corner, and what the bench warned of (parameters that end at a bound)."""
+    per_corner = {c: figures(os.path.join(run, "spec", "model", c)) for c in CORNERS}
+    names = [n for n in per_corner[CORNERS[0]] if n.endswith(FIT)]
+    if not names:
+        return ["The model bench printed no fit residuals in this run."]
+    lines = ["| fit | " + " | ".join(f"rms residual at {c}, %" for c in CORNERS) + " |",
+             "|---|" + "---|" * len(CORNERS)]
+    for n in names:
+        lines.append(f"| {n[:-len(FIT)]} | " + " | ".join(fmt(per_corner[c].get(n)) for c in CORNERS) + " |")
+    lines += ["", "What the model bench warned of at each corner, as it printed it:", ""]
+    for c in CORNERS:
+        path = os.path.join(run, "spec", "model", c, "command.log")
+        warnings = []
+        if os.path.exists(path):
+            with open(path) as f:
+                warnings = [m[1] for m in map(WARNING.match, f) if m]
+        lines.append(f"- {c}: " + ("; ".join(warnings) if warnings else "none") + ".")
+    return lines
+
+
+def noise_totals(path):
+    """Each device instance's integrated output noise power (V^2) from a .noise run's 'print all' of its totals,
+    and the run's total. An instance is the device's hierarchical path; a resistor's body and heads add up."""
+    total, parts = None, {}
+    with open(path) as f:
+        for line in f:
+            m = re.match(r"^onoise_total(\S*) = (\S+)$", line.strip())
+            if not m:
+                continue
+            if m[1] == "":
+                total = float(m[2])
+            else:
+                parts[m[1]] = float(m[2])
+    if total is None:
+        sys.exit(f"datasheet: {path} has no onoise_total")
+    keys = set(parts)
+
+    def is_part(key):      # a generator of a device whose total is printed too (.id, _thermal, ...)
+        return any(key[:i] in keys for i in range(1, len(key)) if key[i] in "._")
+    power = {}
+    for key, v in parts.items():
+        if is_part(key):
+            continue
+        path_ = key.lstrip("._").split(".")[1:-1] if "." in key.lstrip("._") else [key]
+        instance = ".".join(path_)
+        power[instance] = power.get(instance, 0.0) + v * v
+    if abs(sum(power.values()) - total ** 2) > 1e-3 * total ** 2:
+        sys.exit(f"datasheet: {path}: the devices' noise does not add up to onoise_total")
+    return total, power
+
+
+def block_of(instance):
+    names = instance.split(".")
+    return names[1] if names[0] == "xdut" and len(names) > 2 else names[0]
+
+
+def subckt_lines(folder):
+    """Instance lines of every subcircuit in a run's cells.spice and in the analog top level, by subcircuit."""
+    found = {}
+    for path in (os.path.join(folder, "cells.spice"), "spice/ldo_analog.sp"):
+        if not os.path.exists(path):
+            continue
+        with open(path) as f:
+            name = None
+            for line in f:
+                words = line.split()
+                if words and words[0].lower() == ".subckt":
+                    name = words[1].lower()
+                    found[name] = {}
+                elif words and words[0].lower() == ".ends":
+                    name = None
+                elif name and words and words[0][0] in "Xx":
+                    found[name][words[0].lower()] = words
+    return found
+
+
+def describe(instance, lines):
+    """The device behind a path such as xdut.xea.x71: its model, size and nets, from the run's netlists."""
+    names = instance.split(".")
+    if names[0] != "xdut" or len(names) != 3:
+        return ""
+    top = lines.get("ldo_analog", {}).get(names[1])
+    block = top[-1].lower() if top else None
+    words = lines.get(block, {}).get(names[2])
+    if not words:
+        return ""
+    plain = [w for w in words[1:] if "=" not in w]
+    size = {k.lower(): v for k, _, v in (w.partition("=") for w in words if "=" in w)}
+    model = plain[-1].replace("sky130_fd_pr__", "")
+    nets = plain[:-1]
+    what = f"{model} W {size.get('w', '?')} L {size.get('l', '?')}"
+    if model.startswith(("nfet", "pfet")):
+        return f"{what}, d {nets[0]}, g {nets[1]}, s {nets[2]}"
+    return f"{what}, {' to '.join(nets[:2])}"
+
+
+def noise_shares(run):
+    """The blocks' shares of the integrated output noise at each corner and load, and the devices that give the
+    most at tt, 20 mA."""
+    loads = (("20m", "20 mA"), ("1m", "1 mA"))
+    got = {}
+    for c in CORNERS:
+        for load, _ in loads:
+            path = os.path.join(run, "spec", "noise", c, f"noise_{load}_totals.txt")
+            if os.path.exists(path):
+                got[c, load] = noise_totals(path)
+    if not got:
+        return ["The noise bench wrote no totals in this run."]
+    blocks = sorted({block_of(i) for _, power in got.values() for i in power})
+    columns = [(c, load, label) for load, label in loads for c in CORNERS if (c, load) in got]
+    lines = ["| block | " + " | ".join(f"{c}, {label}" for c, _, label in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    for b in sorted(blocks, key=lambda b: -sum(v for i, v in got.get((CORNERS[0], "20m"), (0, {}))[1].items()
+                                                if block_of(i) == b)):
+        cells = []
+        for c, load, _ in columns:
+            total, power = got[c, load]
+            share = sum(v for i, v in power.items() if block_of(i) == b)
+            cells.append(f"{1e6 * share ** 0.5:.3g} uV, {100 * share / total ** 2:.2g} %")
+        lines.append(f"| {b} | " + " | ".join(cells) + " |")
+    lines.append("| all | " + " | ".join(f"{1e6 * got[c, load][0]:.3g} uV" for c, load, _ in columns) + " |")
+    if (CORNERS[0], "20m") in got:
+        total, power = got[CORNERS[0], "20m"]
+        nets = subckt_lines(os.path.join(run, "spec", "noise", CORNERS[0]))
+        lines += ["", f"The devices that give the most at {CORNERS[0]}, 20 mA (names as in the run's netlist; the "
+                  "error amplifier's are the extractor's):", "",
+                  "| device | what | rms | share of the power |", "|---|---|---|---|"]
+        for i, v in sorted(power.items(), key=lambda kv: -kv[1])[:12]:
+            lines.append(f"| {i} | {describe(i, nets)} | {1e6 * v ** 0.5:.3g} uV | {100 * v / total ** 2:.2g} % |")
     return lines
 
 
@@ -183,6 +329,8 @@ def main():
                                 f"{a.label}."])
     text = splice(text, "characteristics", characteristics(a.run))
     text = splice(text, "model", model_parameters(a.run))
+    text = splice(text, "fits", model_fits(a.run))
+    text = splice(text, "noise", noise_shares(a.run))
     with open(DATASHEET, "w") as f:
         f.write(text)
     print(f"datasheet: wrote {DATASHEET}")

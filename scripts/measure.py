@@ -312,6 +312,60 @@ def rejection(f, v_out, v_in, f_at=None):
     return np.interp(math.log(f_at), np.log(f), db)
 
 
+def noise_power(table, col, less):
+    """S^2 of the spectral density COL less the sum of the LESS columns' squares, V^2/Hz, real columns all."""
+    power = table.vector(col) ** 2
+    for name in less:
+        power = power - table.vector(name) ** 2
+    if np.any(power < -1e-6 * table.vector(col) ** 2):
+        raise MeasureError(f"the columns taken out exceed {col} at some frequency")
+    return np.maximum(power, 0.0)
+
+
+def noise_density(f, power, f_at):
+    """Noise density, nV/rtHz: sqrt of the power density at F, linear in log f and log power between the
+    bracketing points. The largest over all files."""
+    if not (f[0] > 0 and np.all(np.diff(f) > 0)):
+        raise MeasureError("frequency is not positive and increasing")
+    if not f[0] <= f_at <= f[-1]:
+        raise MeasureError(f"frequency {f_at:g} is outside the sweep {f[0]:g}..{f[-1]:g}")
+    if np.any(power <= 0):
+        raise MeasureError("the noise power is zero at some frequency")
+    return 1e9 * math.sqrt(math.exp(np.interp(math.log(f_at), np.log(f), np.log(power))))
+
+
+def power_law_area(f1, f2, p1, p2):
+    """The integral from F1 to F2 of the power law through (F1, P1) and (F2, P2); a straight line where either
+    power is zero."""
+    if p1 <= 0 or p2 <= 0:
+        return (p1 + p2) / 2 * (f2 - f1)
+    r = f2 / f1
+    a = math.log(p2 / p1) / math.log(r)
+    if abs(a + 1) < 1e-9:
+        return p1 * f1 * math.log(r)
+    return p1 * f1 * (r ** (a + 1) - 1) / (a + 1)
+
+
+def noise_band(f, power, f_a, f_b):
+    """Integrated noise, uV rms: sqrt of the power density's integral from FA to FB, each interval between
+    points taken as a power law (exact for white and 1/f noise), the ends interpolated. The largest over all
+    files."""
+    if not (f[0] > 0 and np.all(np.diff(f) > 0)):
+        raise MeasureError("frequency is not positive and increasing")
+    if not f[0] <= f_a < f_b <= f[-1]:
+        raise MeasureError(f"band {f_a:g}..{f_b:g} is not an increasing band within the sweep {f[0]:g}..{f[-1]:g}")
+
+    def at(x):
+        if np.any(power <= 0):
+            return float(np.interp(x, f, power))
+        return math.exp(np.interp(math.log(x), np.log(f), np.log(power)))
+    inside = (f > f_a) & (f < f_b)
+    fs = np.concatenate(([f_a], f[inside], [f_b]))
+    ps = np.concatenate(([at(f_a)], power[inside], [at(f_b)]))
+    total = sum(power_law_area(fs[k], fs[k + 1], ps[k], ps[k + 1]) for k in range(len(fs) - 1))
+    return 1e6 * math.sqrt(total)
+
+
 def middlebrook(v_drain, v_return, i_probe):
     """Return ratio from a double injection at one break, the probe a voltage source from the
     driving node D to the returning node R and a 1 A current source into D, each run alone:
@@ -386,6 +440,11 @@ def measure(args, table):
     if args.cmd == "rebound":
         return rebound(table.need_scale("time"), table.vector(args.col), args.ref, args.window, args.final)
     f = table.need_scale("frequency")
+    if args.cmd == "noise":
+        power = noise_power(table, args.col, args.less)
+        if args.at is not None:
+            return noise_density(f, power, args.at)
+        return noise_band(f, power, *args.over)
     if args.cmd == "peaking":
         return peaking(f, table.vector(args.col, complex_wanted=True), args.ref_freq, args.times_freq)
     if args.cmd == "psrr":
@@ -404,8 +463,8 @@ def loop_gain(args, table):
     return follower_loop(*(table.vector(c, complex_wanted=True) for c in args.follower))
 
 
-# The worst of several files: the smallest margin, the largest peak.
-WORST = {"pm": min, "gm": min, "hfpeak": max, "near": min, "peaking": max, "psrr": min}
+# The worst of several files: the smallest margin, the largest peak, the most noise.
+WORST = {"pm": min, "gm": min, "hfpeak": max, "near": min, "peaking": max, "psrr": min, "noise": max}
 
 
 def run(args):
@@ -522,6 +581,19 @@ def parser():
     spot.add_argument("--at", type=num, metavar="F", help="hertz; within the sweep")
     spot.add_argument("--worst", action="store_true", help="the least rejection over the sweep")
     s.add_argument("--name", default="psrr_db")
+
+    s = sub.add_parser("noise", help="Output noise from a .noise spectrum: its density at F or its integral "
+                       "over a band", description=noise_density.__doc__ + "\n\n" + noise_band.__doc__)
+    s.add_argument("file", nargs="+", metavar="FILE",
+                   help="wrdata noise files (or under $SIGNOFF_DIR); the most noise of all")
+    s.add_argument("--col", required=True, help="real density vector, V/rtHz (onoise_spectrum)")
+    s.add_argument("--less", action="append", default=[], metavar="COL",
+                   help="a contribution, V/rtHz, taken out in power; repeat")
+    spot = s.add_mutually_exclusive_group(required=True)
+    spot.add_argument("--at", type=num, metavar="F", help="hertz; the density there, nV/rtHz")
+    spot.add_argument("--band", nargs=2, type=num, metavar=("FA", "FB"), dest="over",
+                      help="hertz; the rms over it, uV")
+    s.add_argument("--name", default="noise")
 
     ready_command(sub)
     return p

@@ -82,15 +82,15 @@ def test_detector_band():
 def test_decay_and_recovery():
     print("return time and slew of a detector gate")
     t = np.linspace(0, 2e-6, 2001)
-    assert bench.decay_time(t, 0.1 * np.exp(-t / 0.4e-6), 0.01, 0.08) == pytest.approx(0.4e-6, rel=1e-3)
+    assert bench.decay_time("test_return", t, 0.1 * np.exp(-t / 0.4e-6), 0.01, 0.08) == pytest.approx(0.4e-6, rel=1e-3)
     ut = 0.02585
     dev = np.empty_like(t)
     dev[0] = -0.15
     for k in range(1, t.size):
         dev[k] = dev[k - 1] + 0.05e6 * (1 - math.exp(dev[k - 1] / ut)) * (t[k] - t[k - 1])
-    assert bench.recovery_rate(t, dev, True, ut) == pytest.approx(0.05e6, rel=0.02)
+    assert bench.recovery_rate("test_slew", t, dev, True, ut) == pytest.approx(0.05e6, rel=0.02)
     with pytest.raises(bench.BenchError):
-        bench.decay_time(t, 0.1 + 0 * t, 0.01, 0.08)
+        bench.decay_time("test_return", t, 0.1 + 0 * t, 0.01, 0.08)
 
 
 def test_pass_fit_recovers_its_own_curve():
@@ -108,16 +108,78 @@ def test_pass_fit_recovers_its_own_curve():
 
 
 def test_bounds_are_named(capsys):
-    print("a grid fit on its grid's edge and a value under its floor are named")
-    grids = [np.linspace(-0.3, 0.3, 61), np.linspace(1.0, 3.0, 41)]
-    bench.check_grid_bounds("fall detector", ["f_v0", "f_n"], grids, [grids[0][0], grids[1][20]])
+    print("a fit that ends at a bound says so and why, prints its residual, and a value under its floor is named")
+    x = np.linspace(0, 1, 41)
+    y = np.exp(-3 * x)
+
+    def residual(p):
+        return p[0] * np.exp(-p[1] * x) - y
+    bounds = {"a": bench.Bound(0, 10, "an amplitude is positive", "ten times the data"),
+              "k": bench.Bound(0.5, 2, "slower than 0.5 is not a decay here", "a test's ceiling")}
+    p, rms, side = bench.solve("test_decay", residual, [[1.0, 1.0]], bounds)
+    assert p[1] == pytest.approx(2, rel=1e-4)
+    assert list(side) == [0, 1]
+    assert rms > 0.01
+    bounds["k"] = bench.Bound(0.5, 5, "slower than 0.5 is not a decay here", "a test's ceiling")
+    p, rms, side = bench.solve("test_free", residual, [[1.0, 1.0]], bounds)
+    assert p == pytest.approx([1, 3], rel=1e-6)
+    assert rms < 1e-8
+    assert not side.any()
     assert bench.floor("k_tail", -0.2, 0.0) == 0.0
     assert bench.floor("r_prf", 5e4, 1e3) == 5e4
     out = capsys.readouterr().out
-    assert "f_v0 = -0.3 ends at the bound" in out
-    assert "f_n" not in out
+    assert "test_decay: k = 2 ends at its upper bound 2: a test's ceiling" in out
+    assert "test_decay_fit_rms_pct = " in out
+    assert "test_free: " not in out
     assert "k_tail fitted as -0.2, held at its floor 0" in out
     assert "r_prf" not in out
+    with pytest.raises(ValueError):
+        bench.Bound(0, 1, "a reason for the lower end only")
+
+
+def test_unbounded_parameter_never_ends_at_a_bound(capsys):
+    print("a parameter without bounds that runs far out (a log amplitude towards nothing) is not at a bound")
+    x = np.linspace(1, 2, 21)
+
+    def residual(p):
+        return np.concatenate((x - p[1] * x, [np.exp(p[0])]))      # exp(p[0]) is best at nothing: p[0] runs off
+    bounds = {"log_a": bench.Bound(-np.inf, np.inf), "b": bench.Bound(-np.inf, np.inf)}
+    p, rms, side = bench.solve("test_open", residual, [[0.0, 0.5]], bounds)
+    assert p[1] == pytest.approx(1, rel=1e-6)
+    assert p[0] < -5
+    assert not side.any()
+    assert "ends at" not in capsys.readouterr().out
+
+
+def test_cascode_fit():
+    print("Ahuja path's cascode: standing current and transconductance of a known exponential")
+    x = np.linspace(-0.05, 0.2, 101)
+    i_cas, g_cas = 6e-6, 1.5e-4
+    i_cas_fit, g_cas_fit = bench.fit_cascode(x, i_cas * (1 - np.exp(-x * g_cas / i_cas)))
+    assert i_cas_fit == pytest.approx(i_cas, rel=1e-4)
+    assert g_cas_fit == pytest.approx(g_cas, rel=1e-4)
+
+
+def test_gate_charge_fit():
+    print("pass gate's channel capacitance: centre and width of a known logistic step at five points")
+
+    class Sweep:
+        scale = np.array([1e6])
+
+        def __init__(self, cgg, cgd):
+            self.cgg, self.cgd = cgg, cgd
+
+        def vector(self, name, complex_wanted=False):
+            k = int(name[4:-1])
+            w = 2 * np.pi * 1e6
+            return np.array([(-1j * w * self.cgg[k]) if name.startswith("i(vg") else 1j * w * self.cgd[k]])
+    vsg = np.linspace(0.3, 1.2, 5)
+    cgg = 1e-12 + 4e-12 / (1 + np.exp(-(vsg - 0.75) / 0.12))
+    cgg[0], cgg[-1] = 1e-12, 5e-12
+    fitted = {"_ac_vsg": vsg}
+    bench.fit_gate_charge(Sweep(cgg, 0.3 * cgg), 1.8, fitted)
+    assert fitted["p_vcg"] == pytest.approx(0.75, abs=0.01)
+    assert fitted["p_vc"] == pytest.approx(0.12, rel=0.05)
 
 
 def test_detector_gm():
@@ -138,11 +200,22 @@ def test_rise_fit_after_the_fall_share():
     t = np.linspace(0, 3e-6, 301)
     qf = 0.1 * np.exp(-t / 2e-6)
     qr = 0.07 * np.exp(-t / 0.1e-6)
-    grids = [np.linspace(-0.3, 0.3, 61), np.linspace(1.0, 3.0, 41)]
     rise = bench.detector_current(qr, 2e-7, -0.05, 1.5, ut)
     current = rise - bench.detector_current(-qf, 3e-7, 0.0, 1.4, ut)
     up = current + bench.detector_current(-qf, 3e-7, 0.0, 1.4, ut)
-    i_s, v0, n = bench.grid_fit(lambda q, v0, n: bench.detector_current(q, 1, v0, n, ut), qr, up, grids)
+    i_s, v0, n = bench.fit_detector("test_rise", qr, up, ut)
     assert bench.ekv_gm(i_s, v0, n, ut) == pytest.approx(bench.ekv_gm(2e-7, -0.05, 1.5, ut), rel=1e-3)
     assert bench.detector_current(np.array([0.1]), 1e-7, -0.5, 1.5, ut)[0] == pytest.approx(
         1e-7 * math.exp(-0.5 / (1.5 * ut)) * (math.exp(0.1 / (1.5 * ut)) - 1), rel=2e-2)
+
+
+def test_weak_detector_ends_at_its_bound(capsys):
+    print("a detector deep in weak inversion: v0 goes to its lower bound with the reason, gm holds")
+    ut = 0.02585
+    q = np.linspace(0, 0.08, 81)
+    current = bench.detector_current(q, 1e-7, -0.45, 1.3, ut)
+    i_s, v0, n = bench.fit_detector("test_weak", q, current, ut)
+    assert v0 == pytest.approx(-0.3, abs=1e-3)
+    assert n == pytest.approx(1.3, rel=0.02)
+    assert bench.ekv_gm(i_s, v0, n, ut) == pytest.approx(bench.ekv_gm(1e-7, -0.45, 1.3, ut), rel=0.01)
+    assert "test_weak: v0 = -0.3 ends at its lower bound -0.3: deep in weak inversion" in capsys.readouterr().out

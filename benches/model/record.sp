@@ -5,7 +5,7 @@ model: long record of wakes, sleeps and load bursts, the sequencer in d_cosim
 VIN vin 0 ${vdd}
 VREFS vrefs 0 ${vref}
 XRREF vrefs vref 0 sky130_fd_pr__res_high_po W=1 L=56
-NDUT vin 0 vout vref bias_en pre qfg_hold ldo_fit
+NDUT vin 0 vout vref bias_en pre qfg_hold vout ldo_fit
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 * load: set current in amperes as volts; it collapses as VOUT falls, so a sleeping output is not driven negative
 VSET iset 0 ${load}

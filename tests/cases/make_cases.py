@@ -81,6 +81,13 @@ RC_FULL = dict(r=1.0, c=100e-12)
 DIVIDER = dict(r1=9e3, r2=1e3, c=10e-9, vin=0.5)
 DIVIDER_B = dict(r1=7e3, r2=3e3, c=10e-9, vin=0.5)
 
+# noise.txt: output noise densities (V/rtHz), 1 Hz .. 100 MHz at 20 points a decade: a white floor NOISE_WHITE, a
+# flicker part NOISE_FLICKER / sqrt(f) (its corner with the floor at 1 kHz), two resistor parts NOISE_RA and
+# NOISE_RB (white, 50 nV/rtHz together), each alone and summed in power in onoise_spectrum.
+NOISE_WHITE = 100e-9
+NOISE_FLICKER = 100e-9 * 1e3 ** 0.5
+NOISE_RA, NOISE_RB = 30e-9, 40e-9
+
 
 def truncated_and_garbled(source, truncated, garbled, row, column):
     """SOURCE cut in its last row, and SOURCE with one number garbled in ROW, COLUMN."""
@@ -235,6 +242,16 @@ def ac_cases(out):
     truncated_and_garbled(out / "lg_gm_b.txt", out / "lg_truncated.txt", out / "lg_garbled.txt", 100, 1)
 
 
+def noise_case(out):
+    f = np.logspace(0, 8, 8 * 20 + 1)
+    flat = np.ones_like(f)
+    white, flicker = NOISE_WHITE * flat, NOISE_FLICKER / np.sqrt(f)
+    r_a, r_b = NOISE_RA * flat, NOISE_RB * flat
+    total = np.sqrt(white ** 2 + flicker ** 2 + r_a ** 2 + r_b ** 2)
+    wrdata(out / "noise.txt", ["frequency", "onoise_spectrum", "white", "flicker", "r_a", "r_b"],
+           [f, total, white, flicker, r_a, r_b])
+
+
 def broken_cases(out):
     """Faults a signoff run can leave behind, each made from short.txt: step.txt up to 3 us."""
     lines = (out / "step.txt").read_text().splitlines(keepends=True)[:152]
@@ -266,6 +283,7 @@ def main(out):
     recovery_case(out)
     dc_case(out)
     ac_cases(out)
+    noise_case(out)
     broken_cases(out)    # from step.txt
     print(f"make_cases.py: wrote {len(list(out.glob('*.txt')))} case files in {out}")
 

@@ -31,53 +31,6 @@ simulated on their transistors.
                                                                   VSS ──┘
 ```
 
-| file | what |
-|---|---|
-| `spice/ldo_bias.sp` | constant-gm bias, res_high_po, start-up gated by BIAS_EN, lines clamped off in power-down |
-| `spice/ldo_ea.sp` | folded-cascode error amplifier, Ahuja Cc and Miller Cm, QFG fall and rise detectors, their hold buffers and hold switches |
-| `layout/ea_core.py` | the error amplifier's layout (gdstk, `make layout`); `layout/plot_layout.py` draws `docs/ea_core.png` |
-| `spice/ldo_pass.sp` | the pass device |
-| `spice/ldo_div.sp` | the feedback divider |
-| `spice/ldo_pullup.sp` | VG pull-up and node parking in power-down; PRE, QFG_HOLD and BIAS_EN complements |
-| `rtl/ldo_seq.sv` | the wake sequencer (OFF, BIAS, RUN, READY), one kit clock gate; `make seq` synthesises it and checks its clock (`scripts/check_clock.py`) |
-| `tests/rtl/` | the sequencer's self-checking Icarus testbench against a reference model and its reset test, on the RTL and the gate netlist (`tests/rtl/run.sh`, the `rtl` bench) |
-| `flow/` | the sequencer through the stock OpenROAD flow (sky130hd, slow and fast corners, `make flow`), its clock and output check, and the `flow` bench's timing and route figures |
-| `scripts/netlist_json.tcl`, `scripts/netlist_to_spice.py` | a gate netlist read by Yosys with the kit cells as black boxes, written as JSON, and turned into SPICE in the kit's port order; `make seq-final` writes `build/ldo_seq.sp` from the flow's final netlist |
-| `model/ldo.va`, `benches/model.py` | the Verilog-A model (OpenVAF, `make model`) and its command bench: parameters fitted from block simulations, model against transistors, the long record |
-| `docs/datasheet.md`, `scripts/datasheet.py` | the datasheet, and the generator of its tables from a run folder (`make datasheet`) |
-| `spice/ldo_analog.sp`, `spice/ldo.sp` | the five analog leaves wired; the macro (analog and sequencer) |
-| `benches/*.sp` | plain ngspice decks, one a figure family |
-| `benches/ldo_analog_noqfg.sp` | the bench-side copy of `ldo_analog` with the detectors' plate on VSS, for the figures printed without the detectors |
-| `benches/zout.sp` | closed-loop output impedance at 0.1 and 20 mA, with and without the detectors: peaking over the bare output capacitor (V1) |
-| `benches/smallstep.sp` | 20 uA load steps at 0.1 and 20 mA, 50 ns edges, with and without the detectors: rebound in percent of the dip (V1) |
-| `benches/settle.sp` | one 0.1 to 20 mA step and release (1 us edges): settling within 5 mV and release overshoot, with and without the detectors (V3) |
-| `benches/holdloop.sp` | loop gain of the two detector hold buffers in RUN at 1 mA, by current injection at their inputs: phase margins (V6) |
-| `benches/loop.sp` | the loop broken between the pass drain and VOUT at 0.1, 0.3, 1, 3, 10 and 20 mA, with and without the detectors: the raw vectors of a voltage and a current injection |
-| `scripts/measure.py` | undershoot, wake time, regulation error, settling time, overshoot, rebound, VOUT's band after RDY; the loop gain from the two injections (or a follower's gain), its phase and gain margins, nearest approach to -1 and high-frequency peak; impedance peaking and PSRR from the benches' raw vectors |
-| `scripts/gmid.py` | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt from ngspice sweeps (tt, ss, ff) |
-| `docs/design-notes.md` | each design failure met, with its cause and fix |
-| `docs/review.md` | the design review's findings and the second review's cases, each with what shows it handled |
-| `doc/design_review.rst` | the second review's cases that held for the plan, and how each was mended |
-| `signoff/pending` | the one list of what is open: rows not met and parts not built yet, with reasons (CI prints it) |
-| `scripts/plot_docs.py`, `scripts/results_table.py` | the generators of the plots in `docs/` and of the table below, from a run folder |
-| `scripts/characterise.py` | `make characterise`: every bench at one corner, side by side, with one table of the rows signoff wrote |
-| `scripts/crossings.py`, `crossings/crossings.toml` | `make crossings`: the blocks' shortest benches at the crossings of the ranges, recorded in `docs/crossings.md` |
-
-## Layout
-
-The error amplifier is drawn by `layout/ea_core.py` (gdstk, `make layout`), which places the devices of its table
-in eight rows of fingers. Each row has its own tap stripe, and the PMOS rows their own n-well. Every source, drain
-and gate is taken by a metal2 wire to a metal3 track in the channel beside its row, and nets that reach several
-channels are joined by metal4 columns on the right. The hold buffers' switching nets are kept apart from the
-high-impedance tracks. The input pair sits in its own n-well on TAIL inside a tap ring, as ABBA halves (XMIN1A,
-XMIN2A, XMIN2B, XMIN1B) with a dummy finger at each end. The folding sinks, the mirror loads and the hold buffers'
-pairs and loads are interdigitated, and the QN buffer's lvt pair has its own ringed n-well on HNS. Cc and the two
-Cq stand in a column on the left, Cc facing the channel that carries X2,
-with the Miller capacitor Cm above them. `signoff/ldo_ea.toml` judges the drawn
-core (KLayout's and Magic's DRC, LVS, extraction of capacitance) and its locked phase-margin row with the
-extracted amplifier in the loop; in `signoff/ldo.toml` every bench simulates that extracted netlist. The layout is
-shown in `docs/ea_core.png` (`make layout-png`, with KLayout's Python module).
-
 ## Results
 
 Every row of the specification (locked) and every row the project added, with its figure at each corner, from the CI
@@ -145,6 +98,72 @@ the lowest. The table is generated by `scripts/results_table.py` from that run f
 | settle_release | project | max 3 us | 0.3253 | 0.6942 | 0.4679 | schematic, ldo_ea extracted | met |
 | hold_p_pm | project | min 45 deg | 88.09 | 101.2 | 87.29 | schematic, ldo_ea extracted | met |
 | hold_n_pm | project | min 45 deg | 87.94 | 98.02 | 88.29 | schematic, ldo_ea extracted | met |
+
+## Getting started
+
+On a machine with the EDA tools and the kit (ngspice, Yosys, Icarus, OpenVAF, OpenROAD and its stock flow,
+KLayout, Magic, signoff, sky130A under `$PDK_ROOT`), from the checkout:
+
+    python3 -m pip install -r requirements.txt && make characterise   # set-up, then the main job
+    python3 -m pip install -r requirements.txt && make test           # set-up, then the test command (what CI runs)
+
+`requirements.txt` pins every Python package the project imports (numpy, scipy, matplotlib, gdstk, pytest).
+`make characterise` builds the sequencer, its flow netlist, the layout and the model, and runs every bench at tt
+side by side; `make test` builds the same, runs pytest and then `signoff run` on every configuration, whose last line
+decides. After either, `make plots datasheet` redraws the plots and the datasheet's tables from the run folder.
+
+## Files
+
+| file | what |
+|---|---|
+| `spice/ldo_bias.sp` | constant-gm bias, res_high_po, start-up gated by BIAS_EN, lines clamped off in power-down |
+| `spice/ldo_ea.sp` | folded-cascode error amplifier, Ahuja Cc and Miller Cm, QFG fall and rise detectors, their hold buffers and hold switches |
+| `layout/ea_core.py` | the error amplifier's layout (gdstk, `make layout`); `layout/plot_layout.py` draws `docs/ea_core.png` |
+| `spice/ldo_pass.sp` | the pass device |
+| `spice/ldo_div.sp` | the feedback divider |
+| `spice/ldo_pullup.sp` | VG pull-up and node parking in power-down; PRE, QFG_HOLD and BIAS_EN complements |
+| `rtl/ldo_seq.sv` | the wake sequencer (OFF, BIAS, RUN, READY), one kit clock gate; `make seq` synthesises it and checks its clock (`scripts/check_clock.py`) |
+| `tests/rtl/` | the sequencer's self-checking Icarus testbench against a reference model and its reset test, on the RTL and the gate netlist (`tests/rtl/run.sh`, the `rtl` bench) |
+| `flow/` | the sequencer through the stock OpenROAD flow (sky130hd, slow and fast corners, `make flow`), its clock and output check, and the `flow` bench's timing and route figures |
+| `scripts/netlist_json.tcl`, `scripts/netlist_to_spice.py` | a gate netlist read by Yosys with the kit cells as black boxes, written as JSON, and turned into SPICE in the kit's port order; `make seq-final` writes `build/ldo_seq.sp` from the flow's final netlist |
+| `model/ldo.va`, `benches/model.py` | the Verilog-A model (OpenVAF, `make model`) and its command bench: parameters fitted from block simulations by `scipy.optimize.least_squares` within bounds, model against transistors (undershoot and phase margin at 0.1 and 20 mA), the long record |
+| `requirements.txt` | the Python packages the project imports, pinned; `.ci/run` installs from it |
+| `docs/datasheet.md`, `scripts/datasheet.py` | the datasheet, and the generator of its tables from a run folder (`make datasheet`) |
+| `spice/ldo_analog.sp`, `spice/ldo.sp` | the five analog leaves wired; the macro (analog and sequencer) |
+| `benches/*.sp` | plain ngspice decks, one a figure family |
+| `benches/ldo_analog_noqfg.sp` | the bench-side copy of `ldo_analog` with the detectors' plate on VSS, for the figures printed without the detectors |
+| `benches/zout.sp` | closed-loop output impedance at 0.1 and 20 mA, with and without the detectors: peaking over the bare output capacitor (V1) |
+| `benches/smallstep.sp` | 20 uA load steps at 0.1 and 20 mA, 50 ns edges, with and without the detectors: rebound in percent of the dip (V1) |
+| `benches/settle.sp` | one 0.1 to 20 mA step and release (1 us edges): settling within 5 mV and release overshoot, with and without the detectors (V3) |
+| `benches/holdloop.sp` | loop gain of the two detector hold buffers in RUN at 1 mA, by current injection at their inputs: phase margins (V6) |
+| `benches/loop.sp` | the loop broken between the pass drain and VOUT at 0.1, 0.3, 1, 3, 10 and 20 mA, with and without the detectors: the raw vectors of a voltage and a current injection |
+| `benches/noise.sp` | output noise by `.noise` (default solver) at 20 and 1 mA, VREF through its source resistor: density at 1 and 100 kHz and rms from 10 Hz to 10 MHz, with and without that resistor's share; every device's integral for the datasheet (W5) |
+| `scripts/measure.py` | undershoot, wake time, regulation error, settling time, overshoot, rebound, VOUT's band after RDY; the loop gain from the two injections (or a follower's gain), its phase and gain margins, nearest approach to -1 and high-frequency peak; impedance peaking and PSRR from the benches' raw vectors; output noise density and its integral over a band |
+| `scripts/gmid.py` | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt from ngspice sweeps (tt, ss, ff) |
+| `docs/design-notes.md` | each design failure met, with its cause and fix |
+| `docs/review.md` | the design review's findings and the second review's cases, each with what shows it handled |
+| `doc/design_review.rst` | the second review's cases that held for the plan, and how each was mended |
+| `signoff/pending` | the one list of what is open: rows not met and parts not built yet, with reasons (CI prints it) |
+| `scripts/plot_docs.py`, `scripts/results_table.py` | the generators of the plots in `docs/` and of the table below, from a run folder |
+| `scripts/characterise.py` | `make characterise`: every bench at one corner, side by side, with one table of the rows signoff wrote |
+| `scripts/crossings.py`, `crossings/crossings.toml` | `make crossings`: the blocks' shortest benches at the crossings of the ranges, recorded in `docs/crossings.md` |
+
+## Layout
+
+The error amplifier is drawn by `layout/ea_core.py` (gdstk, `make layout`), which places the devices of its table
+in eight rows of fingers. Each row has its own tap stripe, and the PMOS rows their own n-well. Every source, drain
+and gate is taken by a metal2 wire to a metal3 track in the channel beside its row, and nets that reach several
+channels are joined by metal4 columns on the right. The hold buffers' switching nets are kept apart from the
+high-impedance tracks. The input pair sits in its own n-well on TAIL inside a tap ring, as ABBA halves (XMIN1A,
+XMIN2A, XMIN2B, XMIN1B) with a dummy finger at each end. The folding sinks, the mirror loads and the hold buffers'
+pairs and loads are interdigitated, and the QN buffer's lvt pair has its own ringed n-well on HNS. Cc and the two
+Cq stand in a column on the left, Cc facing the channel that carries X2,
+with the Miller capacitor Cm above them. `signoff/ldo_ea.toml` judges the drawn
+core (KLayout's and Magic's DRC, LVS, extraction of capacitance) and its locked phase-margin row with the
+extracted amplifier in the loop; in `signoff/ldo.toml` every bench simulates that extracted netlist. The layout is
+shown in `docs/ea_core.png` (`make layout-png`, with KLayout's Python module).
+
+## About the results
 
 The drawn core alone (`signoff/ldo_ea.toml`, same run): KLayout's and Magic's DRC clean, LVS matched, 27735 um^2,
 and the locked row `pm_full_extracted` met at tt, slow and fast; its planted fault (one input-pair half on FB in the

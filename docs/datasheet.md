@@ -158,6 +158,19 @@ the nearest approach of the loop gain to -1 and the attenuation at 1 GHz.
 The detectors change the undershoot by a few millivolts. At the fast corner the step 0.2 us after a release dips
 more with them than without them, which the two undershoot rows show.
 
+## Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise figures are
+estimates from `.noise` on the regulating circuit with its controls tied to run (the sequencer and the clock are not
+in the bench). VREF is driven through its source resistor, a res_high_po of about 18 kOhm, whose noise is in the
+figures; the rows without it take that resistor's two parts out in power. The density and the integral are read
+from the spectrum by `scripts/measure.py noise`, and ngspice's own integral of every device follows. The
+table below gives each block's share of the integrated noise (10 Hz to 10 MHz) at each corner and load, and the
+devices that give the most.
+
+<!-- generated: noise -->
+<!-- end: noise -->
+
 ## Plots
 
 All plots are drawn by `scripts/plot_docs.py` from the same run, except the layout.
@@ -197,7 +210,9 @@ fitted at each corner from simulations of the blocks in the same CI run, and the
 transistors on the load bench's sequence. The long record runs about 1 ms of ten wakes, each with a 20 mA step and
 bursts 0.2, 0.5 and 1 us after a release, with the sequencer's RTL in Icarus through ngspice's d_cosim. The model
 reads a lower undershoot than the transistors at every corner, because it does not follow the fast ring in the first
-50 ns of a step. The fitted parameters of the run named above follow, as the model bench prints them (SI units).
+50 ns of a step. The model is fitted at each corner by `scipy.optimize.least_squares` within bounds, each of which has a reason
+that the bench prints when a fit ends on it. The fitted parameters of the run named above follow, as the model
+bench prints them (SI units), and then each fit's rms residual (relative to the data) and the bench's warnings.
 
 <!-- generated: model -->
 | parameter | tt | slow | fast |
@@ -259,6 +274,9 @@ reads a lower undershoot than the transistors at every corner, because it does n
 | `t_bias` | 7.07e-08 | 7.37e-08 | 6.58e-08 |
 | `g_pu` | 0.00113 | 0.000866 | 0.00133 |
 <!-- end: model -->
+
+<!-- generated: fits -->
+<!-- end: fits -->
 
 ## Planted faults
 

@@ -393,3 +393,58 @@ read the original loop 1 to 3 deg above the extracted core.
     went from 53.7 to 55.3 deg (49.4 to 53.3 deg over 10 mismatch samples run at fast while designing), and the
     undershoot from 198.9 to 196.3 mV at fast (193 mV without the detectors) and from 144.3 to 140.5 mV at tt.
     The CI run that the README's table names gives the kept circuit's figures at every corner.
+
+## The model's fit on a maintained solver, and output noise
+
+65. **The model's fit on `scipy.optimize.least_squares` (V14).** The model bench carried its own
+    Levenberg-Marquardt and grid search, and several fits ended at the edges of their grids (note 49). Every fit now
+    runs the trust-region reflective method of `scipy.optimize.least_squares` within bounds. Each finite bound
+    carries its reason, the fit prints its rms residual as `FIT_fit_rms_pct`, and a parameter that ends at a bound
+    is printed with that bound's reason. The closed-form estimates (the pair's two poles, the Ahuja path, the slew
+    and return rates) print their residuals too. The first run at tt warned that `log_is`, `log_gain` and `log_c_p`
+    ended at their lower bound -inf, although those parameters have no bounds. The test for "at a bound" took a
+    margin of a millionth of the range, and with both ends infinite the margin was infinite too. Fix: only a finite
+    end can be reached, and a pytest case has a parameter run far out with no bound. The same run printed
+    `pass_fit_rms_pct` and `detector_ac_fit_rms_pct` twice, once from the solver and once from the old report
+    lines, which were removed. Runs of `signoff sim signoff/ldo.toml model` at each corner while designing gave an
+    agreement of 3.9 / 4.5 / 17.5 % (tt / slow / fast). The earlier fit gave 3.8 / 2.1 / 17.6 % in the CI run of
+    a324efb. Bounds still reached: the fall detector's slope factor at 3 and its v0 at -0.3 V (deep weak
+    inversion, where only i_s e^(v0 / n UT) is defined), the rise detector's slope factor at 1, the pass device's
+    DIBL term at 0 at slow, and the detectors' mirror pole at the top of its band. `c_x2` still comes out
+    negative and is held at its floor, because the cascode's large-signal slope is steeper than the Ahuja
+    path's AC time constant allows.
+
+66. **The model's loop deck took the shell's variables for its own.** The new deck that breaks the model's loop
+    between the pass drain (a new terminal PD of `model/ldo.va`) and VOUT stopped the bench with `KeyError: 'load'`.
+    The bench fills its decks with Python's `string.Template`, which read the control loop's `$load`, `$curplot`
+    and `$vplot` as its own fields. Fix: those are written `$$load` and so on, so that the template passes them to
+    ngspice as `$load`.
+
+67. **The model's phase margin against the transistors'.** At 0.1 mA the model reads 58.5 / 57.4 / 57.6 deg, and
+    the transistors read 58.4 deg at tt (loop bench, tt, while designing) and 59.9 / 55.3 deg at slow and fast (CI run of
+    a324efb). At 20 mA the model reads 106.8 / 114.6 / 107.4 deg, 8 to 10 deg above the transistors' 96.8 /
+    106.8 / 96.8 deg. At tt the model's loop gain at 20 mA is 3 to 5 dB lower from DC to 1 MHz. Between 10 and 100
+    MHz its phase lags 5 to 9 deg less, and the gap closes above 200 MHz. The amplifier's own responses (the pair's
+    transconductance, the Ahuja path's admittance and VG's admittance, each with VG held) follow the model's to a
+    few degrees up to 30 MHz, and the pass device's transconductance at 20 mA to 4 %. So the extra lag lies outside
+    the fitted pieces. The model does not hold the pass device's capacitances above 300 kHz (its gate charge is
+    read at 100 to 300 kHz), nor the divider's and the FB node's poles. This is printed and not mended, since no
+    row judges it. The undershoot rows, which the model does serve, hold at every corner.
+
+68. **Output noise (W5).** A `.noise` bench (the default solver, because KLU breaks `.noise`) drives VREF through
+    its res_high_po source resistor. It writes the output spectrum at 20 and 1 mA with that resistor's two parts,
+    and each device's integral. `scripts/measure.py noise` reads the density at a frequency (log-log
+    interpolation) and the rms over a band (each interval taken as a power law, so that white and 1/f noise are
+    integrated exactly). It was tested on white, 1/f and summed spectra with known integrals, and on a lone
+    res_high_po against 4kTR from its own DC resistance. It agrees to 1e-5 at 1 kHz and 100 kHz, and with
+    ngspice's own integral to 1e-4. At tt the bench gives 361 uVrms at 20 mA and 383 uVrms at 1 mA from 10 Hz to 10 MHz
+    (355 and 377 uVrms without the reference resistor's share, which is 68 uVrms), 984 nV/rtHz at 1 kHz and 243
+    nV/rtHz at 100 kHz (`signoff sim signoff/ldo.toml noise --corner tt`). The first run of the bench's figures stopped
+    in `measure.py` with a TypeError. The noise command's `--band` shared its name with the settle command's, and
+    the script's check that a band is positive read the noise command's pair as one number. Fix: the noise command
+    keeps its band under its own name. The error amplifier gives 65 % of the noise power and the bias generator 26 %. The largest devices are
+    the PMOS source of the NMOS cascodes' gate bias VCN, the diode that sets VCN, and the bias generator's two
+    mirror devices, each about 100 uVrms. Behind them come the folding sinks' fingers at about 60 uVrms each. The
+    datasheet gives each block's share from the CI run. Mending W5 (keeping the bias lines' noise out of VOUT and
+    lowering the sinks' share) changes the amplifier and is not made yet. It stands in `signoff/pending`, and the
+    plan's aim of 150 uVrms is a stretch row.
