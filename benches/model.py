@@ -683,7 +683,10 @@ def model_loop(fitted, common, workdir, clock):
             try:
                 pm = measure.phase_margin(tab.need_scale("frequency"), lg)
             except measure.MeasureError as e:
-                raise BenchError(f"model loop at {load}A: {e}") from None
+                # no row reads these figures: a loop without a margin (a pass device that cannot carry the load
+                # leaves |T| under 1) is named and left unprinted, and the rows' figures still come
+                warn(f"model loop at {load}A{suffix.replace('_', ', ')}: no phase margin: {e}")
+                continue
             report(f"pm_model_{label}{suffix}_deg", pm)
 
 

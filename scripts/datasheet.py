@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from results_table import CORNERS, extracted  # noqa: E402
 
 DATASHEET = "docs/datasheet.md"
+NOISE_DECK = "benches/noise.sp"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
 POINT = re.compile(r"^point vin=(\S+) iload=(\S+) vout=(\S+)")
 
@@ -186,10 +187,11 @@ def model_fits(run):
     lines += ["", "What the model bench warned of at each corner, as it printed it:", ""]
     for c in CORNERS:
         path = os.path.join(run, "spec", "model", c, "command.log")
-        warnings = []
-        if os.path.exists(path):
-            with open(path) as f:
-                warnings = [m[1] for m in map(WARNING.match, f) if m]
+        if not os.path.exists(path):
+            lines.append(f"- {c}: not in this run.")
+            continue
+        with open(path) as f:
+            warnings = [m[1] for m in map(WARNING.match, f) if m]
         lines.append(f"- {c}: " + ("; ".join(warnings) if warnings else "none") + ".")
     return lines
 
@@ -232,20 +234,20 @@ def block_of(instance):
 
 def subckt_lines(folder):
     """Instance lines of every subcircuit in a run's cells.spice and in the analog top level, by subcircuit."""
-    found = {}
-    for path in (os.path.join(folder, "cells.spice"), "spice/ldo_analog.sp"):
+    found = {"": {}}
+    for path in (os.path.join(folder, "cells.spice"), "spice/ldo_analog.sp", NOISE_DECK):
         if not os.path.exists(path):
             continue
         with open(path) as f:
-            name = None
+            name = ""           # a deck's own top level
             for line in f:
                 words = line.split()
                 if words and words[0].lower() == ".subckt":
                     name = words[1].lower()
                     found[name] = {}
                 elif words and words[0].lower() == ".ends":
-                    name = None
-                elif name and words and words[0][0] in "Xx":
+                    name = ""
+                elif name is not None and words and words[0][0] in "Xx":
                     found[name][words[0].lower()] = words
     return found
 
@@ -253,11 +255,13 @@ def subckt_lines(folder):
 def describe(instance, lines):
     """The device behind a path such as xdut.xea.x71: its model, size and nets, from the run's netlists."""
     names = instance.split(".")
-    if names[0] != "xdut" or len(names) != 3:
+    if len(names) == 1:
+        words = lines[""].get(names[0])
+    elif names[0] == "xdut" and len(names) == 3:
+        top = lines.get("ldo_analog", {}).get(names[1])
+        words = lines.get(top[-1].lower() if top else None, {}).get(names[2])
+    else:
         return ""
-    top = lines.get("ldo_analog", {}).get(names[1])
-    block = top[-1].lower() if top else None
-    words = lines.get(block, {}).get(names[2])
     if not words:
         return ""
     plain = [w for w in words[1:] if "=" not in w]
