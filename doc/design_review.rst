@@ -102,9 +102,9 @@ Review of the landed macro (V9 to V15)
 ======================================
 
 The macro that had reported SIGNOFF PASS was read again, benches were run singly, and the loop findings were
-checked on a known loop. V14 (the model's fit) is handled with the model's next revision and is listed as open in
-the project's review table. Figures are tt / slow / fast with the error amplifier extracted from its layout. The
-CI run that the README's table comes from gives them at every corner.
+checked on a known loop. V14 (the model's fit) was mended with the model's next revision, after the others.
+Figures are tt / slow / fast with the error amplifier extracted from its layout. The CI run that the README's table
+comes from gives them at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +141,14 @@ CI run that the README's table comes from gives them at every corner.
      - the macro benches and three model decks solve with KLU, which leaves every row's figure unchanged to the
        printed digits; the longest benches start first
      - the CI budget in the README, from the CI run
+   * - V14: the model's fit was written by hand (its own Levenberg-Marquardt and grid search), several fits ended
+       at their grid edges, and the model read 17.5% low at tt (limit 20) and 26.1% at fast
+     - moderate
+     - every fit runs ``scipy.optimize.least_squares`` within bounds, each finite bound with its reason, printed
+       when a fit ends on it; every fit prints its rms residual; the model's loop is broken at the pass drain as
+       on the transistors, and its margins at 0.1 and 20 mA are printed (design notes 65 to 67 and 69)
+     - project row ``model_agreement_corners`` (at most 20 % at every corner): 3.9 / 4.5 / 17.5 %; pytest cases
+       on fits that end at a bound and on a parameter without bounds
    * - V15: the model's long record hung under a folder whose name has capitals
      - serious
      - the co-simulator gets a path relative to the run folder, and the bench stops at once when ngspice reports

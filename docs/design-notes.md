@@ -448,3 +448,11 @@ read the original loop 1 to 3 deg above the extracted core.
     datasheet gives each block's share from the CI run. Mending W5 (keeping the bias lines' noise out of VOUT and
     lowering the sinks' share) changes the amplifier and is not made yet. It stands in `signoff/pending`, and the
     plan's aim of 150 uVrms is a stretch row.
+
+69. **The planted narrow pass device stopped the model bench.** In the first CI run with the model's loop deck,
+    the planted fault (pass device 200 um in place of 2000 um) was no longer caught. The model bench stopped at tt
+    and slow in its loop step, because a pass device that cannot carry 20 mA leaves the model's return ratio under
+    1 at every frequency, so there is no margin to read. The long record never ran, and `burst_undershoot` gave no
+    value instead of failing. Fix: a model loop without a margin is printed as a warning and its figure is left
+    out (no row reads it), and the bench goes on to the rows' figures. In that run the faulty circuit's model read
+    402 mV of undershoot at slow (limit 250) and disagreed with its transistors by 56 % at tt.

@@ -56,5 +56,15 @@ Figures at every corner are in the README's table, from the CI run it names.
 | V11: the 20 mA loop on its limits | with V10 | rows `pm_full`, `gm_full` | done |
 | V12: the detectors released on RDY's edge | release 7 cycles before RDY, long HQN tie switch (design note 58) | wake bench, row `ready_band` at every corner; the sequencer's testbench and the wake bench's `t_lead_us` | done |
 | V13: CI at its 30 minutes | KLU on the macro benches and three model decks, every row's figure unchanged to the printed digits (design note 61); longest benches first | the CI budget in the README | done |
-| V14: the model's fit written by hand | not yet: the model's next revision | - | open |
+| V14: the model's fit written by hand | `benches/model.py` fits with `scipy.optimize.least_squares` within bounds, each finite bound with a reason that the bench prints when a fit ends on it; every fit prints its rms residual; the model's pass drain is a terminal, so that its loop is broken as the transistors' is (design notes 65 to 67 and 69) | project row `model_agreement_corners` (at most 20 %, every corner) beside the locked `model_agreement` (tt); pytest cases in `tests/test_model_fit.py` (a fit that ends at a bound names the bound and its reason, a parameter without bounds never does); the model bench prints `pm_model_100ua_deg` and `pm_model_20ma_deg` beside the loop bench's `pm_100ua_deg` and `pm_20ma_deg` | done: 3.9 / 4.5 / 17.5 %; the model's margin at 20 mA reads 8 to 10 deg above the transistors' (design note 67, printed, no row) |
 | V15: the long record hung under a folder with capitals | relative co-simulator path; the bench stops at once when the co-simulator does not load (design note 62) | `.ci/run` from a clean clone under a folder with capitals (README) | done |
+
+## Review of the mended loop (W4 and W5)
+
+W1 (the detectors' benefit) is the open item in `signoff/pending`; W2 and W3 are not tabled here.
+
+| finding | handled by | shown by | status |
+|---|---|---|---|
+| W4: a newcomer's main job failed on a fresh machine (no set-up command; gdstk missing) | `requirements.txt` pins every Python package the project imports (numpy, scipy, matplotlib, gdstk, pytest); `.ci/run` installs from it; the README's set-up names it in both commands | `.ci/run` on a clean clone with an empty HOME; `make characterise` after the set-up in a new virtual environment with no packages (README) | done |
+| W5: output noise 361 uVrms, a fifth from the bias generator; no noise figure | `benches/noise.sp` (`.noise`, default solver) at 20 and 1 mA with VREF through its source resistor; `measure.py noise` for the density and the band's rms, with and without that resistor; every device's integral, summed by block in the datasheet | pytest on spectra with known integrals and on a lone res_high_po against 4kTR (`tests/test_measure_noise.py`); the noise bench at every corner; stretch row `noise_full` (the plan's 150 uVrms) | bench and figures done (355 / 297 / 396 uVrms at 20 mA without the resistor); the mend of the bias lines' path and the sinks' share is open (`signoff/pending`, W5) |
+
