@@ -110,8 +110,9 @@ folder, `build/signoff/ldo`.
 The first command was tried on a clean clone of efbe8a7 in a new Python virtual environment with no packages and
 an empty HOME: the set-up and `make characterise` took 575 s and ran all 24 benches, 46 rows, of which the two
 stretch rows that run at tt were missed (PSRR, noise). `make plots datasheet` then ran there on the CI run's folder.
-The second is what `.ci/run` runs (the CI run under Results); there the machine's Python already had the packages,
-so it was not a fresh set-up.
+The second is what `.ci/run` runs. In the CI run under Results the machine's Python already had the packages; a
+later `.ci/run` on a8b760a ran in a new virtual environment with no packages beforehand, installed them from
+`requirements.txt` and ended SIGNOFF PASS (see the CI budget under "Commands").
 
 ## Files
 
@@ -245,5 +246,12 @@ each, 8 at a time, the longest benches first); timed from their run folders they
 The longest are startup (3 x 11.4 to 11.9 min) and func (3 x 8.7 to 8.9 min). The same benches took 7.5 to 8.1
 and 5.8 to 6.4 min in the CI run of a324efb (1067 s in all, 100 runs, about 103 run-minutes) on an earlier
 machine. Those benches have not changed and ran about 1.45 times longer here, while the three runs added since (the
-noise bench) take 3 s each, so the growth comes from the machine. The run is within its 30 minutes by 1.7 minutes. The macro benches and three of the model bench's decks solve
+noise bench) take 3 s each, so the growth comes from the machine. The run is within its 30 minutes by 1.7 minutes.
+A last `.ci/run` on a8b760a (only the docs changed since efbe8a7), on a clean clone beside a copy of shared/, with an
+empty HOME and a new Python virtual environment with no packages beforehand, ended SIGNOFF PASS on both
+configurations (45 of 45 rows, 4 of 4 faults; `ldo_ea` 6 of 6), and the results table generated from its run folder
+equals the one above digit for digit. It took 2642 s (44.0 min), over the 30 minutes: the spec check 1959 s and
+the faults 430 s, with startup at 17.0 to 19.5 min and func at 14.2 to 15.1 min a corner (from the run folders'
+file times), about 1.6 times the run above on the same benches. So the budget holds on one machine and not on
+the next; the CI time is open in `signoff/pending`. The macro benches and three of the model bench's decks solve
 with KLU (design notes, "CI time and the co-simulator"); the noise bench cannot, because KLU breaks `.noise`.
