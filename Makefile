@@ -132,7 +132,7 @@ LABEL ?= last signoff run in $(RUN)
 plots:
 	$(PYTHON) scripts/plot_docs.py $(RUN)/spec --out docs --label "$(LABEL)"
 
-# the datasheet's tables from the same run
+# the datasheet, written from docs/datasheet.md.in and the same run (RUN_ea for the drawn core)
 datasheet:
 	$(PYTHON) scripts/datasheet.py $(RUN) --label "$(LABEL)"
 

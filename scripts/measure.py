@@ -142,6 +142,16 @@ def undershoot(t, v, windows, ref=None):
     return worst * 1e3
 
 
+def benefit(t, v, v_without, windows, ref=None):
+    """Benefit, percent: the undershoot of v_without less that of v, over the undershoot of
+    v_without, both read as the undershoot command reads them (same windows and reference).
+    Negative when v dips deeper. An error when v_without does not dip."""
+    base = undershoot(t, v_without, windows, ref)
+    if base <= 0:
+        raise MeasureError(f"no dip without: the undershoot of the reference vector is {base:g} mV")
+    return 100 * (base - undershoot(t, v, windows, ref)) / base
+
+
 def wake(t, en, out, tol, t_a, t_b):
     """Wake time, us: t_settle - t_en. t_en = first rising crossing of EN through the middle of
     its swing (min..max). final = time average of out over [T_A, T_B]. t_settle = the last time
@@ -428,6 +438,9 @@ def measure(args, table):
         return ready_excursion(t, table.vector(args.rdy_col), table.vector(args.out_col), args.span, *args.final)
     if args.cmd == "undershoot":
         return undershoot(table.need_scale("time"), table.vector(args.col), args.window, args.ref)
+    if args.cmd == "benefit":
+        return benefit(table.need_scale("time"), table.vector(args.col), table.vector(args.without), args.window,
+                       args.ref)
     if args.cmd == "wake":
         t = table.need_scale("time")
         return wake(t, table.vector(args.en_col), table.vector(args.out_col), args.tol, *args.final)
@@ -505,14 +518,19 @@ def parser():
     sub = p.add_subparsers(dest="cmd", required=True, parser_class=Parser)
     num = spice_number
 
-    s = sub.add_parser("undershoot", help=undershoot.__doc__.split(".")[0], description=undershoot.__doc__)
-    s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
-    s.add_argument("--col", required=True, help="output vector, as in the header")
-    s.add_argument("--window", nargs=3, type=num, action="append", required=True,
-                   metavar=("T_PRE", "T_START", "T_END"), help="seconds; repeat for each step")
-    s.add_argument("--ref", nargs=2, type=num, metavar=("T_A", "T_B"),
-                   help="seconds; one reference level for every window")
-    s.add_argument("--name", default="undershoot_mv")
+    for name, function, col_help in (("undershoot", undershoot, "output vector, as in the header"),
+                                     ("benefit", benefit, "output vector with the feature")):
+        s = sub.add_parser(name, help=function.__doc__.split(":" if name == "benefit" else ".")[0],
+                           description=function.__doc__)
+        s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
+        s.add_argument("--col", required=True, help=col_help)
+        if name == "benefit":
+            s.add_argument("--without", required=True, help="the same output without it")
+        s.add_argument("--window", nargs=3, type=num, action="append", required=True,
+                       metavar=("T_PRE", "T_START", "T_END"), help="seconds; repeat for each step")
+        s.add_argument("--ref", nargs=2, type=num, metavar=("T_A", "T_B"),
+                       help="seconds; one reference level for every window")
+        s.add_argument("--name", default=f"{name}_{'mv' if name == 'undershoot' else 'pct'}")
 
     s = sub.add_parser("wake", help=wake.__doc__.split(".")[0], description=wake.__doc__)
     s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")

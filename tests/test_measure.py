@@ -1046,3 +1046,28 @@ def test_psrr_probe_through_measure(tmp_path):
     assert got["p1k"] == pytest.approx(exact_psrr(case, 1e3)[0], abs=0.01)
     assert got["p100k"] == pytest.approx(exact_psrr(case, 1e5)[0], abs=0.01)
     assert got["worst"] == pytest.approx(exact_psrr(case, np.logspace(3, 8, 101)).min(), abs=0.01)
+
+
+# --- benefit: undershoot without a feature less the undershoot with it, over the first ------
+PAIR = ["benefit", C + "step_pair.txt", "--col", "v(out)", "--without", "v(out2)"]
+
+
+def test_benefit_one_window():
+    assert figure(*PAIR, *WIN_A) == pytest.approx(100 * (1 - 1 / mc.PAIR_A), abs=0.1)
+
+
+def test_benefit_takes_the_worst_dip_of_each_vector():
+    worst_with = max(mc.DIP_A, mc.DIP_B)
+    worst_without = max(mc.PAIR_A * mc.DIP_A, mc.PAIR_B * mc.DIP_B)
+    got = figure(*PAIR, *WIN_A, *WIN_B, "--name", "qfg_benefit_pct")
+    assert got == pytest.approx(100 * (worst_without - worst_with) / worst_without, abs=0.1)
+
+
+def test_benefit_is_negative_when_the_feature_dips_deeper():
+    swapped = ["benefit", C + "step_pair.txt", "--col", "v(out2)", "--without", "v(out)"]
+    assert figure(*swapped, *WIN_A) == pytest.approx(100 * (1 - mc.PAIR_A), abs=0.2)
+
+
+def test_benefit_fails_without_a_dip():
+    flat = ["benefit", C + "step_pair.txt", "--col", "v(out)", "--without", "v(out2)", "--window", "0", "0.5u", "1u"]
+    assert "no dip" in fails(*flat)

@@ -29,6 +29,8 @@ DIP_A, T_DIP_A = 0.060, 2e-6
 OVER_A, T_OVER_A = 0.090, 4.5e-6
 DIP_B, T_DIP_B = 0.100, 8e-6
 RIPPLE_SPANS = ((0.0, 2e-6), (7e-6, 8e-6))
+# step_pair.txt: without the feature the dips are PAIR_A and PAIR_B times deeper.
+PAIR_A, PAIR_B = 2.0, 1.5
 T_STEP_END = 10e-6
 
 # recovery.txt: 1.35 V with a 30 mV spike at 0.5 us (TAU_SPIKE); at 2 us the load steps, VOUT moves to 1.34 V
@@ -179,6 +181,16 @@ def step_case(out):
     wrdata(out / "step.txt", ["time", "v(out)"], [t, v])
 
 
+def step_pair_case(out):
+    """step.txt's two dips without ripple, and the same output without a feature: dips of
+    PAIR_A and PAIR_B times as deep."""
+    t = np.arange(0, round(T_STEP_END / 20e-9) + 1) * 20e-9
+    base = np.interp(t, [6.5e-6, 7e-6], [L0, LB])
+    with_feature = base - dip(t, T_DIP_A, DIP_A) - dip(t, T_DIP_B, DIP_B)
+    without = base - dip(t, T_DIP_A, PAIR_A * DIP_A) - dip(t, T_DIP_B, PAIR_B * DIP_B)
+    wrdata(out / "step_pair.txt", ["time", "v(out)", "v(out2)"], [t, with_feature, without])
+
+
 def recovery_case(out):
     t = np.arange(0, round(T_REC_END / 10e-9) + 1) * 10e-9
     load = (L0 - L_LOADED) * np.clip((t - T_LOAD) / (T_LOAD_END - T_LOAD), 0, 1)
@@ -280,6 +292,7 @@ def main(out):
     out.mkdir(parents=True, exist_ok=True)
     wake_case(out)
     step_case(out)
+    step_pair_case(out)
     recovery_case(out)
     dc_case(out)
     ac_cases(out)

@@ -130,12 +130,13 @@ later `.ci/run` on a8b760a ran in a new virtual environment with no packages bef
 | `scripts/netlist_json.tcl`, `scripts/netlist_to_spice.py` | a gate netlist read by Yosys with the kit cells as black boxes, written as JSON, and turned into SPICE in the kit's port order; `make seq-final` writes `build/ldo_seq.sp` from the flow's final netlist |
 | `model/ldo.va`, `benches/model.py` | the Verilog-A model (OpenVAF, `make model`) and its command bench: parameters fitted from block simulations by `scipy.optimize.least_squares` within bounds, model against transistors (undershoot and phase margin at 0.1 and 20 mA), the long record |
 | `requirements.txt` | the Python packages the project imports, pinned; `.ci/run` installs from it |
-| `docs/datasheet.md`, `scripts/datasheet.py` | the datasheet, and the generator of its tables from a run folder (`make datasheet`) |
+| `docs/datasheet.md.in`, `scripts/datasheet.py`, `docs/datasheet.md` | the datasheet's text with fields, its generator, which fills every figure from a run folder and stops on a missing one (`make datasheet`), and its output; `tests/test_datasheet.py` regenerates it from the run recorded in `tests/cases/datasheet` (`tests/cases/make_datasheet_case.py`) and compares every number |
 | `spice/ldo_analog.sp`, `spice/ldo.sp` | the five analog leaves wired; the macro (analog and sequencer) |
 | `benches/*.sp` | plain ngspice decks, one a figure family |
 | `benches/ldo_analog_noqfg.sp` | the bench-side copy of `ldo_analog` with the detectors' plate on VSS, for the figures printed without the detectors |
 | `benches/zout.sp` | closed-loop output impedance at 0.1 and 20 mA, with and without the detectors: peaking over the bare output capacitor (V1) |
 | `benches/smallstep.sp` | 20 uA load steps at 0.1 and 20 mA, 50 ns edges, with and without the detectors: rebound in percent of the dip (V1) |
+| `benches/fastload.sp` | 0.1 to 20 mA steps with 100 ns edges, two of them 0.2 and 0.5 us after a release, with and without the detectors: worst dip, release peak and the detectors' benefit (W1) |
 | `benches/settle.sp` | one 0.1 to 20 mA step and release (1 us edges): settling within 5 mV and release overshoot, with and without the detectors (V3) |
 | `benches/holdloop.sp` | loop gain of the two detector hold buffers in RUN at 1 mA, by current injection at their inputs: phase margins (V6) |
 | `benches/loop.sp` | the loop broken between the pass drain and VOUT at 0.1, 0.3, 1, 3, 10 and 20 mA, with and without the detectors: the raw vectors of a voltage and a current injection |
