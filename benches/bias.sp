@@ -1,14 +1,14 @@
 bias: ldo_bias start-up and unit currents
 
+.include $ROOT/benches/bias_load.sp
+
 * --- copy A: enabled after 4 us in the clamped state
 VIN   vin  0 {vdd}
 VINL  vinl 0 {vdd}
 VEN   enp  0 PWL(0 0 4u 0 4.01u {vdd})
 REN   enp  en 1k
 XA    vin 0 en vbn vbp ldo_bias
-* 20 load units a line (real devices: their gate and overlap capacitance)
-XLNA  vdn  vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
-XLPA  vdp  vbp vinl vinl sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
+XLDA  vinl vbn vbp vdn vdp vinl line_load
 * measured units, drains at vdd/2
 XUNA  dun  vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUPA  dup  vbp vinl vinl sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,8 +20,7 @@ VUP   dup vdp 0
 * --- copy B: VIN ramps with BIAS_EN tied to VIN
 VIN2  vin2 0 PWL(0 0 20u {vdd})
 XB    vin2 0 vin2 vbn2 vbp2 ldo_bias
-XLNB  vdn  vbn2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
-XLPB  vin2 vbp2 vin2 vin2 sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
+XLDB  vin2 vbn2 vbp2 vdn vin2 vin2 line_load
 XUNB  dun2 vbn2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VUN2  vdn dun2 0
 

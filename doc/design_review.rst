@@ -214,3 +214,36 @@ by the row named.
 The reviewer found nothing at these points: the Miller capacitor's right-half-plane zero (about 420 MHz at 0.1 mA),
 headroom at ss, -40 C, 1.62 V and 20 mA (VG 0.389 V, every device saturated), line regulation, PSRR and the
 quiescent current.
+
+Findings W1 to W5 of the review of the mended loop
+==================================================
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - fix
+     - shown by
+     - status
+   * - W1: the QFG detectors buy nothing, and the datasheet asks for edges of 1 us or slower
+     - the fastload bench (100 ns edges, with and without the detectors) and its rows; six attempts at a boost
+       that reaches VG (design notes 70 to 77)
+     - rows ``undershoot_fast``, ``overshoot_fast`` and ``qfg_benefit_fast`` at every corner
+     - open, in ``signoff/pending``
+   * - W2: the bias generator started into half its real load
+     - the bias bench loads each line with the gates it feeds in BIAS; the bias core's diodes are built from
+       parallel 1 uA units (design note 78)
+     - row ``bias_start`` at every corner, and the bias bench at the crossings
+     - done
+   * - W3: the datasheet's prose contradicted the run it cites
+     - the datasheet is generated whole from the run folder by ``scripts/datasheet.py``
+     - ``tests/test_datasheet.py`` on a recorded run
+     - done
+   * - W4: a newcomer's main job failed on a fresh machine
+     - ``requirements.txt``, installed by ``.ci/run`` and named in the README's set-up
+     - ``make characterise`` after the set-up in a new virtual environment (README)
+     - done
+   * - W5: output noise of 361 uVrms with no figure in the datasheet
+     - the noise bench with each block's share in the datasheet
+     - the noise bench at every corner; stretch row ``noise_full``
+     - bench done; the mend of the bias lines' path and the sinks' share is open

@@ -663,6 +663,32 @@ def detector_undershoot(run):
             f"without them {where}")
 
 
+# Figure of merit of capacitor-less regulators (Hazucha et al., JSSC 2005): C_L dV I_Q / dI^2.
+C_LOAD = 100e-12
+LOAD_STEP = 20e-3 - 100e-6
+
+
+def response_time_ps(dip_mv, iq_ua, c_load=C_LOAD, step=LOAD_STEP):
+    """The figure of merit, ps, of a dip in mV at a quiescent current in uA."""
+    return 1e12 * c_load * dip_mv * 1e-3 * iq_ua * 1e-6 / step ** 2
+
+
+def load_transients(run):
+    """Worst dip with and without the detectors, their benefit and the figure of merit, tt, both edges."""
+    iq = value(run, "iq", "tt", "iq_ua")
+    lines = ["| edges | corner | dip with detectors (mV) | dip without (mV) | benefit (%) | figure of merit (ps) |",
+             "|---|---|---|---|---|---|"]
+    for edges, bench, suffix in (("1 us", "load", ""), ("100 ns", "fastload", "_fast")):
+        for corner in CORNERS:
+            dip = value(run, bench, corner, f"undershoot{suffix}_mv")
+            without = value(run, bench, corner, f"undershoot{suffix}_noqfg_mv")
+            benefit = value(run, bench, corner, f"qfg_benefit{suffix}_pct")
+            merit = significant(response_time_ps(dip, iq), 3) if corner == "tt" else "-"
+            lines.append(f"| {edges} | {corner} | {significant(dip, 4)} | {significant(without, 4)} | "
+                         f"{significant(benefit, 2)} | {merit} |")
+    return lines
+
+
 def check_claims(run):
     """Statements of the text that the run must bear out."""
     drawn = set()

@@ -227,6 +227,35 @@ def test_detector_undershoot(tmp_path):
         "by 0.5 to 3 mV, and it is deeper with them than without them at tt and fast"
 
 
+def test_response_time_on_known_figures():
+    # 100 pF, 140.5 mV, 37.1 uA and a 20 mA step give 1.3031 ps; a 19.9 mA step gives 1.3163 ps.
+    assert datasheet.response_time_ps(140.5, 37.1, step=20e-3) == pytest.approx(1.303137, rel=1e-5)
+    assert datasheet.response_time_ps(140.5, 37.1) == pytest.approx(1.316267, rel=1e-5)
+
+
+def test_load_transients_table(tmp_path):
+    write_corner(tmp_path, "iq", "tt", "post.log", "iq_ua = 40\n")
+    for corner in ("tt", "slow", "fast"):
+        write_corner(tmp_path, "load", corner, "post.log",
+                     "undershoot_mv = 100\nundershoot_noqfg_mv = 125\nqfg_benefit_pct = 20\n")
+        write_corner(tmp_path, "fastload", corner, "post.log",
+                     "undershoot_fast_mv = 300\nundershoot_fast_noqfg_mv = 200\nqfg_benefit_fast_pct = -50\n")
+    lines = datasheet.load_transients(tmp_path)
+    # 100 pF x 0.1 V x 40 uA / 19.9 mA^2 = 1.0101 ps; three times that at 300 mV
+    assert lines[2] == "| 1 us | tt | 100 | 125 | 20 | 1.01 |"
+    assert lines[3] == "| 1 us | slow | 100 | 125 | 20 | - |"
+    assert lines[5] == "| 100 ns | tt | 300 | 200 | -50 | 3.03 |"
+
+
+def test_load_transients_without_the_fast_bench_fails(tmp_path):
+    write_corner(tmp_path, "iq", "tt", "post.log", "iq_ua = 40\n")
+    for corner in ("tt", "slow", "fast"):
+        write_corner(tmp_path, "load", corner, "post.log",
+                     "undershoot_mv = 100\nundershoot_noqfg_mv = 125\nqfg_benefit_pct = 20\n")
+    with pytest.raises(datasheet.RunError, match="no .*fastload"):
+        datasheet.load_transients(tmp_path)
+
+
 def write_totals(path, lines):
     path.parent.mkdir(parents=True, exist_ok=True)
     with gzip.open(str(path) + ".gz", "wt") as f:

@@ -7,9 +7,9 @@ VINL vinl 0 ${vdd}
 VEN enp 0 PWL(0 0 1u 0 1.01u ${vdd})
 REN enp en 1k
 XB vin 0 en vbn vbp ldo_bias
-* 20 unit loads a line, as the amplifier's, and the measured unit
-XLN vdn vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
-XLP vdp vbp vinl vinl sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
+.include ${root}/benches/bias_load.sp
+* the lines' load in the macro during BIAS, and the measured unit
+XLD vinl vbn vbp vdn vdp vinl line_load
 XUN dun vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VDN vdn 0 ${vhalf}
 VDP vdp 0 ${vhalf}

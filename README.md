@@ -137,6 +137,7 @@ later `.ci/run` on a8b760a ran in a new virtual environment with no packages bef
 | `benches/zout.sp` | closed-loop output impedance at 0.1 and 20 mA, with and without the detectors: peaking over the bare output capacitor (V1) |
 | `benches/smallstep.sp` | 20 uA load steps at 0.1 and 20 mA, 50 ns edges, with and without the detectors: rebound in percent of the dip (V1) |
 | `benches/fastload.sp` | 0.1 to 20 mA steps with 100 ns edges, two of them 0.2 and 0.5 us after a release, with and without the detectors: worst dip, release peak and the detectors' benefit (W1) |
+| `benches/bias_load.sp` | every gate on the bias lines during BIAS, with the amplifier's wiring, for the bias bench and the model's bias deck (W2) |
 | `benches/settle.sp` | one 0.1 to 20 mA step and release (1 us edges): settling within 5 mV and release overshoot, with and without the detectors (V3) |
 | `benches/holdloop.sp` | loop gain of the two detector hold buffers in RUN at 1 mA, by current injection at their inputs: phase margins (V6) |
 | `benches/loop.sp` | the loop broken between the pass drain and VOUT at 0.1, 0.3, 1, 3, 10 and 20 mA, with and without the detectors: the raw vectors of a voltage and a current injection |

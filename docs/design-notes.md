@@ -459,54 +459,85 @@ read the original loop 1 to 3 deg above the extracted core.
 
 ## Fast load edges and the detectors' boost (review of the mended loop, W1)
 
-Figures in notes 71 to 75 come from working copies: scratch decks that run a changed schematic of ldo_ea with
+Figures in notes 71 to 76 come from working copies: scratch decks that run a changed schematic of ldo_ea with
 every wire capacitor of the extraction added (for the nets that still exist), with the load bench's circuit and
 steps of 0.1 to 20 mA with 100 ns edges at 5 us, 0.2 us after a release, 0.5 us after a release and once more
 settled. "With / without" is the same macro with VOUTQ on VOUT or on VSS. The working copy of the landed circuit
 read 287.9 mV on the first 100 ns step at tt, against 290.2 mV on the extracted core.
 
-70. **Where a 100 ns dip is set.** With 100 pF on VOUT each mA of shortfall moves VOUT 10 mV per ns, and VOUT reaches its lowest point about 20 ns after the edge starts, with the load at only 4 to
-    6 mA. In that time VG has already fallen about 0.22 V, mostly by coupling from VOUT through XCM and the pass
-    device's gate-drain capacitance. A boost only lowers this dip if it takes tens of microamps from VG within
-    about 10 ns. The bench `fastload` prints the figures with and without the detectors at every corner, and
-    its rows `undershoot_fast`, `overshoot_fast` and `qfg_benefit_fast` are missed today (tt: worst dip 487 mV,
-    the step 0.2 us after a release among them, release peak 377 mV, benefit -4.3 %;
-    `signoff sim signoff/ldo.toml fastload --corner tt`, extracted core).
-71. **Attempt 1: a second stage with a dead band, loads on the detector references.** The fall detector's drain
-    (GN) was loaded by 4 units of the rise reference's NMOS on VQN, and GN drove an NMOS sink (W 4, L 0.5) on VG
-    directly, with the mirror image on the rise side. At rest GN sits at 10 mV and the sink is off. The first
-    dip was unchanged (288.4 mV against 284.4 mV without), and the step 0.2 us after a release dipped 1.46 V.
-    Cause: a dip drives QR below VQN, and the rise pseudo-resistor, which conducts freely that way, pulled VQN to
-    70 mV. The loads went off, GN rose to VIN, and both sinks fought each other through VG.
-72. **Attempt 2: the same stage with loads on the main bias lines.** The loads moved to VBN and VBP (1.5 and
-    0.5 uA), and the detectors went to W 2, L 1 and W 2, L 0.5 (0.61 and 0.17 uA at rest) so that GN charges
-    faster. GN now reached 0.75 V 40 ns after the edge, but the loop became a relay: VOUT swung between 0.82 and
-    1.75 V after the first step (tt). A sink whose gate can rise to VIN is far too strong.
-73. **Attempt 3: a mirror with a dead zone.** A diode on GN and GP turns the stage into a mirror that passes
-    only the detector's current above its load (1:4 and 1:10 into VG). It is stable, and the release peak fell
-    from 398 to 350 mV at tt, but the first dip stayed at 288 mV (1:4) and 289 mV (1:10). The steps soon after a
-    release dipped deeper (510 against 341 mV), because the rise side still held VG up. GN reached the mirror's
-    threshold after VOUT had passed its lowest point.
-74. **Attempt 4: class-AB boosters on capacitively coupled sources.** Two 2.3 pF capacitors from VOUTQ drive
-    the sources of an NMOS cascode on VCN (drain VG, source held by a 2 uA sink on VBN) and of a PMOS cascode
-    on VCP (drain VG, source fed by a PMOS copy of the same current, so that the two idle currents cancel at
-    VG). A fast dip then takes up to Cb dV/dt from VG with no mirror in the way. With W 8, L 0.15 and W 5.4,
-    L 0.5, the worst 100 ns dips were 207.7 / 169.3 / 249.8 mV against 289.3 / 242.3 / 365.9 mV without
-    (tt / slow / fast), and the release peaks 231.5 / 198.6 / 262.8 mV. An earlier pair, whose PMOS source
-    current was not a copy of the NMOS one, gave 95 against 146 mV on a 1 us step at tt, and with the QFG
-    detectors' plates on VSS it gave the same figures, so the detectors added nothing to the boosters.
-    But the loop lost 17 deg: `pm_min` 43.3 against 60.7 deg without (loop bench, tt, working copy). Above
-    its corner gm/(2 pi Cb), about 2 MHz, each booster is a transconductance of some tens of microsiemens from
-    VOUT to VG, of the order of the main path's. The PMOS booster also needs its source above VG, which at fast and no load
-    (VG 0.42 V below VIN) left it in triode with a gate on VKP or an lvt device, so that Cb hung on VG.
+70. **Where a 100 ns dip is set.** With 100 pF on VOUT each mA of shortfall moves VOUT 10 mV per ns, and VOUT
+    reaches its lowest point about 20 ns after the edge starts, with the load at only 4 to 6 mA. In that time VG has
+    already fallen about 0.22 V, mostly by coupling from VOUT through XCM and the pass device's gate-drain
+    capacitance. A boost only lowers this dip if it takes tens of microamps from VG within about 10 ns. The bench
+    `fastload` prints the figures with and without the detectors at every corner, and its rows `undershoot_fast`,
+    `overshoot_fast` and `qfg_benefit_fast` are missed (tt: worst dip 487 mV, the step 0.2 us after a release among
+    them, release peak 377 mV, benefit -4.3 %; `signoff sim signoff/ldo.toml fastload --corner tt`, extracted core).
+71. **Attempt 1: a second stage with a dead band, loads on the detector references.** The fall detector's drain (GN)
+    was loaded by 4 units of the rise reference's NMOS on VQN, and GN drove an NMOS sink (W 4, L 0.5) on VG
+    directly, with the mirror image on the rise side. At rest GN sits at 10 mV and the sink is off. The first dip
+    was unchanged (288.4 mV against 284.4 mV without), and the step 0.2 us after a release dipped 1.46 V. Cause: a
+    dip drives QR below VQN, and the rise pseudo-resistor, which conducts freely that way, pulled VQN to 70 mV. The
+    loads went off, GN rose to VIN, and both sinks fought each other through VG.
+72. **Attempt 2: the same stage with loads on the main bias lines.** The loads moved to VBN and VBP (1.5 and 0.5
+    uA), and the detectors went to W 2, L 1 and W 2, L 0.5 (0.61 and 0.17 uA at rest) so that GN charges faster. GN
+    now reached 0.75 V 40 ns after the edge, but the loop became a relay: VOUT swung between 0.82 and 1.75 V after
+    the first step (tt). A sink whose gate can rise to VIN is far too strong.
+73. **Attempt 3: a mirror with a dead zone.** A diode on GN and GP turns the stage into a mirror that passes only
+    the detector's current above its load (1:4 and 1:10 into VG). It is stable, and the release peak fell from 398
+    to 350 mV at tt, but the first dip stayed at 288 mV (1:4) and 289 mV (1:10). The steps soon after a release
+    dipped deeper (510 against 341 mV), because the rise side still held VG up. GN reached the mirror's threshold
+    after VOUT had passed its lowest point.
+74. **Attempt 4: class-AB boosters on capacitively coupled sources.** Two 2.3 pF capacitors from VOUTQ drive the
+    sources of an NMOS cascode on VCN (drain VG, source held by a 2 uA sink on VBN) and of a PMOS cascode on VCP
+    (drain VG, source fed by a PMOS copy of the same current, so that the two idle currents cancel at VG). A fast
+    dip then takes up to Cb dV/dt from VG with no mirror in the way. With W 8, L 0.15 and W 5.4, L 0.5, the worst
+    100 ns dips were 207.7 / 169.3 / 249.8 mV against 289.3 / 242.3 / 365.9 mV without (tt / slow / fast), and the
+    release peaks 231.5 / 198.6 / 262.8 mV. An earlier pair, whose PMOS source current was not a copy of the NMOS
+    one, gave 95 against 146 mV on a 1 us step at tt, and with the QFG detectors' plates on VSS it gave the same
+    figures, so the detectors added nothing to the boosters. But the loop lost 17 deg: `pm_min` 43.3 against 60.7
+    deg without (loop bench, tt, working copy). Above its corner gm/(2 pi Cb), about 2 MHz, each booster is a
+    transconductance of some tens of microsiemens from VOUT to VG, of the order of the main path's. The PMOS booster
+    also needs its source above VG, which at fast and no load (VG 0.42 V below VIN) left it in triode with a gate on
+    VKP or an lvt device, so that Cb hung on VG.
 75. **Attempt 5: the same boosters idling at about 0.1 uA.** The small-signal share fell but did not vanish
-    (`pm_min` 53.3 against 59.7 deg), and the benefit fell with it, to 15 % on the first step at tt (242 against
-    286 mV) and 19 % at fast (286 against 353 mV). A capacitively coupled subthreshold device needs n UT ln(Cb dV/dt / I0) of swing before it carries
-    the displacement current, which at 0.1 uA is most of the dip.
-76. **Where this leaves the boost.** Every fast path tried so far is either linear at rest, and then it moves the
-    loop like a larger Ahuja capacitor (notes 53, 74 and 75), or it has a dead band, and then it wakes after the
-    20 ns in which a 100 ns dip is made (notes 71 to 73). None met both the benefit and the 5 deg rule. The three
-    rows stand in `signoff/pending` with these attempts. What is left to try is a dead band that is not reached
-    through the detector's own exponential: a boost stage kept just below its threshold by a replica, so that
-    a few tens of millivolts at its input turn it fully on, with its gain limited so that the relay of note 72
-    cannot form.
+    (`pm_min` 53.3 against 59.7 deg), and the benefit fell with it, to 15 % on the first step at tt (242 against 286
+    mV) and 19 % at fast (286 against 353 mV). A capacitively coupled subthreshold device needs n UT ln(Cb dV/dt /
+    I0) of swing before it carries the displacement current, which at 0.1 uA is most of the dip.
+76. **Attempt 6: the boosters' sources clamped by current-limited followers.** To keep the idle loop as it is, the
+    fall booster's source was held by an lvt follower on VCN (W 4, L 0.15) whose drain is fed by a 3 uA PMOS limit,
+    with a 1 uA sink on the source. Slow movements of VOUT are then taken by the follower and never reach the
+    booster, and only a fall faster than about 0.9 V/us (2 uA over 2.3 pF) lets the source go. The fall side alone
+    cut the first 100 ns dip from 285.4 to 265.4 mV at tt (booster W 8) and from 289.6 to 252.3 mV (W 32), and from
+    350.5 to 304.4 mV at fast (W 32), 7 to 13 %. The idle booster moved VOUT up by 3.7 and 12 mV. The current still
+    has to come from a swing at the booster's gate-source, so the source falls by n UT ln(I / I0) before the booster
+    carries the displacement current, and that swing is taken out of the dip. The rise side, its PMOS mirror image,
+    had its source below VG with the gate on VCP (VCP is about 0.9 V at tt), so the PMOS booster conducted from VG
+    into its own source and VOUT settled 67 mV high. The rise side was not mended.
+77. **Where this leaves the boost.** Every fast path tried so far is either linear at rest, and then it moves the
+    loop like a larger Ahuja capacitor (notes 53, 74 and 75), or it has a dead band, in voltage or in slope, and
+    then it wakes after the 20 ns in which a 100 ns dip is made or gives too little (notes 71 to 73 and 76). None
+    met both the benefit and the 5 deg rule. The three rows stand in `signoff/pending` with these attempts (notes 71
+    to 76). What is left to try is a dead band that is not reached through the detector's own exponential: a boost
+    stage kept just below its threshold by a replica, so that a few tens of millivolts at its input turn it fully
+    on, with its gain limited so that the relay of note 72 cannot form.
+
+## The bias generator's start with its real load (review of the mended loop, W2)
+
+78. **The bias bench loaded each line with half its real load.** In BIAS, QFG_HOLD is high, so the hold buffers'
+    tails hang on the bias lines: VBN feeds 27 gates in ldo_ea and VBP 44, where the bench had 20 units on each.
+    With the lines' real gates and the amplifier's extracted wiring on them (`benches/bias_load.sp`, also used by
+    the model's bias deck) the start took 0.980 / 0.986 / 0.918 us (tt / slow / fast) and 1.031 us at ss, 1.62 V,
+    100 C, against the 0.8 us row. The kick was not the cause. A softer kick (the injector at L 1 or 2) and an
+    earlier end of the kick (4 sense units) changed it by less than 10 ns. The tail after the kick sets the time:
+    each line settles with a time constant of about 0.2 us, because 0.5 pF (VBN) and 1.1 pF (VBP) hang on a 1 uA
+    diode. A buffered VBP line (four NMOS copies into four PMOS diodes) started in 0.292 us at tt, but the PMOS unit
+    current fell 4.1 % at slow, because the copies sit at a lower drain voltage than the core's. Fix: each diode of
+    the core is built from parallel units that each still carry 1 uA, so the lines keep their values and gain the
+    transconductance to settle their load. Scaling the PMOS and NMOS sides by 4 x 1, 2 x 2, 3 x 2 and 4 x 2 gave
+    0.533 / 0.547 / 0.446 / 0.402 us at tt and 0.442 / 0.580 / 0.480 / 0.426 us at ss, 1.62 V, 100 C. The 4 x 2 core
+    was kept (M3 4 units, M1 and M4 2 units, M2 32 units, R four parallel strings). It starts in 0.402 / 0.340 /
+    0.362 us on the bench, 0.426 us at ss, 1.62 V, 100 C, and 0.411 / 0.326 / 0.373 / 0.468 us in the macro's own
+    blocks, and the unit currents are unchanged to 0.3 %. It costs about 4 uA of quiescent current (41.1 uA at tt,
+    limit 45). The output noise at 20 mA fell from 361 to 336 uVrms at tt, since the wider mirror devices make less
+    noise. Figures from `signoff sim` runs of the bias, wake, iq, shutdown and noise benches at tt and of the bias
+    bench at each corner; the CI run that the README names gives them all.
