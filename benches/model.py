@@ -184,13 +184,21 @@ def detector_band(f, h, f_x2):
     """Gain, high-pass corner and mirror pole of the detectors' path
     h = a (j f / fl) / (1 + j f / fl) / (1 + j f / fm) / (1 + j f / fx2) + j w cp, fitted up to the first dip of
     |h| after its peak, where coupling past the path takes over. The pole is held at that dip if the fit puts it
-    beyond."""
+    beyond. Where the coupling hides the peak, the flattest point of |h| stands for it."""
     mag = np.abs(h)
     rising = np.diff(mag) > 0
     peak = np.argmax(~rising)
-    if peak == 0:
-        raise BenchError("the detectors' path shows no peak within the sweep")
-    dip = peak + np.argmax(rising[peak:]) if rising[peak:].any() else len(f) - 1
+    if peak > 0:
+        dip = peak + np.argmax(rising[peak:]) if rising[peak:].any() else len(f) - 1
+    else:
+        # Where the coupling hides the peak, |h| only flattens: take its flattest point as the peak and fit up to
+        # where the coupling's rise (slope 1) has taken over half the slope.
+        slope = np.diff(np.log(mag)) / np.diff(np.log(f))
+        peak = int(np.argmin(slope))
+        if slope[peak] > 0.5:
+            raise BenchError("the detectors' path shows no peak and no flattening within the sweep")
+        steep = slope[peak:] > 0.5
+        dip = peak + int(np.argmax(steep)) if steep.any() else len(f) - 1
     top = f[dip]
 
     def form(p, x):

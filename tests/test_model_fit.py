@@ -79,6 +79,21 @@ def test_detector_band():
         bench.detector_band(f, 2j * np.pi * f * 1e-15, 1.3e7)
 
 
+def test_detector_band_whose_peak_the_coupling_hides():
+    print("detectors' band-pass path under a coupling capacitance large enough that |h| never falls")
+    f = np.logspace(3, 9, 121)
+    path = 2e-6 * (1j * f / 3e5) / (1 + 1j * f / 3e5) / (1 + 1j * f / 5e6) / (1 + 1j * f / 1.3e7)
+    h = path + 2j * np.pi * f * 200e-15
+    assert np.all(np.diff(np.abs(h)) > 0)
+    band = bench.detector_band(f, h, 1.3e7)
+    # The window ends where the coupling has half the slope, before the path's poles, so the gain and the
+    # high-pass corner come out only near their values (10 and 14 % high here).
+    assert band["gain"] == pytest.approx(2e-6, rel=0.15)
+    assert band["f_low"] == pytest.approx(3e5, rel=0.2)
+    assert band["f_peak"] < band["top"] < 1e7
+    assert band["rms"] < 0.05
+
+
 def test_decay_and_recovery():
     print("return time and slew of a detector gate")
     t = np.linspace(0, 2e-6, 2001)

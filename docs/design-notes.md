@@ -541,3 +541,12 @@ read 287.9 mV on the first 100 ns step at tt, against 290.2 mV on the extracted 
     limit 45). The output noise at 20 mA fell from 361 to 336 uVrms at tt, since the wider mirror devices make less
     noise. Figures from `signoff sim` runs of the bias, wake, iq, shutdown and noise benches at tt and of the bias
     bench at each corner; the CI run that the README names gives them all.
+79. **The model's detector fit found no peak at slow.** The first CI run with the new bias core stopped the model
+    bench at slow ("the detectors' path shows no peak within the sweep"), so `burst_undershoot` and
+    `model_agreement_corners` had no value there and the planted narrow pass device could not be caught. With
+    the wider bias diodes the detectors' band-pass path at slow no longer falls before the coupling past it
+    rises: |h| only flattens (slope 0.12 between 4 and 10 MHz, against a peak near 5 MHz at tt). Fix: where |h|
+    never falls, its flattest point stands for the peak, and the fit runs up to where the coupling's rise has
+    half the slope, which a pytest case checks on a band-pass path hidden under 200 fF. At slow the fit's rms is
+    then 20.6 % and the model agrees with the transistors within 4.1 % (`signoff sim signoff/ldo.toml model
+    --corner slow`).
