@@ -46,6 +46,14 @@ CHARACTERISTICS = [
     ("VOUT after RDY", "largest |VOUT - final| over 3 us, 1 mA", "wake", "ready_excursion_mv", "mV", "all"),
     ("Undershoot", "0.1 to 20 mA, 1 us edges, worst of four steps", "load", "undershoot_mv", "mV", "all"),
     ("Undershoot, detectors off", "the same, Cq on VSS", "load", "undershoot_noqfg_mv", "mV", "all"),
+    ("Undershoot, 100 ns edges", "0.1 to 20 mA, worst of four steps, two soon after a release", "fastload",
+     "undershoot_fast_mv", "mV", "all"),
+    ("Undershoot, 100 ns edges, detectors off", "the same, Cq on VSS", "fastload", "undershoot_fast_noqfg_mv", "mV",
+     "all"),
+    ("Release peak, 100 ns edges", "20 to 0.1 mA, above the settled output", "fastload", "overshoot_fast_mv", "mV",
+     "all"),
+    ("Release peak, 100 ns edges, detectors off", "the same, Cq on VSS", "fastload", "overshoot_fast_noqfg_mv", "mV",
+     "all"),
     ("Settling after a step", "0.1 to 20 mA, to 5 mV", "settle", "settle_step_us", "us", "all"),
     ("Settling after a release", "20 to 0.1 mA, to 5 mV", "settle", "settle_release_us", "us", "all"),
     ("Phase margin", "0.1 mA", "loop", "pm_100ua_deg", "deg", "all"),
@@ -125,10 +133,21 @@ def need(condition, message):
         raise RunError(message)
 
 
+def log_text(path):
+    """A run's log, or the same log gzipped beside it (as tests/cases records it); None when neither is there."""
+    if os.path.isfile(path):
+        with open(path) as f:
+            return f.read()
+    if os.path.isfile(path + ".gz"):
+        with gzip.open(path + ".gz", "rt") as f:
+            return f.read()
+    return None
+
+
 def read(path):
-    need(os.path.isfile(path), f"no {path}")
-    with open(path) as f:
-        return f.read()
+    text = log_text(path)
+    need(text is not None, f"no {path}")
+    return text
 
 
 def significant(x, digits):
@@ -165,25 +184,19 @@ def figures(folder):
     """Every NAME = NUMBER line of a run's ngspice and post-processing logs."""
     found = {}
     for log in LOGS:
-        path = os.path.join(folder, log)
-        if os.path.exists(path):
-            with open(path) as f:
-                for line in f:
-                    m = FIGURE.match(line)
-                    if m:
-                        found[m[1]] = float(m[2])
+        for line in (log_text(os.path.join(folder, log)) or "").splitlines():
+            m = FIGURE.match(line)
+            if m:
+                found[m[1]] = float(m[2])
     return found
 
 
 def operating_points(folder):
     points = {}
-    path = os.path.join(folder, "run.log")
-    if os.path.exists(path):
-        with open(path) as f:
-            for line in f:
-                m = POINT.match(line)
-                if m:
-                    points[(float(m[1]), m[2])] = float(m[3])
+    for line in (log_text(os.path.join(folder, "run.log")) or "").splitlines():
+        m = POINT.match(line)
+        if m:
+            points[(float(m[1]), m[2])] = float(m[3])
     return points
 
 
@@ -637,8 +650,8 @@ def transient_op(run):
     spec = os.path.join(run, "spec")
     for bench in sorted(os.listdir(spec)):
         for corner in sorted(os.listdir(os.path.join(spec, bench))) if os.path.isdir(os.path.join(spec, bench)) else []:
-            path = os.path.join(spec, bench, corner, "run.log")
-            if os.path.isfile(path) and any(TRANSIENT_OP.match(line) for line in read(path).splitlines()):
+            text = log_text(os.path.join(spec, bench, corner, "run.log")) or ""
+            if any(TRANSIENT_OP.match(line) for line in text.splitlines()):
                 found.append((bench, corner))
     if not found:
         return "Every bench's operating point converged without ngspice's transient fallback."
@@ -717,6 +730,9 @@ def fields(run, ea_run, label):
         "noise_100k_nv": fig("noise", "tt", "noise_100k_20ma_nv"),
         "vcn_devices": lambda: vcn_devices(run),
         "detector_undershoot": lambda: detector_undershoot(run),
+        "load_transients": lambda: "\n".join(load_transients(run)),
+        "fast_dip_worst_mv": lambda: max(value(run, "fastload", c, "undershoot_fast_mv") for c in CORNERS),
+        "fast_peak_worst_mv": lambda: max(value(run, "fastload", c, "overshoot_fast_mv") for c in CORNERS),
         "model_undershoot_errors": lambda: model_undershoot_errors(run),
         "model_pm_light": lambda: max(abs(x) for x in margin_offsets(run, "100ua")),
         "model_pm_full_high": lambda: offset_range(margin_offsets(run, "20ma"), "high", "low"),

@@ -98,7 +98,7 @@ def main():
             status = "met"
         else:
             key = f"ldo:spec:{name}"
-            status = f"pending: {reasons[key][:60]}" if key in reasons else f"{status}: {item.get('text', '')[:60]}"
+            status = "missed, in `signoff/pending`" if key in reasons else f"{status}: {item.get('text', '')[:60]}"
         print(f"| {name} | {spec['kind']} | {limit.strip()} | " + " | ".join(cells) + f" | {', '.join(sorted(source)) or '-'} | {status} |")
 
 

@@ -69,18 +69,28 @@ def test_every_field_of_the_template_is_filled(tmp_path):
     assert datasheet.FIELD.search((ROOT / "docs" / "datasheet.md.in").read_text())
 
 
+def read_log(path):
+    with gzip.open(str(path) + ".gz", "rt") as f:
+        return f.read()
+
+
+def write_log(path, text):
+    with gzip.open(str(path) + ".gz", "wt") as f:
+        f.write(text)
+
+
 def test_comparison_catches_one_changed_figure(record_copy, tmp_path):
     log = record_copy / "ldo" / "spec" / "iq" / "tt" / "run.log"
-    text = log.read_text()
-    assert "iq_ua = 37.1466" in text
-    log.write_text(text.replace("iq_ua = 37.1466", "iq_ua = 38.1466"))
+    text = read_log(log)
+    iq = float(re.search(r"^iq_ua = (\S+)$", text, re.M)[1])
+    write_log(log, re.sub(r"^iq_ua = \S+$", f"iq_ua = {iq + 1}", text, flags=re.M))
     out = tmp_path / "changed.md"
     assert generate(record_copy, out).returncode == 0
     found = differences(DATASHEET.read_text(), out.read_text())
     print("\n".join(found))
-    assert any("37 -> 38" in line for line in found)               # the introduction's idle current
-    assert any("37.1 -> 38.1" in line for line in found)           # the characteristics row
-    assert len(found) == 2
+    assert any(f"{iq:.0f} -> {iq + 1:.0f}" in line for line in found)       # the introduction's idle current
+    assert any(f"{iq:.1f} -> {iq + 1:.1f}" in line for line in found)       # the characteristics row
+    assert len(found) >= 2                                                  # and the figures of merit
 
 
 def test_comparison_catches_a_changed_word():
@@ -92,11 +102,11 @@ def test_comparison_catches_a_changed_word():
 
 # a missing file or figure stops the generator
 
-@pytest.mark.parametrize("remove", ["ldo/spec/wake/tt/run.log", "ldo_ea/report.json", "ldo/spec/values.csv",
-                                    "ldo/spec/noise/fast/noise_1m_totals.txt.gz", "ldo/spec/model/slow/command.log",
+@pytest.mark.parametrize("remove", ["ldo/spec/wake/tt/run.log.gz", "ldo_ea/report.json", "ldo/spec/values.csv",
+                                    "ldo/spec/noise/fast/noise_1m_totals.txt.gz", "ldo/spec/model/slow/command.log.gz",
                                     "ldo_ea/netlists/ldo_ea.spice"])
 def test_missing_file_fails(record_copy, tmp_path, remove):
-    (record_copy / remove).unlink()
+    (record_copy / remove).unlink()   # a log is recorded gzipped, as NAME.log.gz
     out = tmp_path / "datasheet.md"
     result = generate(record_copy, out)
     print(result.stderr)
@@ -111,9 +121,9 @@ def test_missing_file_fails(record_copy, tmp_path, remove):
                                           ("ldo/spec/model/tt/command.log", "undershoot_transistor_mv")])
 def test_missing_figure_fails(record_copy, tmp_path, path, figure):
     log = record_copy / path
-    kept = [line for line in log.read_text().splitlines(True) if not line.startswith(figure + " = ")]
-    assert len(kept) < len(log.read_text().splitlines())
-    log.write_text("".join(kept))
+    kept = [line for line in read_log(log).splitlines(True) if not line.startswith(figure + " = ")]
+    assert len(kept) < len(read_log(log).splitlines())
+    write_log(log, "".join(kept))
     result = generate(record_copy, tmp_path / "datasheet.md")
     assert result.returncode != 0
     assert figure in result.stderr

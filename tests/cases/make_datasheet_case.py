@@ -20,6 +20,13 @@ def write(path, text):
         f.write(text)
 
 
+def write_gzipped(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "wb") as raw:
+        with gzip.GzipFile(fileobj=raw, mode="wb", mtime=0, filename="") as f:
+            f.write(text.encode())
+
+
 def lines_of(path, keep):
     with open(path) as f:
         return "".join(line for line in f if keep(line))
@@ -37,7 +44,7 @@ def record_bench_run(source, target, devices=()):
         if os.path.isfile(path):
             text = lines_of(path, lambda line: any(p.match(line) for p in KEEP))
             if text:
-                write(os.path.join(target, log), text)
+                write_gzipped(os.path.join(target, log + ".gz"), text)
     path = os.path.join(source, "cells.spice")
     if os.path.isfile(path):
         # the markers of extracted blocks, and for the noise bench the devices it names
@@ -51,9 +58,7 @@ def record_bench_run(source, target, devices=()):
                 total, parts = datasheet.noise_parts(f)
             kept = datasheet.device_totals(parts)
             text = f"onoise_total = {total!r}\n" + "".join(f"onoise_total{k} = {v!r}\n" for k, v in kept.items())
-            with open(os.path.join(target, name + ".gz"), "wb") as raw:
-                with gzip.GzipFile(fileobj=raw, mode="wb", mtime=0, filename="") as f:
-                    f.write(text.encode())
+            write_gzipped(os.path.join(target, name + ".gz"), text)
 
 
 def trimmed_report(path, figures=()):
@@ -105,8 +110,6 @@ def main():
         lambda line: line.startswith(("*", ".subckt", ".ends")) or set(line.split()[1:3]) == nets))
     write(os.path.join(a.out, "label.txt"), a.label + "\n")
 
-    # keep the logs, which the project's own ignore list leaves out
-    write(os.path.join(a.out, ".gitignore"), "!*.log\n")
     print(f"make_datasheet_case: wrote {a.out}")
 
 

@@ -13,8 +13,8 @@ X261 x1 vbnw VSS VSS sky130_fd_pr__nfet_01v8 ad=2.52 pd=12.84 as=1.26 ps=6.42 w=
 .subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
 .ends sky130_fd_sc_hd__conb_1
 .subckt ldo_bias VIN VSS BIAS_EN VBN VBP
-XM1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3 VBP VBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+XM3 VBP VBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 .ends ldo_bias
 .subckt ldo_pullup VIN VSS PRE QFG_HOLD BIAS_EN PREB QFG_HOLDB VG PG GN GP HQP HQN VQP VQN
 .ends ldo_pullup

@@ -1,0 +1,1 @@
+* ldo_ea, extracted by Magic

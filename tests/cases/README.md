@@ -8,7 +8,7 @@ resistor's DC resistance, so that the test can hold the density to 4kTR. Both re
 
 `datasheet/` is a record of the sign-off run that `docs/datasheet.md` cites (`ldo` and `ldo_ea`), written by
 `make_datasheet_case.py` (`python3 tests/cases/make_datasheet_case.py build/signoff/ldo --label "..."`). It holds
-only what `scripts/datasheet.py` reads: the logs' figure lines, the extracted blocks' markers, the noise totals of
-each device (gzipped), the stretch rows of signoff's tables, trimmed reports and the compensation node's wiring.
+only what `scripts/datasheet.py` reads: the logs' figure lines (gzipped, as NAME.log.gz), the extracted blocks'
+markers, the noise totals of each device (gzipped), the stretch rows of signoff's tables, trimmed reports and the compensation node's wiring.
 `label.txt` is the label the datasheet was written with. Record the run again whenever you write the datasheet
 from a new one, because `tests/test_datasheet.py` holds the datasheet to this record figure by figure.
