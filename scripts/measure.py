@@ -518,19 +518,23 @@ def parser():
     sub = p.add_subparsers(dest="cmd", required=True, parser_class=Parser)
     num = spice_number
 
-    for name, function, col_help in (("undershoot", undershoot, "output vector, as in the header"),
-                                     ("benefit", benefit, "output vector with the feature")):
-        s = sub.add_parser(name, help=function.__doc__.split(":" if name == "benefit" else ".")[0],
-                           description=function.__doc__)
+    def step_command(name, function, first, col_help):
+        """A command on the dips of a train of load steps: its file, output vector, windows and reference."""
+        s = sub.add_parser(name, help=function.__doc__.split(first)[0], description=function.__doc__)
         s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
         s.add_argument("--col", required=True, help=col_help)
-        if name == "benefit":
-            s.add_argument("--without", required=True, help="the same output without it")
         s.add_argument("--window", nargs=3, type=num, action="append", required=True,
                        metavar=("T_PRE", "T_START", "T_END"), help="seconds; repeat for each step")
         s.add_argument("--ref", nargs=2, type=num, metavar=("T_A", "T_B"),
                        help="seconds; one reference level for every window")
-        s.add_argument("--name", default=f"{name}_{'mv' if name == 'undershoot' else 'pct'}")
+        return s
+
+    s = step_command("undershoot", undershoot, ".", "output vector, as in the header")
+    s.add_argument("--name", default="undershoot_mv")
+
+    s = step_command("benefit", benefit, ":", "output vector with the feature")
+    s.add_argument("--without", required=True, help="the same output without it")
+    s.add_argument("--name", default="benefit_pct")
 
     s = sub.add_parser("wake", help=wake.__doc__.split(".")[0], description=wake.__doc__)
     s.add_argument("file", nargs=1, metavar="FILE", help="wrdata file (or under $SIGNOFF_DIR)")
