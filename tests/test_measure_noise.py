@@ -85,14 +85,24 @@ def test_noise_refuses_what_gives_no_figure():
 
 # --- the kit's resistor, in ngspice -------------------------------------------------------------
 
-def ngspice_kit(deck, folder):
-    """Run a deck of tests/cases that reads the kit's models in folder; a missing ngspice or kit fails."""
+def ngspice_kit(decks, folder):
+    """Run decks of tests/cases that read the kit's models in folder, side by side; a missing ngspice or kit fails."""
     assert shutil.which("ngspice"), "ngspice is not installed"
     kit = os.environ.get("PDK_ROOT", "/opt/pdk")
     assert os.path.isfile(f"{kit}/sky130A/libs.tech/ngspice/sky130.lib.spice"), f"no sky130A kit under {kit}"
-    shutil.copy(CASES / deck, folder)
-    subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, timeout=300, check=True,
-                   env=dict(os.environ, PDK_ROOT=kit))
+    runs = []
+    for deck in decks:
+        shutil.copy(CASES / deck, folder)
+        runs.append(subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.DEVNULL,
+                                     stderr=subprocess.DEVNULL, env=dict(os.environ, PDK_ROOT=kit)))
+    # Start both before waiting: each spends most of its time reading the kit's library.
+    for deck, run in zip(decks, runs):
+        try:
+            code = run.wait(timeout=300)
+        except subprocess.TimeoutExpired:
+            run.kill()
+            raise
+        assert code == 0, f"ngspice failed on {deck}"
 
 
 def test_noise_probe_writes_what_the_bench_writes():
@@ -103,8 +113,7 @@ def test_noise_probe_writes_what_the_bench_writes():
 def test_lone_resistor_makes_its_thermal_noise(tmp_path):
     """The reference resistor (res_high_po, W 1, L 56) alone at VOUT: its density is sqrt(4 k T R), R read from
     its own DC current, and the integral is that times sqrt(10 MHz - 10 Hz), here and in ngspice's own total."""
-    ngspice_kit("lone_resistor.sp", tmp_path)
-    ngspice_kit("noise_probe.sp", tmp_path)
+    ngspice_kit(["lone_resistor.sp", "noise_probe.sp"], tmp_path)
     (r,) = re.findall(r"^r = (\S+)$", (tmp_path / "lone_resistor.txt").read_text(), re.M)
     r = float(r)
     assert 15e3 < r < 22e3, r                 # sheet resistance near 1 kOhm a square, 56 squares in its body

@@ -2,7 +2,9 @@ model: error amplifier, output current against FB and against VG (DC)
 .include ${header}
 .include ${netlist}
 * KLU for run time; a .noise analysis added here would need the default solver
-.option num_threads=1 gmin=1e-15 klu
+* GMIN 1e-12 here: at 1e-15 every sweep point at slow fell back to gmin stepping, and the output currents
+* agree within 3e-11 A either way
+.option num_threads=1 gmin=1e-12 klu
 VIN vin 0 ${vdd}
 VREF vref 0 ${vref}
 VFB fb 0 ${vref}

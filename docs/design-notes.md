@@ -550,3 +550,31 @@ read 287.9 mV on the first 100 ns step at tt, against 290.2 mV on the extracted 
     half the slope, which a pytest case checks on a band-pass path hidden under 200 fF. At slow the fit's rms is
     then 20.6 % and the model agrees with the transistors within 4.1 % (`signoff sim signoff/ldo.toml model
     --corner slow`).
+
+## Run time of the clocked benches
+
+80. **Solver settings tried on the clocked macro benches, none kept.** The first 6 us of the startup bench at tt
+    (`signoff sim` run folder, rerun by hand with `rusage all`) took 18597 Newton iterations over 3404 accepted and
+    685 rejected time points, 79 s alone. Three quarters of the load time is device evaluation, and about 950
+    transistors are evaluated at every iteration, 600 of them in the sequencer's kit cells. With the clock source
+    held low (a diagnostic) the same span took 2838 iterations and 18 s, so the 10 MHz clock's edges cost about
+    4.5 times the rest. Eight copies run at once took 135 to 159 s each, so the 8 cores give about 4.3 times one
+    run, not 8, and CI is bound by the sum of its runs. The settings measured against it:
+
+    | setting | iterations | time, run side by side | what went wrong |
+    |---|---|---|---|
+    | as landed (reltol 1e-4, trapezoidal, 5 ns maximum step, KLU) | 18597 | 128 s | |
+    | default reltol (1e-3) | 9594 | 49 s alone | startup at fast: after the brown-out RDY rose with PRE and QFG_HOLD still high, and VOUT stayed at 0 (the flop upsets of note 13) |
+    | device bypass (`bypass=1`) | 18655 | 108 s | wake at slow: hold lift 10.33 against 9.70 mV; at the default reltol the load bench's undershoot moved from 140.19 to 149.96 mV |
+    | sine into the clock buffer (no source corners) | 14436 | 101 s | wake at slow: BIAS_EN toggled at every edge and RDY rose 22 ns after EN, because the steps no longer break at the clock edges |
+    | sine and bypass | 15494 | 91 s | as above |
+    | ITL4 50 | 18597 | | none: the rejected points come from the truncation error, not from Newton |
+    | maximum step 20 ns | 16862 | | not pursued (9 %) |
+    | TRTOL 20 | 12447 | | not run further: a looser truncation test is the hazard of note 13 |
+
+    The macro benches keep their settings. In the model bench, every point of amp_dc's sweeps falls back to gmin
+    stepping (196 of 196 at slow, 268 s in CI). ITL2 500, `noopiter` and RSHUNT of 1e12 to 1e14 left it so or made
+    it slower. GMIN 1e-12 cut it to 61 points and the deck's time to about half, and its four output currents
+    moved by at most 3e-11 A (the largest are 5.6 uA), so amp_dc alone now runs at GMIN 1e-12. The other cut is in
+    pytest: the kit resistor's two ngspice runs, each spending about 40 s reading the kit's library, now start
+    together.
