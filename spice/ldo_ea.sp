@@ -5,9 +5,9 @@
 * tail line: 1 uA into an 8 um diode, moderate inversion, 0.2 V headroom at ss -40 C 1.62 V
 XMB4 VBPW VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBPW VBPW VBPW VIN VIN sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* folding-sink line: 1 uA into 4/4, gm/ID 17
+* folding-sink line: 1 uA into 2/8, at the sinks' length
 XMB5 VBNW VBP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBNW VBNW VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBNW VBNW VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascode gates: long narrow diodes, one VDSAT above the cascode sources
 XMB1 VCN VBP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -22,9 +22,10 @@ XMIN1A X1 FB TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58
 XMIN1B X1 FB TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN2A X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMIN2B X2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* folding sinks: 9 x the line, 9.6 uA, 144 um^2 for matching
-XMS1 X1 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XMS2 X2 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* folding sinks: 9.6 uA, 134 um^2 for matching. L = 8 halves their gm, whose thermal noise led the
+* amplifier's. W 16.8, not 18, because the W 2 diode's threshold sits higher (narrow width)
+XMS1 X1 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=16.8 L=8 ad=4.87 as=4.87 pd=34.18 ps=34.18
+XMS2 X2 VBNW VSS VSS sky130_fd_pr__nfet_01v8 W=16.8 L=8 ad=4.87 as=4.87 pd=34.18 ps=34.18
 * NMOS cascodes: about 6 uA, L = 0.5 for gain. Wider ones feed VOUT's discharge through Cc from VIN after EN falls
 XMNC1 PG VCN X1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNC2 VG VCN X2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,6 +39,9 @@ XMPC2 VG VCP Y2 VIN sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 
 * --- compensation
 * Ahuja: 2.3 pF, bottom plate on VOUT; sets the load-step response
 XCC X2 VOUT sky130_fd_pr__cap_mim_m3_1 W=34 L=34
+* Cc's twin on X1. Both cascodes follow VCN, so VCN's noise drives Cc's current into X2; the mirror cancels it
+* only when X1 carries the same capacitance
+XCB X1 VSS sky130_fd_pr__cap_mim_m3_1 W=34 L=34
 * Miller: 0.8 pF across the pass device, for the 1 to 20 mA loop where Cc's path saturates at the cascode's gm
 XCM VG VOUT sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 

@@ -242,6 +242,11 @@ and ends, then one table of every row with its figure and status as signoff wrot
 `build/characterise/summary.md`, with each bench's log beside it. A missed row shows as missed. The exit status
 is non-zero only when a bench could not run (a simulator error, a crash or a missing figure).
 
+To work on one bench at one corner, run `signoff sim signoff/ldo.toml BENCH --corner tt -j 1 --samples 0`. Without
+`--samples 0` the loop and dc benches also run their mismatch samples, side by side on every core unless `-j` says
+otherwise. A deck copied out of a run folder and run by hand needs the `.spiceinit` that signoff gives its runs
+(`set ngbehavior=hsa`, `set ng_nomodcheck` and one thread); without it the pass device's model bins are not found.
+
 `make crossings` runs once outside CI. Its corners live in `crossings/crossings.toml`, which includes
 `signoff/ldo.toml` and lies outside `signoff/`, so `make test` never picks it up. A bench that the configuration
 does not have is reported as not run and fails the exit status.

@@ -578,3 +578,52 @@ read 287.9 mV on the first 100 ns step at tt, against 290.2 mV on the extracted 
     moved by at most 3e-11 A (the largest are 5.6 uA), so amp_dc alone now runs at GMIN 1e-12. The other cut is in
     pytest: the kit resistor's two ngspice runs, each spending about 40 s reading the kit's library, now start
     together.
+
+## Output noise mended (review of the mended loop, W5)
+
+81. **The cascodes' gate line reached VOUT through Cc.** Both NMOS cascodes follow VCN as source followers, so
+    X1 and X2 both carry VCN's noise. X2 also carries Cc, so that noise drives jw Cc v(VCN) through the cascode into
+    VG, and the mirror cannot cancel it because X1 carries only tens of fF. An AC probe on the schematic gave
+    VOUT/VCN of 0.066 at 100 kHz, 0.40 at 1 MHz and about 0.5 above 3 MHz. VCN sits on the 4.2 uS diode XMCN, so
+    XMB1's noise, the diode's own and the bias generator's VBP noise all appear there, and the bias generator's
+    mirror devices showed the same rising share. Note 68 called the spectrum flicker-dominated and ranked the sinks
+    per finger. In fact the 10 Hz to 10 MHz rms is mostly thermal noise between 100 kHz and 2 MHz, and each sink was
+    the largest single source (about 160 uVrms on the schematic, 141 of it thermal). Fix: XCB, a 34 x 34 um MIM
+    (Cc's size) from X1 to VSS, balances the two X nodes, and the folding sinks go from W 36 L 4 to W 16.8 L 8, which
+    halves their transconductance at the same current. Their line's diode goes to W 2 L 8. With W 18 the sinks
+    carried 10.2 uA, because the narrow diode's threshold sits higher, so their width was trimmed to W 16.8 (9.66 uA).
+    Attempts on the schematic with the extracted wire caps: an ideal 5 pF on VCN took the bias generator's share from
+    127 to 10 uV; a 2.1 pF MOS capacitor on VCN gave 233 uVrms but held VCN up after EN fell, so the cascodes fed VOUT's
+    discharge from VG and the shutdown current rose to 0.65 uA (0.61 uA with a PMOS from VCN to VSS gated by VBN);
+    more tail current cut the noise further but cost 10 deg at light load. Figures on the extracted amplifier at tt
+    (`signoff sim` of the noise, load, fastload, loop, wake, iq and shutdown benches in scratch clones):
+
+    | | as landed before | sinks and diode | sinks, diode and XCB (kept) |
+    |---|---|---|---|
+    | output noise at 20 mA without VREF's resistor, uVrms | 328.5 | 299.6 | 230.4 |
+    | undershoot, 1 us edges, with / without the detectors, mV | 140.2 / 138.8 | 143.8 / 140.6 | 151.4 / 147.2 |
+    | worst 100 ns dip with / without the detectors, mV | 486.1 / 466.4 | | 513.1 / 528.6 |
+
+    XCB costs the 1 us step 7.6 mV, because the pair's share of an edge now charges 2.3 pF at X1 before the mirror
+    passes it to VG, so the undershoot stretch row (150 mV) is missed at tt by 1.4 mV. The loop's worst margin is
+    58.2 / 59.5 / 54.2 deg at tt / slow / fast (59.9 / 59.9 / 56.1 without the detectors), the wake 2.15 us, iq 40.6 uA,
+    shutdown 0.388 uA, and the amplifier's area grew from 27735 to 33050 um^2: XCB sits beyond the spines, level with
+    the X1 and VSS tracks of its channel, which run out to it. The remaining noise is the sinks, the mirror loads, the
+    input pair and the divider (about 230 uVrms together); the plan's 150 uVrms needs more input-pair
+    transconductance or less current in the folding branch.
+
+82. **A dead-band fall booster straight into VG (W1, attempt 7).** A new lvt detector on QF (W 2, L 1) drives a node
+    NB against a 2 uA sink on VBN; an NMOS follower from VCN holds NB just below the threshold of a 1:16 mirror into
+    VG, so the booster idles at a few nA. When a dip turns the detector past its sink, NB floats up by about 0.15 V
+    within 10 ns of the edge, and the mirror takes tens of uA from VG. On the schematic with the extracted wire caps
+    (before note 81's change) it gave qfg_benefit_fast of 24.5 / 2.2 / 24.0 % (tt / slow / fast; dips 296.3 / 227.0 /
+    334.7 mV against 392.7 / 232.2 / 440.4 without the detectors), with the loop within 2 deg of the loop without
+    them at every corner, 58.1 deg over ten mismatch samples at tt, iq 1.8 uA higher and shutdown and wake unchanged.
+    A detector-to-sink ratio of 1:1.33 (detector W 1, L 0.5) reached 44 / 20 / 42 %, but mismatch let the mirror
+    conduct at rest and two of ten samples fell to 2 and 18 deg. At slow the follower holds NB at 0.135 V against
+    0.318 V at tt, far under the mirror's threshold at -40 C, so the first step hardly gains. It was not landed: the
+    benefit misses at every corner and the rise side has no booster. Next: take NB's rest level from a replica of
+    the mirror diode, so that it idles a fixed 50 to 100 mV under its threshold at every corner. The premise of note
+    57 was also measured: an lvt W 1 L 4 detector at 50 nA is in moderate inversion, and 215 mV more gate drive takes
+    it only from 55 nA to 0.43 uA, so the boost has to come from a dead band and a floating node, not from the
+    detector's own exponential.
