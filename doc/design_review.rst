@@ -226,8 +226,8 @@ Findings W1 to W5 of the review of the mended loop
      - shown by
      - status
    * - W1: the QFG detectors buy nothing, and the datasheet asks for edges of 1 us or slower
-     - the fastload bench (100 ns edges, with and without the detectors) and its rows; six attempts at a boost
-       that reaches VG (design notes 70 to 77)
+     - the fastload bench (100 ns edges, with and without the detectors) and its rows; seven attempts at a boost
+       that reaches VG (design notes 70 to 77 and 82)
      - rows ``undershoot_fast``, ``overshoot_fast`` and ``qfg_benefit_fast`` at every corner
      - open, in ``signoff/pending``
    * - W2: the bias generator started into half its real load
@@ -244,6 +244,8 @@ Findings W1 to W5 of the review of the mended loop
      - ``make characterise`` after the set-up in a new virtual environment (README)
      - done
    * - W5: output noise of 361 uVrms with no figure in the datasheet
-     - the noise bench with each block's share in the datasheet
+     - the noise bench with each block's share in the datasheet; Cc's twin on X1 closes VCN's path into VG, and
+       longer folding sinks halve their transconductance (design note 81)
      - the noise bench at every corner; stretch row ``noise_full``
-     - bench done; the mend of the bias lines' path and the sinks' share is open
+     - mended: 230.4 against 328.5 uVrms at tt without the reference resistor; the plan's 150 uVrms is missed
+       and the stretch row shows it

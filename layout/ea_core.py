@@ -84,15 +84,12 @@ XMPPU    pfet_01v8      2     1     1       2      Y2     GP         VIN   VIN
 """
 
 # MIM capacitors: the top plate (capm, met4) first, the bottom plate (met3) second
-# Left-side caps stack in a column beside their channels. A right-side cap sits beyond the spines, and its two
-# nets' tracks in its channel run out to it, so it needs a bottom-plate net with a track there.
 CAPS = """
-name  W   L   top  bottom  channel  side
-XCM   20  20  VG   VOUT    1        left
-XCC   34  34  X2   VOUT    2        left
-XCQR  7   26  QR   VOUTQ   4        left
-XCQF  7   26  QF   VOUTQ   6        left
-XCB   34  34  X1   VSS     2        right
+name  W   L   top  bottom  channel
+XCM   20  20  VG   VOUT    1
+XCC   34  34  X2   VOUT    2
+XCQR  7   26  QR   VOUTQ   4
+XCQF  7   26  QF   VOUTQ   6
 """
 
 # floorplan, top row first
@@ -442,8 +439,6 @@ def build():
     used = {}
     rows = [Row(orientation, groups, devices, used) for orientation, groups in ROWS]
     caps = table(CAPS)
-    right_caps = [cap for cap in caps if cap["side"] == "right"]
-    caps = [cap for cap in caps if cap["side"] == "left"]
 
     # every device drawn with all its fingers
     for device in devices.values():
@@ -538,18 +533,16 @@ def build():
     jumper_x = {net: snap(right + 0.5 + k * SPINE_PITCH) for k, net in enumerate(jumpers)}
     spine_x0 = right + 1.0 + len(jumpers) * SPINE_PITCH
     spine_x = {net: snap(spine_x0 + k * SPINE_PITCH) for k, net in enumerate(spines)}
-    far = max([right] + list(jumper_x.values()) + list(spine_x.values()))
-    draw_right_caps(shapes, right_caps, channels, snap(far + SPINE_W / 2 + 1.0))
     for net, found in where.items():
         ys = [track["y"] for _, track in found]
         for _, track in found:
             x0 = min(track["xs"]) - 0.3
             x1 = max(track["xs"]) + 0.3
             if net in spine_x:
-                x1 = max(x1, spine_x[net] + 0.3)
+                x1 = spine_x[net] + 0.3
                 via_stack(shapes, "via3", spine_x[net], track["y"], 0.2, "met3", "met4", 0.1, 0.1)
             if net in jumper_x:
-                x1 = max(x1, jumper_x[net] + 0.3)
+                x1 = jumper_x[net] + 0.3
                 centred(shapes, "via2", jumper_x[net], track["y"], 0.2)
             shapes.add("met3", x0, track["y"] - TRACK_W / 2, x1, track["y"] + TRACK_W / 2)
         if net in spine_x:
@@ -565,35 +558,6 @@ def build():
     if missing:
         sys.exit(f"ea_core: no label for {' '.join(missing)}")
     return shapes, rows, channels
-
-
-def draw_right_caps(shapes, caps, channels, x_bar):
-    """Caps beyond the spines: the top plate's met4 reaches back to a via on its net's track, and the bottom
-    plate's met3 takes in its net's track."""
-    x0 = snap(x_bar + BAR_W + 1.5 + CAP_MARGIN)
-    for cap in caps:
-        channel = channels[int(cap["channel"])]
-        width, height = float(cap["W"]), float(cap["L"])
-        y0 = snap((channel.y_top + channel.y_bottom) / 2 - height / 2)
-        shapes.add("capm", x0, y0, x0 + width, y0 + height)
-        shapes.add("met3", x0 - CAP_MARGIN, y0 - CAP_MARGIN, x0 + width + CAP_MARGIN, y0 + height + CAP_MARGIN)
-        for vx in stack(width, 0.2, 1.0, 0.5):
-            for vy in stack(height, 0.2, 1.0, 0.5):
-                centred(shapes, "via3", x0 + vx, y0 + vy, 0.2)
-        shapes.add("met4", x_bar, y0 + 0.3, x0 + width - 0.3, y0 + height - 0.3)
-        top = [track for track in channel.tracks if track["net"] == cap["top"]]
-        bottom = [track for track in channel.tracks if track["net"] == cap["bottom"]]
-        if not top or not bottom:
-            sys.exit(f"ea_core: {cap['name']} needs tracks of {cap['top']} and {cap['bottom']} in channel {cap['channel']}")
-        for track in top + bottom:
-            if not y0 + 0.5 < track["y"] < y0 + height - 0.5:
-                sys.exit(f"ea_core: {cap['name']} does not reach the {track['net']} track in channel {cap['channel']}")
-        track = top[0]
-        track["xs"] = track["xs"] + [x_bar + BAR_W / 2]
-        via_stack(shapes, "via3", x_bar + BAR_W / 2, track["y"], 0.2, "met3", "met4", 0.1, 0.1)
-        bottom[0]["xs"] = bottom[0]["xs"] + [x0 + 0.5]
-        shapes.label("met3_label", cap["bottom"], x0 + width / 2, y0 + height / 2)
-        x0 = snap(x0 + width + 2 * CAP_MARGIN + CAP_GAP)
 
 
 def write(shapes, path):

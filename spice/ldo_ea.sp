@@ -39,9 +39,6 @@ XMPC2 VG VCP Y2 VIN sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 
 * --- compensation
 * Ahuja: 2.3 pF, bottom plate on VOUT; sets the load-step response
 XCC X2 VOUT sky130_fd_pr__cap_mim_m3_1 W=34 L=34
-* Cc's twin on X1. Both cascodes follow VCN, so VCN's noise drives Cc's current into X2; the mirror cancels it
-* only when X1 carries the same capacitance
-XCB X1 VSS sky130_fd_pr__cap_mim_m3_1 W=34 L=34
 * Miller: 0.8 pF across the pass device, for the 1 to 20 mA loop where Cc's path saturates at the cascode's gm
 XCM VG VOUT sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 

@@ -46,22 +46,22 @@ leaves unsaid is under "About the results" below.
 
 | row | of | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|
-| function_tt | specification | max 40 mV | 0.5779 | - | - | schematic, ldo_ea extracted | met |
-| function | specification | max 40 mV | 0.5779 | 0.746 | 1.524 | schematic, ldo_ea extracted | met |
-| vout_accuracy | specification | max 40 mV | 0.6107 | 0.6351 | 4.951 | schematic, ldo_ea extracted | met |
-| vout_mismatch | specification | max 40 mV | 21.36 (30 samples) | - | - | schematic, ldo_ea extracted | met |
-| line | specification | max 30 mV | - | 0.1494 (2 samples) | - | schematic, ldo_ea extracted | met |
-| iq | specification | max 45 uA | 41.1 | - | - | schematic, ldo_ea extracted | met |
-| shutdown | specification | max 0.5 uA | 0.3882 | - | - | schematic, ldo_ea extracted | met |
-| pm_light | specification | min 45 deg | 58.41 | 59.75 | 55.27 | schematic, ldo_ea extracted | met |
-| pm_full | specification | min 45 deg | 96.76 | 106.8 | 96.8 | schematic, ldo_ea extracted | met |
+| function_tt | specification | max 40 mV | 0.5866 | - | - | schematic, ldo_ea extracted | met |
+| function | specification | max 40 mV | 0.5866 | 0.7681 | 1.538 | schematic, ldo_ea extracted | met |
+| vout_accuracy | specification | max 40 mV | 0.6239 | 0.6469 | 4.432 | schematic, ldo_ea extracted | met |
+| vout_mismatch | specification | max 40 mV | 15.8 (30 samples) | - | - | schematic, ldo_ea extracted | met |
+| line | specification | max 30 mV | - | 0.1435 (2 samples) | - | schematic, ldo_ea extracted | met |
+| iq | specification | max 45 uA | 40.58 | - | - | schematic, ldo_ea extracted | met |
+| shutdown | specification | max 0.5 uA | 0.3876 | - | - | schematic, ldo_ea extracted | met |
+| pm_light | specification | min 45 deg | 58.24 | 60.65 | 54.18 | schematic, ldo_ea extracted | met |
+| pm_full | specification | min 45 deg | 96.42 | 106.4 | 96.32 | schematic, ldo_ea extracted | met |
 | startup | specification | min 1.31 max 1.39 V | 1.35 | 1.35 | 1.349 | schematic, ldo_ea extracted | met |
-| undershoot | specification | max 250 mV | 140.2 | 111 | 196.3 | schematic, ldo_ea extracted | met |
-| undershoot_stretch | specification | max 150 mV | 140.2 | 111 | 196.3 | schematic, ldo_ea extracted | stretch, unmet |
-| wake | specification | max 5 us | 2.175 | 2.74 | 1.79 | schematic, ldo_ea extracted | met |
-| psrr_stretch | specification | min 25 dB | 24.68 | 21.96 | 26.87 | schematic, ldo_ea extracted | stretch, unmet |
-| model_agreement | specification | max 20 % | 3.712 | - | - | model, fitted from blocks with ldo_ea extracted | met |
-| burst_undershoot | specification | max 250 mV | 135.2 | 115.7 | 161.8 | model, fitted from blocks with ldo_ea extracted | met |
+| undershoot | specification | max 250 mV | 151.4 | 113.6 | 212.5 | schematic, ldo_ea extracted | met |
+| undershoot_stretch | specification | max 150 mV | 151.4 | 113.6 | 212.5 | schematic, ldo_ea extracted | stretch, unmet |
+| wake | specification | max 5 us | 2.155 | 2.619 | 2.045 | schematic, ldo_ea extracted | met |
+| psrr_stretch | specification | min 25 dB | 24.94 | 22.3 | 27.13 | schematic, ldo_ea extracted | stretch, unmet |
+| model_agreement | specification | max 20 % | 5.496 | - | - | model, fitted from blocks with ldo_ea extracted | met |
+| burst_undershoot | specification | max 250 mV | 143.3 | 121.3 | 188 | model, fitted from blocks with ldo_ea extracted | met |
 | seq_bench | specification | max 0 count | 0 | - | - | Icarus, RTL and gate netlist | met |
 | seq_reset | specification | max 0 count | 0 | - | - | Icarus, RTL and gate netlist | met |
 | flow_route | specification | max 0 count | 0 | - | - | routed netlist of the stock flow | met |
@@ -69,34 +69,34 @@ leaves unsaid is under "About the results" below.
 | hold_slow | specification | min 0 ns | 0.895 | - | - | routed netlist of the stock flow | met |
 | setup_fast | specification | min 0 ns | 19.73 | - | - | routed netlist of the stock flow | met |
 | hold_fast | specification | min 0 ns | 0.2374 | - | - | routed netlist of the stock flow | met |
-| pm_min | project | min 45 deg | 57.59 | 56.41 | 55.27 | schematic, ldo_ea extracted | met |
-| pm_min_mismatch | project | min 45 deg | 56.18 (10 samples) | - | - | schematic, ldo_ea extracted | met |
-| noise_full | project | max 150 uV | 328.5 | 276.4 | 366.4 | schematic, ldo_ea extracted | stretch, unmet |
-| vin_step_light | project | max 40 mV | 0.3869 | 0.4347 | 0.3633 | schematic, ldo_ea extracted | met |
-| vin_step_full | project | max 40 mV | 0.6113 | 0.6351 | 1.464 | schematic, ldo_ea extracted | met |
-| wake_no_load | project | max 40 mV | 0.2995 | 0.3377 | 4.957 | schematic, ldo_ea extracted | met |
-| wake_full_load | project | max 40 mV | 0.4807 | 0.3608 | 1.48 | schematic, ldo_ea extracted | met |
-| no_load | project | max 40 mV | 0.1046 | 0.09648 | 4.951 | schematic, ldo_ea extracted | met |
-| undershoot_fast | project | max 250 mV | 486.1 | 234.2 | 497.2 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
-| overshoot_fast | project | max 250 mV | 377.4 | 262.2 | 414.8 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
-| qfg_benefit_fast | project | min 25 % | -4.233 | -1.348 | -9.503 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
-| qfg_hold | project | max 20 mV | 2.313 | 1.623 | 5.24 | schematic, ldo_ea extracted | met |
-| qfg_hold_lift | project | max 20 mV | 6.372 | 9.704 | 7.893 | schematic, ldo_ea extracted | met |
+| pm_min | project | min 45 deg | 58.24 | 59.5 | 54.18 | schematic, ldo_ea extracted | met |
+| pm_min_mismatch | project | min 45 deg | 52.55 (10 samples) | - | - | schematic, ldo_ea extracted | met |
+| noise_full | project | max 150 uV | 230.4 | 198 | 256.3 | schematic, ldo_ea extracted | stretch, unmet |
+| vin_step_light | project | max 40 mV | 0.3727 | 0.4301 | 0.3711 | schematic, ldo_ea extracted | met |
+| vin_step_full | project | max 40 mV | 0.6245 | 0.6469 | 1.48 | schematic, ldo_ea extracted | met |
+| wake_no_load | project | max 40 mV | 3.14 | 0.4431 | 4.549 | schematic, ldo_ea extracted | met |
+| wake_full_load | project | max 40 mV | 0.4959 | 0.3795 | 1.497 | schematic, ldo_ea extracted | met |
+| no_load | project | max 40 mV | 0.07058 | 0.1354 | 4.432 | schematic, ldo_ea extracted | met |
+| undershoot_fast | project | max 250 mV | 513.1 | 236.7 | 516.4 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
+| overshoot_fast | project | max 250 mV | 390.5 | 263.3 | 434 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
+| qfg_benefit_fast | project | min 25 % | 2.929 | 1.605 | -2.633 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
+| qfg_hold | project | max 20 mV | 2.313 | 1.601 | 5.242 | schematic, ldo_ea extracted | met |
+| qfg_hold_lift | project | max 20 mV | 9.065 | 12.03 | 8.414 | schematic, ldo_ea extracted | met |
 | seq_timing | project | min 3.9 max 4.2 us | 4.026 | 4.026 | 4.026 | schematic, ldo_ea extracted | met |
-| ready_band | project | max 27 mV | 0.5203 | 0.5267 | 0.562 | schematic, ldo_ea extracted | met |
-| pass_leakage | project | max 2 uA | 7.478e-05 | 0 | 0.1997 | schematic, ldo_ea extracted | met |
+| ready_band | project | max 27 mV | 0.5723 | 0.4482 | 0.6117 | schematic, ldo_ea extracted | met |
+| pass_leakage | project | max 2 uA | 6.81e-05 | -1.776e-09 | 0.1786 | schematic, ldo_ea extracted | met |
 | bias_start | project | max 0.8 us | 0.4016 | 0.3401 | 0.3615 | schematic | met |
-| gm_light | project | min 10 dB | 15.15 | 14.76 | 14.85 | schematic, ldo_ea extracted | met |
-| gm_full | project | min 10 dB | 24.74 | 24.92 | 25.02 | schematic, ldo_ea extracted | met |
-| zout_peak_light | project | max 6 dB | 1.554 | 1.646 | 1.584 | schematic, ldo_ea extracted | met |
+| gm_light | project | min 10 dB | 16 | 15.84 | 15.34 | schematic, ldo_ea extracted | met |
+| gm_full | project | min 10 dB | 24.76 | 24.93 | 25.04 | schematic, ldo_ea extracted | met |
+| zout_peak_light | project | max 6 dB | 1.374 | 1.424 | 1.465 | schematic, ldo_ea extracted | met |
 | zout_peak_full | project | max 6 dB | 0 | 0 | 0 | schematic, ldo_ea extracted | met |
-| rebound_light | project | max 20 % | 0.007621 | 0.01959 | 0.002112 | schematic, ldo_ea extracted | met |
-| rebound_full | project | max 20 % | 0.006635 | 0.01881 | 0.001946 | schematic, ldo_ea extracted | met |
-| settle_step | project | max 3 us | 0.3142 | 0.4349 | 0.2056 | schematic, ldo_ea extracted | met |
-| settle_release | project | max 3 us | 0.3265 | 0.6914 | 0.4684 | schematic, ldo_ea extracted | met |
-| hold_p_pm | project | min 45 deg | 87.9 | 101.1 | 87.08 | schematic, ldo_ea extracted | met |
-| hold_n_pm | project | min 45 deg | 87.89 | 97.94 | 88.25 | schematic, ldo_ea extracted | met |
-| model_agreement_corners | project | max 20 % | 3.712 | 4.089 | 17.61 | model, fitted from blocks with ldo_ea extracted | met |
+| rebound_light | project | max 20 % | 0.007065 | 0.01836 | 1.18 | schematic, ldo_ea extracted | met |
+| rebound_full | project | max 20 % | 0.006122 | 0.01739 | 0.00174 | schematic, ldo_ea extracted | met |
+| settle_step | project | max 3 us | 0.2897 | 0.4052 | 0.1866 | schematic, ldo_ea extracted | met |
+| settle_release | project | max 3 us | 0.447 | 0.6229 | 0.4942 | schematic, ldo_ea extracted | met |
+| hold_p_pm | project | min 45 deg | 87.95 | 101.2 | 87.12 | schematic, ldo_ea extracted | met |
+| hold_n_pm | project | min 45 deg | 87.97 | 98.11 | 88.31 | schematic, ldo_ea extracted | met |
+| model_agreement_corners | project | max 20 % | 5.496 | 6.658 | 11.28 | model, fitted from blocks with ldo_ea extracted | met |
 
 ## Getting started
 

@@ -579,38 +579,37 @@ read 287.9 mV on the first 100 ns step at tt, against 290.2 mV on the extracted 
     pytest: the kit resistor's two ngspice runs, each spending about 40 s reading the kit's library, now start
     together.
 
-## Output noise mended (review of the mended loop, W5)
+## Output noise (review of the mended loop, W5)
 
-81. **The cascodes' gate line reached VOUT through Cc.** Both NMOS cascodes follow VCN as source followers, so
-    X1 and X2 both carry VCN's noise. X2 also carries Cc, so that noise drives jw Cc v(VCN) through the cascode into
-    VG, and the mirror cannot cancel it because X1 carries only tens of fF. An AC probe on the schematic gave
-    VOUT/VCN of 0.066 at 100 kHz, 0.40 at 1 MHz and about 0.5 above 3 MHz. VCN sits on the 4.2 uS diode XMCN, so
-    XMB1's noise, the diode's own and the bias generator's VBP noise all appear there, and the bias generator's
-    mirror devices showed the same rising share. Note 68 called the spectrum flicker-dominated and ranked the sinks
-    per finger. In fact the 10 Hz to 10 MHz rms is mostly thermal noise between 100 kHz and 2 MHz, and each sink was
-    the largest single source (about 160 uVrms on the schematic, 141 of it thermal). Fix: XCB, a 34 x 34 um MIM
-    (Cc's size) from X1 to VSS, balances the two X nodes, and the folding sinks go from W 36 L 4 to W 16.8 L 8, which
-    halves their transconductance at the same current. Their line's diode goes to W 2 L 8. With W 18 the sinks
-    carried 10.2 uA, because the narrow diode's threshold sits higher, so their width was trimmed to W 16.8 (9.66 uA).
-    Attempts on the schematic with the extracted wire caps: an ideal 5 pF on VCN took the bias generator's share from
-    127 to 10 uV; a 2.1 pF MOS capacitor on VCN gave 233 uVrms but held VCN up after EN fell, so the cascodes fed VOUT's
-    discharge from VG and the shutdown current rose to 0.65 uA (0.61 uA with a PMOS from VCN to VSS gated by VBN);
-    more tail current cut the noise further but cost 10 deg at light load. Figures on the extracted amplifier at tt
-    (`signoff sim` of the noise, load, fastload, loop, wake, iq and shutdown benches in scratch clones):
+81. **The cascodes' gate line reaches VOUT through Cc, and the sinks were the largest source.** Both NMOS cascodes
+    follow VCN as source followers, so X1 and X2 both carry VCN's noise. X2 also carries Cc, so that noise drives
+    jw Cc v(VCN) through the cascode into VG, and the mirror cannot cancel it because X1 carries only tens of fF. An
+    AC probe on the schematic gave VOUT/VCN of 0.066 at 100 kHz, 0.40 at 1 MHz and about 0.5 above 3 MHz. VCN sits on
+    the 4.2 uS diode XMCN, so XMB1's noise, the diode's own and the bias generator's VBP noise all appear there.
+    Note 68 called the spectrum flicker-dominated and ranked the sinks per finger. In fact the 10 Hz to 10 MHz rms is
+    mostly thermal noise above 100 kHz, and each sink was the largest single source (about 160 uVrms on the
+    schematic, 141 of it thermal). Fix kept: the folding sinks go from W 36 L 4 to W 16.8 L 8, which halves their
+    transconductance at the same current, and their line's diode goes to W 2 L 8. With W 18 the sinks carried
+    10.2 uA, because the narrow diode's threshold sits higher, so their width was trimmed to W 16.8 (9.66 uA).
+    Tried and not kept: XCB, a 34 x 34 um MIM (Cc's size) from X1 to VSS, balances the two X nodes and took the bias
+    generator's share from 127 to 17 uV. It cost the 1 us step 7.6 mV, because the pair's share of an edge charges
+    2.3 pF at X1 before the mirror passes it on, and it made the wake with no load ring. In the CI run of 6ad122f,
+    which carried it, VOUT stood 99 mV off its final value in the microsecond before RDY and 66 mV off after RDY at
+    tt (85 and 18 mV at fast), ringing with a period of about 1.4 us, against 11 and 3 mV without it. The wakeload
+    row reads only 8 to 12 us, so it still passed (3.1 mV). A 2.1 pF MOS capacitor on VCN gave 233 uVrms on the
+    schematic, but it held VCN up after EN fell, so the cascodes fed VOUT's discharge from VG and the shutdown current
+    rose to 0.65 uA (0.61 uA with a PMOS from VCN to VSS gated by VBN). More tail current cut the noise further but
+    cost 10 deg at light load. Figures on the extracted amplifier at tt (`signoff sim` of the noise, load, fastload
+    and wakeload benches in scratch clones, and the CI run of 6ad122f):
 
-    | | as landed before | sinks and diode | sinks, diode and XCB (kept) |
+    | | as landed before | sinks and diode (kept) | sinks, diode and XCB |
     |---|---|---|---|
     | output noise at 20 mA without VREF's resistor, uVrms | 328.5 | 299.6 | 230.4 |
     | undershoot, 1 us edges, with / without the detectors, mV | 140.2 / 138.8 | 143.8 / 140.6 | 151.4 / 147.2 |
-    | worst 100 ns dip with / without the detectors, mV | 486.1 / 466.4 | | 513.1 / 528.6 |
+    | VOUT's largest distance from its final value after RDY, no load, mV | 2.9 | 2.9 | 66.4 |
 
-    XCB costs the 1 us step 7.6 mV, because the pair's share of an edge now charges 2.3 pF at X1 before the mirror
-    passes it to VG, so the undershoot stretch row (150 mV) is missed at tt by 1.4 mV. The loop's worst margin is
-    58.2 / 59.5 / 54.2 deg at tt / slow / fast (59.9 / 59.9 / 56.1 without the detectors), the wake 2.15 us, iq 40.6 uA,
-    shutdown 0.388 uA, and the amplifier's area grew from 27735 to 33050 um^2: XCB sits beyond the spines, level with
-    the X1 and VSS tracks of its channel, which run out to it. The remaining noise is the sinks, the mirror loads, the
-    input pair and the divider (about 230 uVrms together); the plan's 150 uVrms needs more input-pair
-    transconductance or less current in the folding branch.
+    The plan's 150 uVrms needs VCN's path closed without a pole at X1 (a filtered VCN that is discharged when EN
+    falls) and then more input-pair transconductance or less current in the folding branch.
 
 82. **A dead-band fall booster straight into VG (W1, attempt 7).** A new lvt detector on QF (W 2, L 1) drives a node
     NB against a 2 uA sink on VBN; an NMOS follower from VCN holds NB just below the threshold of a 1:16 mirror into
