@@ -95,8 +95,8 @@ def test_comparison_catches_one_changed_figure(record_copy, tmp_path):
 
 def test_comparison_catches_a_changed_word():
     text = DATASHEET.read_text()
-    assert "is missed at tt" in text
-    found = differences(text, text.replace("is missed at tt", "is missed at slow", 1))
+    assert "is missed at fast" in text
+    found = differences(text, text.replace("is missed at fast", "is missed at slow", 1))
     assert len(found) == 1 and "text differs" in found[0]
 
 
