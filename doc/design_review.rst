@@ -244,8 +244,8 @@ Findings W1 to W5 of the review of the mended loop
      - ``make characterise`` after the set-up in a new virtual environment (README)
      - done
    * - W5: output noise of 361 uVrms with no figure in the datasheet
-     - the noise bench with each block's share in the datasheet; Cc's twin on X1 closes VCN's path into VG, and
-       longer folding sinks halve their transconductance (design note 81)
-     - the noise bench at every corner; stretch row ``noise_full``
-     - mended: 230.4 against 328.5 uVrms at tt without the reference resistor; the plan's 150 uVrms is missed
-       and the stretch row shows it
+     - the noise bench with each block's share in the datasheet; longer folding sinks halve their
+       transconductance (design note 81)
+     - the noise bench at every corner in the CI run of 25247ec; stretch row ``noise_full``
+     - in part: 299.6 against 328.5 uVrms at tt without the reference resistor. VCN's path into VG is open
+       (a twin of Cc on X1 closed it but made the wake with no load ring), in ``signoff/pending``

@@ -608,6 +608,9 @@ read 287.9 mV on the first 100 ns step at tt, against 290.2 mV on the extracted 
     | undershoot, 1 us edges, with / without the detectors, mV | 140.2 / 138.8 | 143.8 / 140.6 | 151.4 / 147.2 |
     | VOUT's largest distance from its final value after RDY, no load, mV | 2.9 | 2.9 | 66.4 |
 
+    In the CI run of 25247ec, which carries the kept change, the noise is 299.6 / 251.7 / 334.3 uVrms (tt / slow /
+    fast), the 1 us step dips 143.8 / 112.5 / 201.2 mV, the worst 100 ns dip is 508.7 mV at tt against 486.1 before,
+    and the loop's worst margin is 56.8 / 55.8 / 54.5 deg against 57.6 / 56.4 / 55.3.
     The plan's 150 uVrms needs VCN's path closed without a pole at X1 (a filtered VCN that is discharged when EN
     falls) and then more input-pair transconductance or less current in the folding branch.
 

@@ -67,5 +67,5 @@ Figures at every corner are in the README's table, from the CI run it names.
 | W2: the bias generator started into half its real load (0.93 us in the macro against the 0.8 us row) | `benches/bias_load.sp` loads each line with every gate it feeds in BIAS and the amplifier's wiring, in the bias bench and the model's bias deck; the bias core's diodes built from parallel 1 uA units (design note 78) | row `bias_start` at every corner; the bias bench at the crossings (`docs/crossings.md`, ss, 1.62 V, 100 C among them) | done |
 | W3: the datasheet's prose contradicted the run it cites | `docs/datasheet.md.in` with fields, filled by `scripts/datasheet.py` from the run folder, which stops on a missing file or figure | `tests/test_datasheet.py`: the datasheet regenerated from the run recorded in `tests/cases/datasheet` matches the committed one figure for figure, a changed figure or word in a copy is caught, and the generator's formulas are checked on known cases | done |
 | W4: a newcomer's main job failed on a fresh machine (no set-up command; gdstk missing) | `requirements.txt` pins every Python package the project imports (numpy, scipy, matplotlib, gdstk, pytest); `.ci/run` installs from it; the README's set-up names it in both commands | `.ci/run` on a clean clone with an empty HOME; `make characterise` after the set-up in a new virtual environment with no packages (README) | done |
-| W5: output noise 361 uVrms, a fifth from the bias generator; no noise figure | `benches/noise.sp` (`.noise`, default solver) at 20 and 1 mA with VREF through its source resistor; `measure.py noise` for the density and the band's rms, with and without that resistor; every device's integral, summed by block in the datasheet | pytest on spectra with known integrals and on a lone res_high_po against 4kTR (`tests/test_measure_noise.py`); the noise bench at every corner; stretch row `noise_full` (the plan's 150 uVrms) | mended (design note 81): XCB, a twin of Cc on X1, closes VCN's path into VG and the folding sinks at W 16.8 L 8 halve their transconductance, so the noise at 20 mA, tt, without the resistor fell from 328.5 to 230.4 uVrms (`signoff sim` of the noise bench, extracted amplifier); the plan's 150 uVrms is missed and the stretch row `noise_full` shows it |
+| W5: output noise 361 uVrms, a fifth from the bias generator; no noise figure | `benches/noise.sp` (`.noise`, default solver) at 20 and 1 mA with VREF through its source resistor; `measure.py noise` for the density and the band's rms, with and without that resistor; every device's integral, summed by block in the datasheet | pytest on spectra with known integrals and on a lone res_high_po against 4kTR (`tests/test_measure_noise.py`); the noise bench at every corner; stretch row `noise_full` (the plan's 150 uVrms) | in part (design note 81): the folding sinks at W 16.8 L 8 halve their transconductance, and the noise at 20 mA, tt, without the resistor fell from 328.5 to 299.6 uVrms (CI run of 25247ec). VCN's path into VG is open: a twin of Cc on X1 closed it (230.4 uVrms) but made the wake with no load ring, so it was not kept (`signoff/pending`, W5) |
 
