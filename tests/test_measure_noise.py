@@ -100,7 +100,8 @@ def ngspice_kit(decks, folder):
         try:
             code = run.wait(timeout=300)
         except subprocess.TimeoutExpired:
-            run.kill()
+            for other in runs:
+                other.kill()
             raise
         assert code == 0, f"ngspice failed on {deck}"
 
