@@ -215,6 +215,69 @@ The reviewer found nothing at these points: the Miller capacitor's right-half-pl
 headroom at ss, -40 C, 1.62 V and 20 mA (VG 0.389 V, every device saturated), line regulation, PSRR and the
 quiescent current.
 
+Review of the fall booster
+==========================
+
+The booster of design note 83 changes the amplifier's topology, so one reviewer who had no part in it read the block
+and its layout rows against the specification, the plan and design notes 70 to 82. The reviewer ran the fastload and
+settle benches and operating points at every corner on the schematic, 30 dc mismatch samples at tt and fast, and
+read the designer's extracted runs. Each finding and what was done:
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - severity
+     - what was done
+     - shown by
+   * - the figures behind the change came from the schematic with the previous extraction's wire caps, which hold no
+       NB, NG or NR. Extracted, the benefit was 15.3 % at slow, the worst dip 288.6 mV at fast, and the release peak
+       at fast rose to 516 mV with the detectors against 461 mV without
+     - blocking
+     - NB, NG and NR get their spines beside the last row (NB from 58 to 34 fF of wiring), the mirror is built at
+       one length, and the variants were judged on the extracted core (design note 83). The benefit at slow and the
+       dip at fast stay missed and stand in ``signoff/pending``. The largest peak after a release at fast is now
+       lower with the detectors than without (426.0 against 459.8 mV in the variant runs)
+     - rows ``qfg_benefit_fast``, ``undershoot_fast`` and ``overshoot_fast`` at every corner
+   * - after a release QF ends 50 to 60 mV under its rest and the mirror keeps taking 1 to 2 uA from VG, so VOUT stays
+       up to 110 mV high for about 1 us; the release's settling time tripled, and the benefit of the steps soon
+       after a release is partly this offset (per settled step the benefit is 29 to 37 % on the schematic)
+     - should fix
+     - not mended; recorded in design note 83 and in ``signoff/pending``
+     - row ``settle_release`` (3 us) at every corner
+   * - the mirror's diode (L 0.5) and output (L 0.25) differ in length, so the idle ratio runs from 5 to 23 with VG
+       and temperature, and the idle current into VG from 17 to 139 nA over corners and mismatch
+     - should fix
+     - mended: the diode, its 36 replica units and the output are all L 0.25, 1:24. With the longer diode the tt
+       dip was lower (230.3 against 247.5 mV), but at fast the booster fired again after a release and drove VOUT
+       502 mV above its settled level (design note 83). The idle current into VG is 20 nA at tt on the schematic
+     - rows ``vout_accuracy`` and ``vout_mismatch``
+   * - the loop was not shown under mismatch for the landed circuit
+     - should fix
+     - the loop bench's 10 samples were run on the extracted core at tt
+     - row ``pm_min_mismatch``
+   * - the replica's units are ``m=`` copies, which the reviewer read as one mismatch draw
+     - note
+     - not changed: the kit scales each device's mismatch by its area times ``mult`` (the copies' draw falls as
+       their count grows), as checked for the same question in an earlier landing
+     - none
+   * - NB beside HNS (14.5 fF), NG beside VG and QF (12 fF each), the clamp at one end of its replica units, the
+       detector and its sink rows away from the fall reference and XMB3
+     - should fix
+     - the local spines removed NB's coupling to HNS and NG's to VG and QF; the clamp now sits in the middle of its
+       eight replica units. The detector stays in the last row, beside the rest of the booster
+     - the extracted netlist (NB 33.7 fF, none of it to HNS; NG 0.6 fF to VG and 0.8 fF to QF)
+   * - comments in the block claimed a rest level 0.1 V under the threshold, a detector at 60 % of its sink, a 1:20
+       mirror and an unchanged idle loop
+     - note
+     - the comments now give the measured rest level (about 0.2 V), the mirror's two ratios and no claim on the loop
+     - the block in ``spice/ldo_ea.sp``
+
+The reviewer found nothing at these points: shutdown (in OFF, QF sits at VIN and the mirror leaks 0.39 nA), the wake
+and its hold lift, dc accuracy over 30 mismatch samples (20.3 mV at tt, 24.3 mV at fast) and output noise. Not checked
+by the reviewer: NB, NG and NR through BIAS and RUN, wake and shutdown at the crossings, a burst of releases, and
+the model's agreement.
+
 Findings W1 to W5 of the review of the mended loop
 ==================================================
 

@@ -81,6 +81,14 @@ XMNPD    nfet_01v8      2     1     1       2      X2     GN         VSS   VSS
 XMRD     nfet_01v8      1     2     1       1      GP     QR         VSS   VSS
 XMPD     pfet_01v8      2     1     1       1      GP     GP         VIN   VIN
 XMPPU    pfet_01v8      2     1     1       2      Y2     GP         VIN   VIN
+XMFB     pfet_01v8_lvt  5     1     2       1      NB     QF         VIN   VIN
+XMFS     nfet_01v8      1     2     1       2      NB     VBN        VSS   VSS
+XMFK     nfet_01v8      0.42  2     1       1      VIN    NG         NB    VSS
+XMFRP    pfet_01v8      2     2     1       1      NG     VBP        VIN   VIN
+XMFRK    nfet_01v8      0.42  2     1       8      NG     NG         NR    VSS
+XMFRM    nfet_01v8      0.5   0.25  1       36     NR     NR         VSS   VSS
+XMFM     nfet_01v8      0.5   0.25  1       1      NB     NB         VSS   VSS
+XMFX     nfet_01v8      12    0.25  2       1      VG     NB         VSS   VSS
 """
 
 # MIM capacitors: the top plate (capm, met4) first, the bottom plate (met3) second
@@ -104,6 +112,7 @@ ROWS = [
     ("up", ["VIN: XMP1:2 XMP2:4 XMP1:2 XMPC1 XMPC2 XMPD XMPPU XMB7A XMB7B XMHNO XMHPK XMHF XMFREF2:10"]),
     ("down", ["VIN: XMFREF XMFD XMFT XMRFD XMRF XMHPLA:4 XMHPLB:8 XMHPLA:4"]),
     ("up", ["VIN: XMHNT:20 XMFREF2:10"]),
+    ("down", ["VIN: XMFRP XMFB", "VSS: XMFS XMFX XMFM XMFRM XMFRK:4 XMFK XMFRK:4"]),
 ]
 
 # Track and spine order: the hold's switching nets are kept away from the high-impedance ones.  A 6.6 fF
@@ -111,6 +120,10 @@ ROWS = [
 # bench, tt).
 QUIET = {"VG", "X1", "X2", "QF", "QR", "FB", "VREF", "PG", "GN", "GP", "TAIL", "Y1", "Y2"}
 SWITCHING = {"QFG_HOLD", "QFG_HOLDB", "VBNH", "VBPH", "HPV", "HNV", "HPS", "HNS", "HPD", "HND"}
+
+# The fall booster's nets stay within the last row: their spine is drawn beside that row's end, not in the
+# column of spines. Tracks across the core gave NB 58 fF, 11 fF of it to VG, which holds NB down while VG falls.
+LOCAL = ["NB", "NG", "NR"]
 
 # probed by the benches by name, so labelled like the ports
 INNER_LABELS = ["QF", "QR"]
@@ -532,7 +545,9 @@ def build():
                      and bars.get(net) != len(found))
     jumper_x = {net: snap(right + 0.5 + k * SPINE_PITCH) for k, net in enumerate(jumpers)}
     spine_x0 = right + 1.0 + len(jumpers) * SPINE_PITCH
-    spine_x = {net: snap(spine_x0 + k * SPINE_PITCH) for k, net in enumerate(spines)}
+    spine_x = {net: snap(spine_x0 + k * SPINE_PITCH) for k, net in enumerate(n for n in spines if n not in LOCAL)}
+    local_x0 = rows_x + rows[-1].width + 1.0
+    spine_x.update({net: snap(local_x0 + k * SPINE_PITCH) for k, net in enumerate(LOCAL) if net in spines})
     for net, found in where.items():
         ys = [track["y"] for _, track in found]
         for _, track in found:

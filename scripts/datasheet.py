@@ -672,8 +672,10 @@ def detector_undershoot(run):
     deeper = [c for c in CORNERS if change[c] > 0]
     where = ("at every corner" if len(deeper) == len(CORNERS) else
              f"at {and_list(deeper)}" if deeper else "at no corner")
-    return (f"by {significant(min(sizes), 2)} to {significant(max(sizes), 2)} mV, and it is deeper with them than "
-            f"without them {where}")
+    if not deeper:
+        return f"lower the worst undershoot by {significant(min(sizes), 2)} to {significant(max(sizes), 2)} mV"
+    return (f"change the worst undershoot by {significant(min(sizes), 2)} to {significant(max(sizes), 2)} mV, and it "
+            f"is deeper with them than without them {where}")
 
 
 # Figure of merit of capacitor-less regulators (Hazucha et al., JSSC 2005): C_L dV I_Q / dI^2.

@@ -234,7 +234,13 @@ def test_detector_undershoot(tmp_path):
     for corner, live, off in (("tt", 102, 100), ("slow", 99.5, 100), ("fast", 103, 100)):
         write_corner(tmp_path, "load", corner, "post.log", f"undershoot_mv = {live}\nundershoot_noqfg_mv = {off}\n")
     assert datasheet.detector_undershoot(tmp_path) == \
-        "by 0.5 to 3 mV, and it is deeper with them than without them at tt and fast"
+        "change the worst undershoot by 0.5 to 3 mV, and it is deeper with them than without them at tt and fast"
+
+
+def test_detector_undershoot_when_they_lower_it(tmp_path):
+    for corner, live, off in (("tt", 122.5, 142.5), ("slow", 110, 112), ("fast", 190, 200)):
+        write_corner(tmp_path, "load", corner, "post.log", f"undershoot_mv = {live}\nundershoot_noqfg_mv = {off}\n")
+    assert datasheet.detector_undershoot(tmp_path) == "lower the worst undershoot by 2 to 20 mV"
 
 
 def test_response_time_on_known_figures():

@@ -160,14 +160,17 @@ later `.ci/run` on a8b760a ran in a new virtual environment with no packages bef
 ## Layout
 
 The error amplifier is drawn by `layout/ea_core.py` (gdstk, `make layout`), which places the devices of its table
-in eight rows of fingers. Each row has its own tap stripe, and the PMOS rows their own n-well. Every source, drain
+in nine rows of fingers. Each row has its own tap stripe, and the PMOS rows their own n-well. Every source, drain
 and gate is taken by a metal2 wire to a metal3 track in the channel beside its row, and nets that reach several
 channels are joined by metal4 columns on the right. The hold buffers' switching nets are kept apart from the
 high-impedance tracks. The input pair sits in its own n-well on TAIL inside a tap ring, as ABBA halves (XMIN1A,
 XMIN2A, XMIN2B, XMIN1B) with a dummy finger at each end. The folding sinks, the mirror loads and the hold buffers'
 pairs and loads are interdigitated, and the QN buffer's lvt pair has its own ringed n-well on HNS. Cc and the two
 Cq stand in a column on the left, Cc facing the channel that carries X2,
-with the Miller capacitor Cm above them. `signoff/ldo_ea.toml` judges the drawn
+with the Miller capacitor Cm above them. The fall booster fills the last row, and its own nets (NB, NG, NR) are
+joined beside that row's end rather than in the column on the right, which keeps NB's wiring short and off VG's
+track. The clamp stands in the middle of its eight replica units, and the mirror's diode beside its 36 replica
+units. `signoff/ldo_ea.toml` judges the drawn
 core (KLayout's and Magic's DRC, LVS, extraction of capacitance) and its locked phase-margin row with the
 extracted amplifier in the loop; in `signoff/ldo.toml` every bench simulates that extracted netlist. The layout is
 shown in `docs/ea_core.png` (`make layout-png`, with KLayout's Python module).

@@ -71,11 +71,12 @@ the transistors of the kit's cells, with the fill and tap cells left out because
 
 ### Load transients
 
-Keep load edges at 1 us or slower. With 100 ns edges the worst dip reaches 519 mV and a release
-peaks 423 mV above the settled output, outside the 250 mV band. With 100 pF on VOUT such a dip
-is made within about 20 ns of the edge's start, before the detectors take any current from the pass gate, so they
-do not lower it. Bursts that start 0.2 to 1 us after a release are covered by the load bench and by the model's long
-record.
+With 100 ns edges the worst dip reaches 519 mV and a release peaks 423 mV
+above the settled output, against the 250 mV band. With 100 pF on VOUT such a dip is made within about 20 ns of the
+edge's start. The fall booster takes current from the pass gate within that time at tt and fast, and the table shows
+what it buys. At slow it turns on too late to lower the first step's dip by much. It has no rise side, so keep
+release edges at 1 us or slower where the peak after a release matters. Bursts that start 0.2 to 1 us after a
+release are covered by the load bench and by the model's long record.
 
 The table gives the worst dip of four 0.1 to 20 mA steps with the detectors and with their capacitors on VSS, and
 the figure of merit of capacitor-less regulators, C_L dV I_Q / dI^2 (the response time of Hazucha et al.,
@@ -115,8 +116,14 @@ the other. A fall of VOUT opens the PMOS fall detectors, which add tail current 
 source down through a 1:2 mirror. A rise opens the NMOS rise detector, which pushes current into the source of the
 VG-side PMOS cascode through another 1:2 mirror. At rest both detectors carry one mirrored current, so their pull-down and pull-up
 cancel. Each detector idles at 50 nA, so its small-signal gain stays small beside the amplifier's, and their boost
-is small too (see the notes below the table). During a wake, two unity-gain hold buffers hold QF and QR at copies of
-their bias levels, and they are switched off 0.7 us before RDY.
+is small too. During a wake, two unity-gain hold buffers hold QF and QR at copies of their bias levels, and they are
+switched off 0.7 us before RDY.
+
+A fall booster takes current from VG itself. Its lvt detector on QF works against a sink of two unit currents. While
+the detector carries less than its sink, a clamp holds the booster's node NB about 0.2 V under the threshold of a
+mirror into VG, so the mirror idles at tens of nA. A dip that turns the detector past its sink lets NB float up
+within the edge, and the mirror then takes about 0.1 mA from VG. The clamp's gate comes from a replica of the clamp
+and the mirror's diode, so the rest level follows the corner.
 
 ## Electrical characteristics
 

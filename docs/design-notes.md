@@ -629,3 +629,50 @@ read 287.9 mV on the first 100 ns step at tt, against 290.2 mV on the extracted 
     57 was also measured: an lvt W 1 L 4 detector at 50 nA is in moderate inversion, and 215 mV more gate drive takes
     it only from 55 nA to 0.43 uA, so the boost has to come from a dead band and a floating node, not from the
     detector's own exponential.
+
+## The fall booster (review of the mended loop, W1)
+
+83. **Attempt 8: the booster's rest level from a replica.** The follower of note 82 gives way to an NMOS clamp
+    (XMFK) whose gate NG comes from a replica: 1 uA from VBP through 8 clamp units (XMFRK) and 24 diode units
+    (XMFRM). NB then rests about 0.2 V under the mirror diode's threshold at every corner, and the mirror XMFX takes
+    tens of nA from VG at rest. Variants were run on the schematic with the wire caps of the previous extraction
+    (`signoff sim ... --schematic` in scratch clones; the new nets NB, NG and NR carried no wire caps there):
+
+    | variant | qfg_benefit_fast, tt / slow / fast (%) | what went wrong |
+    |---|---|---|
+    | detector W 2 at 30 % of its sink, replica of 20 diode units | 25.4 / 9.8 / 27.9 | the dead band at slow (detector at 26 % of its sink) leaves the first step to the 20 ns before NB moves |
+    | detector W 4 at 59 % of its sink, mirror W 16, L 0.5 | 39.0 / 21.1 / 42.9 | VOUT 42 mV high at fast: an idle current I on VG unbalances the pair by I / gm, about 38 mV at VOUT for each uA |
+    | the same with a copy of the idle current on PG | 46.0 / 22.5 / 41.8 | the copy misses whenever NB and NR part: +10 to +15 mV at fast, -19 to -28 mV in other variants |
+    | mirror idling at 50 nA | 49.5 / 28.5 / 43.1 | the loop lost 19 deg at 100 uA (43.2 against 62.6 deg at tt) and the dc error rose to 18 mV: at rest the mirror passes I_M / I_K of the detector's transconductance, times its ratio |
+    | kept: clamp replica 8 units wide, 24 diode units, XMFX L 0.25, detector W 5 | 48.5 / 29.3 / 46.4 | (tt from 6 diode units against 32 clamp units, fast from 4 against 32, the same rest level) |
+
+    The kept circuit lost 2.8 deg at 100 uA, tt, and 3.6 deg at fast against the loop without the detectors. On the
+    extracted core it missed at slow. The first drawing ran NB, NG and NR to the column of spines across the core:
+    NB carried 58 fF of wiring, 11 fF of it beside VG, which holds NB down while VG falls. Their spines are now
+    drawn beside the last row (`LOCAL` in `layout/ea_core.py`), and NB carries 34 fF. Figures on the extracted core
+    (`signoff sim signoff/ldo.toml fastload|loop --corner C` in scratch clones):
+
+    | mirror | qfg_benefit_fast, tt / slow / fast (%) | worst dip with / without, tt (mV) | largest peak after a release, fast, with / without (mV) | loop at 100 uA, fast, with / without (deg) |
+    |---|---|---|---|---|
+    | diode L 0.5, output W 8 L 0.25, spines in the column | 51.9 / 15.3 / 41.1 | 240.2 / 499.5 | 516 / 461 | 51.9 / 56.4 |
+    | the same, spines beside the last row | 53.8 / 16.8 / 43.2 | 230.3 / 498.8 | 502.3 / 459.6 | 52.0 / 56.4 |
+    | one length, 1:16 (output W 8) | 45.6 / 15.7 / 38.2 | 272.2 / 500.0 | 425.6 / 459.1 | 53.4 / 56.5 |
+    | one length, 1:24 (output W 12, 36 replica diode units), kept | 50.6 / 15.2 / 38.9 | 247.5 / 500.7 | 426.0 / 459.8 | 53.1 / 56.5 |
+    | one length, 1:32 (output W 16) | 51.6 / - / 40.0 | 242.1 / 500.6 | 467.3 / 460.3 | 52.4 / 56.4 |
+
+    With the diode twice the output's length the mirror gains about 13 at rest (5 to 23 over the corners, where
+    both sit in weak inversion) and up to 32 while the boost runs. That cut the tt dip most, but at fast the booster
+    fired again as VOUT fell back from the release's peak and drove it 502 mV above its settled level, 43 mV more
+    than without the detectors. The cause is the one below: after a release QF ends under its rest. With one length
+    the idle current follows the replica (20 nA into VG at tt on the schematic, 79 to 98 uA at the peak of a settled
+    step, 219 uA on the step 0.2 us after a release), and the 1:24 mirror was kept, the largest that raised no
+    peak above the release's own at fast.
+
+    At slow the worst dip is the first step's, made within 20 ns of the edge (note 70), and the booster turns on too
+    late to cut it by a quarter. The detector carries half its sink there (63 % at fast). A sink that tracks the
+    detector (a replica detector on VQP, the sink at 1.5 times its current) gained 1 to 2 % at slow (16.6 to 18.2 %)
+    and cost 0.6 uA (iq 44.1 uA against the 45 uA row), so it was not kept. qfg_benefit_fast stays missed at slow
+    and undershoot_fast at fast. After a release the booster also holds VOUT high: while VOUT falls back from its
+    peak, QF ends 50 to 60 mV under its rest, because the fall pseudo-resistor refills it at about 50 nA, so the
+    mirror keeps taking 1 to 2 uA from VG for about 1 us. The settle bench's release took 1.42 us with the detectors
+    against 0.33 us without them (tt, diode at L 0.5; limit 3 us).
