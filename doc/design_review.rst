@@ -289,10 +289,13 @@ Findings W1 to W5 of the review of the mended loop
      - shown by
      - status
    * - W1: the QFG detectors buy nothing, and the datasheet asks for edges of 1 us or slower
-     - the fastload bench (100 ns edges, with and without the detectors) and its rows; seven attempts at a boost
-       that reaches VG (design notes 70 to 77 and 82)
-     - rows ``undershoot_fast``, ``overshoot_fast`` and ``qfg_benefit_fast`` at every corner
-     - open, in ``signoff/pending``
+     - the fastload bench (100 ns edges, with and without the detectors) and its rows; a fall booster that takes
+       current from VG once a dip passes a replica-set dead band (design note 83, read by the reviewer above),
+       after seven attempts (design notes 70 to 77 and 82)
+     - rows ``undershoot_fast``, ``overshoot_fast`` and ``qfg_benefit_fast`` at every corner in the CI run of ec7a062
+     - in part: the worst 100 ns dip is 247.5 / 200.3 / 298.0 mV with the detectors against 500.7 / 236.3 / 487.4 mV without
+       (tt / slow / fast), a benefit of 50.6 / 15.2 / 38.9 %. The benefit misses at slow, the peak after a release
+       (384.8 / 262.0 / 426.0 mV) at every corner, and the booster has no rise side; in ``signoff/pending``
    * - W2: the bias generator started into half its real load
      - the bias bench loads each line with the gates it feeds in BIAS; the bias core's diodes are built from
        parallel 1 uA units (design note 78)
@@ -309,6 +312,6 @@ Findings W1 to W5 of the review of the mended loop
    * - W5: output noise of 361 uVrms with no figure in the datasheet
      - the noise bench with each block's share in the datasheet; longer folding sinks halve their
        transconductance (design note 81)
-     - the noise bench at every corner in the CI run of 25247ec; stretch row ``noise_full``
-     - in part: 299.6 against 328.5 uVrms at tt without the reference resistor. VCN's path into VG is open
+     - the noise bench at every corner in the CI run of ec7a062; stretch row ``noise_full``
+     - in part: 292.3 against 328.5 uVrms at tt without the reference resistor. VCN's path into VG is open
        (a twin of Cc on X1 closed it but made the wake with no load ring), in ``signoff/pending``

@@ -604,7 +604,8 @@ def stretch(run):
             verdict_ = f"missed at {at(missed)}, and met at {at(met)}"
         sentences.append(f"The {noun} goal ({significant(bound, 3)} {unit}{condition}) is {verdict_}.")
     table = read(os.path.join(run, "spec", "table.md"))
-    listed = sum(1 for line in table.splitlines() if line.endswith("(stretch) |"))
+    listed = sum(1 for line in table.splitlines()
+                 if line.endswith("(stretch) |") and line.split("|")[-2].strip().startswith("missed"))
     need(listed == missed_rows, f"{run}/spec/table.md lists {listed} missed stretch rows, the figures {missed_rows}")
     return " ".join(sentences)
 

@@ -74,7 +74,7 @@ def main():
     for name, spec in rows.items():
         limit = " ".join(x for x in (f"min {spec['min']}" if "min" in spec else "",
                                      f"max {spec['max']}" if "max" in spec else "") if x) + f" {spec.get('unit', '')}"
-        cells, source = [], set()
+        cells, source, worsts = [], set(), []
         for c in CORNERS:
             got = figures.get((name, c))
             if not got:
@@ -82,6 +82,7 @@ def main():
                 continue
             vals = [v for v, _, _ in got]
             worst = max(vals) if "max" in spec else min(vals)
+            worsts.append(worst)
             source.update(n for _, _, n in got)
             cells.append(f"{worst:.4g}" + (f" ({len(vals)} samples)" if len(vals) > 1 else ""))
         bench = spec["figure"].split(".")[0]
@@ -93,7 +94,10 @@ def main():
         item = items.get(name, {})
         status = item.get("status", "not run")
         if spec.get("stretch"):
-            status = "stretch, " + ("met" if status == "pass" else "unmet")
+            # signoff reports a stretch row as a note, not an item, so its status is read from the figures
+            held = bool(worsts) and all(("min" not in spec or x >= spec["min"]) and ("max" not in spec or x <= spec["max"])
+                                        for x in worsts)
+            status = "stretch, " + ("met" if held else "unmet")
         elif status == "pass":
             status = "met"
         else:

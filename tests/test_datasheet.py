@@ -95,8 +95,8 @@ def test_comparison_catches_one_changed_figure(record_copy, tmp_path):
 
 def test_comparison_catches_a_changed_word():
     text = DATASHEET.read_text()
-    assert "is missed at fast" in text
-    found = differences(text, text.replace("is missed at fast", "is missed at slow", 1))
+    assert "is missed at every corner" in text
+    found = differences(text, text.replace("is missed at every corner", "is missed at most corners", 1))
     assert len(found) == 1 and "text differs" in found[0]
 
 
@@ -334,7 +334,9 @@ def test_stretch_rows(tmp_path, monkeypatch):
         "psrr_stretch,tt,24.5,dB,s\npsrr_stretch,slow,25,dB,s\npsrr_stretch,fast,26,dB,s\n"
         "undershoot_stretch,tt,100,mV,s\nundershoot_stretch,slow,120,mV,s\nundershoot_stretch,fast,150,mV,s\n"
         "noise_full,tt,300,uV,s\nnoise_full,slow,200,uV,s\nnoise_full,fast,400,uV,s\n")
-    (spec / "table.md").write_text("| a | missed on the schematic (stretch) |\n| b | missed on the schematic (stretch) |\n")
+    # signoff's table lists a met stretch row too, and only the missed ones count
+    (spec / "table.md").write_text("| a | missed on the schematic (stretch) |\n| b | missed on the schematic (stretch) |\n"
+                                   "| c | met on the schematic (stretch) |\n")
     assert datasheet.stretch(tmp_path) == (
         "Three rows of the sign-off are stretch goals, which gate nothing. "
         "The PSRR goal (25 dB at 100 kHz) is missed at tt (24.5 dB), and met at slow (25 dB) and fast (26 dB). "

@@ -1,14 +1,14 @@
 * ldo_ea, extracted by Magic
 .subckt ldo_ea VIN VSS VREF FB VG VOUT VOUTQ VBN VBP QFG_HOLD QFG_HOLDB PG GN GP HQP HQN VQP VQN
-X23 x1 vbnw VSS VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=0.882 ps=4.62 w=4.2 l=8
-X28 VSS vbnw x1 VSS sky130_fd_pr__nfet_01v8 ad=1.764 pd=9.24 as=0.882 ps=4.62 w=4.2 l=8
-X33 VSS vbnw x2 VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=0.882 ps=4.62 w=4.2 l=8
-X36 x2 vbnw VSS VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=0.882 ps=4.62 w=4.2 l=8
-X49 x1 vbnw VSS VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=1.764 ps=9.24 w=4.2 l=8
-X71 vcn VBP VIN VIN sky130_fd_pr__pfet_01v8 ad=0.84 pd=4.84 as=0.42 ps=2.42 w=2 l=2
-X91 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1764 pd=1.68 as=0.1764 ps=1.68 w=0.42 l=8
-X217 x2 vbnw VSS VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=0.882 ps=4.62 w=4.2 l=8
-X244 VSS vbnw x1 VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=0.882 ps=4.62 w=4.2 l=8
+X32 x1 vbnw VSS VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=0.882 ps=4.62 w=4.2 l=8
+X38 VSS vbnw x1 VSS sky130_fd_pr__nfet_01v8 ad=1.764 pd=9.24 as=0.882 ps=4.62 w=4.2 l=8
+X45 VSS vbnw x2 VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=0.882 ps=4.62 w=4.2 l=8
+X48 x2 vbnw VSS VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=0.882 ps=4.62 w=4.2 l=8
+X63 x1 vbnw VSS VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=1.764 ps=9.24 w=4.2 l=8
+X88 vcn VBP VIN VIN sky130_fd_pr__pfet_01v8 ad=0.84 pd=4.84 as=0.42 ps=2.42 w=2 l=2
+X111 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1764 pd=1.68 as=0.1764 ps=1.68 w=0.42 l=8
+X259 x2 vbnw VSS VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=0.882 ps=4.62 w=4.2 l=8
+X293 VSS vbnw x1 VSS sky130_fd_pr__nfet_01v8 ad=0.882 pd=4.62 as=0.882 ps=4.62 w=4.2 l=8
 .ends ldo_ea
 .subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
 .ends sky130_fd_sc_hd__conb_1

@@ -34,10 +34,10 @@ simulated on their transistors.
 ## Results
 
 Every row of the specification (locked) and every row the project added, with its figure at each corner, from the CI
-run of commit 25247ec (`.ci/run` on a clean clone beside a copy of shared/, empty HOME, 2026-12-25). `signoff run`
+run of commit ec7a062 (`.ci/run` on a clean clone beside a copy of shared/, empty HOME, 2026-12-26). `signoff run`
 ended SIGNOFF OPEN on `signoff/ldo.toml`: 45 of 48 rows met and 4 of 4 planted faults caught, and the three rows
-missed are the detectors' rows at 100 ns edges, which stand in `signoff/pending` after seven recorded attempts
-(design review W1; the three stretch rows are missed too, which gates nothing). It ended SIGNOFF PASS on
+missed are the detectors' rows at 100 ns edges, which stand in `signoff/pending` after eight recorded attempts
+(design review W1; two of the three stretch rows are missed too, which gates nothing). It ended SIGNOFF PASS on
 `signoff/ldo_ea.toml`. In every bench that contains the error amplifier it is the netlist extracted from its layout;
 the other analog blocks are schematics with estimated wire loads, and the sequencer runs on the kit cells'
 transistors from the stock flow's routed netlist ("from" says which). Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V,
@@ -46,22 +46,22 @@ leaves unsaid is under "About the results" below.
 
 | row | of | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|
-| function_tt | specification | max 40 mV | 0.5919 | - | - | schematic, ldo_ea extracted | met |
-| function | specification | max 40 mV | 0.5919 | 0.774 | 1.54 | schematic, ldo_ea extracted | met |
-| vout_accuracy | specification | max 40 mV | 0.6239 | 0.6469 | 4.432 | schematic, ldo_ea extracted | met |
-| vout_mismatch | specification | max 40 mV | 16.59 (30 samples) | - | - | schematic, ldo_ea extracted | met |
-| line | specification | max 30 mV | - | 0.1435 (2 samples) | - | schematic, ldo_ea extracted | met |
-| iq | specification | max 45 uA | 40.53 | - | - | schematic, ldo_ea extracted | met |
-| shutdown | specification | max 0.5 uA | 0.3873 | - | - | schematic, ldo_ea extracted | met |
-| pm_light | specification | min 45 deg | 57.68 | 59.07 | 54.51 | schematic, ldo_ea extracted | met |
-| pm_full | specification | min 45 deg | 97.66 | 107.6 | 97.98 | schematic, ldo_ea extracted | met |
-| startup | specification | min 1.31 max 1.39 V | 1.35 | 1.35 | 1.349 | schematic, ldo_ea extracted | met |
-| undershoot | specification | max 250 mV | 143.8 | 112.5 | 201.2 | schematic, ldo_ea extracted | met |
-| undershoot_stretch | specification | max 150 mV | 143.8 | 112.5 | 201.2 | schematic, ldo_ea extracted | stretch, unmet |
-| wake | specification | max 5 us | 2.163 | 2.745 | 1.838 | schematic, ldo_ea extracted | met |
-| psrr_stretch | specification | min 25 dB | 24.67 | 21.95 | 26.86 | schematic, ldo_ea extracted | stretch, unmet |
-| model_agreement | specification | max 20 % | 3.826 | - | - | model, fitted from blocks with ldo_ea extracted | met |
-| burst_undershoot | specification | max 250 mV | 138.5 | 117.3 | 171 | model, fitted from blocks with ldo_ea extracted | met |
+| function_tt | specification | max 40 mV | 2.565 | - | - | schematic, ldo_ea extracted | met |
+| function | specification | max 40 mV | 2.565 | 2.313 | 3.2 | schematic, ldo_ea extracted | met |
+| vout_accuracy | specification | max 40 mV | 2.057 | 1.449 | 7.056 | schematic, ldo_ea extracted | met |
+| vout_mismatch | specification | max 40 mV | 15.89 (30 samples) | - | - | schematic, ldo_ea extracted | met |
+| line | specification | max 30 mV | - | 0.5095 (2 samples) | - | schematic, ldo_ea extracted | met |
+| iq | specification | max 45 uA | 43.49 | - | - | schematic, ldo_ea extracted | met |
+| shutdown | specification | max 0.5 uA | 0.3904 | - | - | schematic, ldo_ea extracted | met |
+| pm_light | specification | min 45 deg | 56.62 | 58.63 | 53.1 | schematic, ldo_ea extracted | met |
+| pm_full | specification | min 45 deg | 98.13 | 108.2 | 98.49 | schematic, ldo_ea extracted | met |
+| startup | specification | min 1.31 max 1.39 V | 1.351 | 1.351 | 1.352 | schematic, ldo_ea extracted | met |
+| undershoot | specification | max 250 mV | 122.2 | 102.7 | 144.9 | schematic, ldo_ea extracted | met |
+| undershoot_stretch | specification | max 150 mV | 122.2 | 102.7 | 144.9 | schematic, ldo_ea extracted | stretch, met |
+| wake | specification | max 5 us | 2.168 | 2.748 | 1.811 | schematic, ldo_ea extracted | met |
+| psrr_stretch | specification | min 25 dB | 21.85 | 20.46 | 23.3 | schematic, ldo_ea extracted | stretch, unmet |
+| model_agreement | specification | max 20 % | 3.872 | - | - | model, fitted from blocks with ldo_ea extracted | met |
+| burst_undershoot | specification | max 250 mV | 126.7 | 99.79 | 147.7 | model, fitted from blocks with ldo_ea extracted | met |
 | seq_bench | specification | max 0 count | 0 | - | - | Icarus, RTL and gate netlist | met |
 | seq_reset | specification | max 0 count | 0 | - | - | Icarus, RTL and gate netlist | met |
 | flow_route | specification | max 0 count | 0 | - | - | routed netlist of the stock flow | met |
@@ -69,34 +69,34 @@ leaves unsaid is under "About the results" below.
 | hold_slow | specification | min 0 ns | 0.895 | - | - | routed netlist of the stock flow | met |
 | setup_fast | specification | min 0 ns | 19.73 | - | - | routed netlist of the stock flow | met |
 | hold_fast | specification | min 0 ns | 0.2374 | - | - | routed netlist of the stock flow | met |
-| pm_min | project | min 45 deg | 56.78 | 55.81 | 54.51 | schematic, ldo_ea extracted | met |
-| pm_min_mismatch | project | min 45 deg | 55.36 (10 samples) | - | - | schematic, ldo_ea extracted | met |
-| noise_full | project | max 150 uV | 299.6 | 251.7 | 334.3 | schematic, ldo_ea extracted | stretch, unmet |
-| vin_step_light | project | max 40 mV | 0.3727 | 0.4301 | 0.3712 | schematic, ldo_ea extracted | met |
-| vin_step_full | project | max 40 mV | 0.6245 | 0.6469 | 1.48 | schematic, ldo_ea extracted | met |
-| wake_no_load | project | max 40 mV | 0.2634 | 0.3758 | 4.439 | schematic, ldo_ea extracted | met |
-| wake_full_load | project | max 40 mV | 0.4951 | 0.3813 | 1.497 | schematic, ldo_ea extracted | met |
-| no_load | project | max 40 mV | 0.07058 | 0.1354 | 4.432 | schematic, ldo_ea extracted | met |
-| undershoot_fast | project | max 250 mV | 508.7 | 237.5 | 519.1 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
-| overshoot_fast | project | max 250 mV | 382.8 | 262.6 | 423.5 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
-| qfg_benefit_fast | project | min 25 % | -3.247 | -1.304 | -8.601 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
-| qfg_hold | project | max 20 mV | 2.314 | 1.622 | 5.242 | schematic, ldo_ea extracted | met |
-| qfg_hold_lift | project | max 20 mV | 7.843 | 10.33 | 8.648 | schematic, ldo_ea extracted | met |
+| pm_min | project | min 45 deg | 56.07 | 55.48 | 53.1 | schematic, ldo_ea extracted | met |
+| pm_min_mismatch | project | min 45 deg | 54 (10 samples) | - | - | schematic, ldo_ea extracted | met |
+| noise_full | project | max 150 uV | 292.3 | 247.9 | 323.9 | schematic, ldo_ea extracted | stretch, unmet |
+| vin_step_light | project | max 40 mV | 1.825 | 3.047 | 2.794 | schematic, ldo_ea extracted | met |
+| vin_step_full | project | max 40 mV | 1.23 | 1.372 | 0.5866 | schematic, ldo_ea extracted | met |
+| wake_no_load | project | max 40 mV | 1.806 | 1.239 | 7.071 | schematic, ldo_ea extracted | met |
+| wake_full_load | project | max 40 mV | 0.9444 | 0.369 | 0.5684 | schematic, ldo_ea extracted | met |
+| no_load | project | max 40 mV | 1.747 | 1.096 | 7.056 | schematic, ldo_ea extracted | met |
+| undershoot_fast | project | max 250 mV | 247.5 | 200.3 | 298 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
+| overshoot_fast | project | max 250 mV | 384.8 | 262 | 426 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
+| qfg_benefit_fast | project | min 25 % | 50.57 | 15.24 | 38.86 | schematic, ldo_ea extracted | missed, in `signoff/pending` |
+| qfg_hold | project | max 20 mV | 2.304 | 1.624 | 5.242 | schematic, ldo_ea extracted | met |
+| qfg_hold_lift | project | max 20 mV | 7.788 | 11.15 | 8.692 | schematic, ldo_ea extracted | met |
 | seq_timing | project | min 3.9 max 4.2 us | 4.026 | 4.026 | 4.026 | schematic, ldo_ea extracted | met |
-| ready_band | project | max 27 mV | 0.523 | 0.5306 | 0.5637 | schematic, ldo_ea extracted | met |
-| pass_leakage | project | max 2 uA | 6.81e-05 | -1.776e-09 | 0.1786 | schematic, ldo_ea extracted | met |
+| ready_band | project | max 27 mV | 0.6823 | 0.5265 | 0.8415 | schematic, ldo_ea extracted | met |
+| pass_leakage | project | max 2 uA | 6.938e-05 | 0 | 0.1823 | schematic, ldo_ea extracted | met |
 | bias_start | project | max 0.8 us | 0.4016 | 0.3401 | 0.3615 | schematic | met |
-| gm_light | project | min 10 dB | 14.75 | 14.47 | 14.37 | schematic, ldo_ea extracted | met |
-| gm_full | project | min 10 dB | 24.74 | 24.91 | 25.02 | schematic, ldo_ea extracted | met |
-| zout_peak_light | project | max 6 dB | 1.633 | 1.715 | 1.697 | schematic, ldo_ea extracted | met |
+| gm_light | project | min 10 dB | 14.43 | 14.35 | 13.86 | schematic, ldo_ea extracted | met |
+| gm_full | project | min 10 dB | 24.79 | 24.98 | 25.07 | schematic, ldo_ea extracted | met |
+| zout_peak_light | project | max 6 dB | 1.707 | 1.743 | 1.821 | schematic, ldo_ea extracted | met |
 | zout_peak_full | project | max 6 dB | 0 | 0 | 0 | schematic, ldo_ea extracted | met |
-| rebound_light | project | max 20 % | 0.007526 | 0.01937 | 0.002092 | schematic, ldo_ea extracted | met |
-| rebound_full | project | max 20 % | 0.006587 | 0.4586 | 0.001938 | schematic, ldo_ea extracted | met |
-| settle_step | project | max 3 us | 0.3144 | 0.4353 | 0.2056 | schematic, ldo_ea extracted | met |
-| settle_release | project | max 3 us | 0.3211 | 0.6903 | 0.4697 | schematic, ldo_ea extracted | met |
-| hold_p_pm | project | min 45 deg | 87.96 | 101.2 | 87.15 | schematic, ldo_ea extracted | met |
-| hold_n_pm | project | min 45 deg | 88.1 | 98.26 | 88.44 | schematic, ldo_ea extracted | met |
-| model_agreement_corners | project | max 20 % | 3.826 | 4.199 | 15.14 | model, fitted from blocks with ldo_ea extracted | met |
+| rebound_light | project | max 20 % | 0.01952 | 0.03146 | 0.007754 | schematic, ldo_ea extracted | met |
+| rebound_full | project | max 20 % | 0.01547 | 0.02812 | 0.006431 | schematic, ldo_ea extracted | met |
+| settle_step | project | max 3 us | 0.3012 | 0.4088 | 0.2036 | schematic, ldo_ea extracted | met |
+| settle_release | project | max 3 us | 1.206 | 1.168 | 0.9907 | schematic, ldo_ea extracted | met |
+| hold_p_pm | project | min 45 deg | 89.29 | 102.7 | 88.53 | schematic, ldo_ea extracted | met |
+| hold_n_pm | project | min 45 deg | 87.75 | 97.89 | 88.06 | schematic, ldo_ea extracted | met |
+| model_agreement_corners | project | max 20 % | 3.872 | 2.367 | 1.977 | model, fitted from blocks with ldo_ea extracted | met |
 
 ## Getting started
 
@@ -182,43 +182,44 @@ amplifier's runs included; the table's "from" is read from each run's netlist. `
 `vout_mismatch` is the worst of 30 mismatch samples at tt, and `pm_min_mismatch` the lowest of 10. For a row that
 must stay under its limit the worst sample is shown, for one that must stay above it the lowest.
 
-The drawn core alone (`signoff/ldo_ea.toml`, same run): KLayout's and Magic's DRC clean, LVS matched, 27401 um^2,
+The drawn core alone (`signoff/ldo_ea.toml`, same run): KLayout's and Magic's DRC clean, LVS matched, 30645 um^2,
 and the locked row `pm_full_extracted` met at tt, slow and fast; its planted fault (one input-pair half on FB in the
 layout's table) is caught by LVS.
 
 Planted faults, each a patch in `tests/faults/` that signoff applies to a copy (all caught in the same run): the
-divider's last unit wired from the wrong node (`vout_accuracy` fails, 140 mV at fast), the VG pull-up switch driven
-by PRE instead of its complement (`no_load` fails, 3879 mV at slow), the pass device 200 um wide instead of 2000 um
-(the model's `burst_undershoot` fails, 409 mV at slow, through the parameters fitted from the faulty circuit), the
+divider's last unit wired from the wrong node (`vout_accuracy` fails, 142 mV at fast), the VG pull-up switch driven
+by PRE instead of its complement (`no_load` fails, 1533 mV at slow), the pass device 200 um wide instead of 2000 um
+(the model's `burst_undershoot` fails, 407 mV at slow, through the parameters fitted from the faulty circuit), the
 sequencer dropping BIAS_EN with the other outputs and skipping the two-step shutdown (`seq_bench` fails, 678
 mismatches), and the input-pair half on FB in the layout's table (LVS fails).
 
-Not met: the detectors' three rows at 100 ns edges stand in `signoff/pending`. The worst dip of the fastload
-bench's steps is 508.7 / 237.5 / 519.1 mV with the detectors and 492.7 / 234.4 / 478.0 mV without them (tt / slow /
-fast), the release peaks 382.8 / 262.6 / 423.5 mV above the settled output, and the detectors' benefit is -3.2 / -1.3 / -8.6 %
-against the 25 % asked (design review W1). With 100 pF on VOUT such a dip is made within about 20 ns of the edge.
-None of seven attempts at a boost that reaches VG in time both kept the loop within 5 deg of the loop without it
-and met the benefit at every corner (design notes 70 to 77 and 82). At 1 us edges the load bench's worst step dips
-143.8 / 112.5 / 201.2 mV with the detectors and 140.6 / 111.4 / 198.2 mV without them (benefit -2.3 / -1.0 / -1.5 %), so they do not
-lower the undershoot there either. The three stretch rows are printed as such and gate nothing: undershoot against
-150 mV (143.8 / 112.5 / 201.2 mV); PSRR at 100 kHz against 25 dB (24.7 / 21.9 / 26.9 dB; the table's status column says unmet for
-every stretch row, even where a corner meets it); output noise without the reference resistor's share
-299.6 / 251.7 / 334.3 uVrms against the plan's 150 (`noise_full`, a `.noise` estimate; design review W5, open in
-`signoff/pending`). The longer folding sinks of design note 81 took it from 328.5 uVrms at tt in the run before.
-`pass_leakage` prints the current the bench's VOUT source takes, so its slow figure is numerical zero. The gain
-margins are lower bounds: the phase of the loop gain never reaches -180 deg below 1 GHz, and each figure is the
-smaller of the bound from the nearest approach to -1 and the attenuation at 1 GHz.
+Not met: the detectors' three rows at 100 ns edges stand in `signoff/pending`. The fall booster of design note 83
+takes current from VG once a dip turns its detector past a replica-set dead band. The worst dip of the fastload
+bench's steps is 247.5 / 200.3 / 298.0 mV with the detectors and 500.7 / 236.3 / 487.4 mV without them (tt / slow /
+fast), a benefit of 50.6 / 15.2 / 38.9 % against the 25 % asked (design review W1). At slow the worst dip is the first
+step's, made within 20 ns of the edge, and the booster turns on too late to cut it by a quarter. The booster has no
+rise side, and the largest peak after a release is 384.8 / 262.0 / 426.0 mV above the settled output. After a release
+the booster also holds VOUT high for about a microsecond (review of the fall booster, open in `signoff/pending`). At
+1 us edges the load bench's worst step dips 122.2 / 102.7 / 144.9 mV with the detectors and 142.4 / 112.5 / 201.5 mV without them
+(benefit 14.2 / 8.7 / 28.1 %), so the stretch row on undershoot (150 mV) is now met at every corner. The other
+two stretch rows are printed as such and gate nothing: PSRR at 100 kHz against 25 dB (21.8 / 20.5 / 23.3 dB, against 24.7 / 21.9 / 26.9 dB in the run before the
+fall booster, whose share is not studied yet); output noise without the reference resistor's share
+292.3 / 247.9 / 323.9 uVrms against the plan's 150 (`noise_full`, a `.noise` estimate; design review W5, open in
+`signoff/pending`). `pass_leakage` prints the current the bench's VOUT source takes, so its slow figure is numerical
+zero. The gain margins are lower bounds: the phase of the loop gain never reaches -180 deg below 1 GHz, and each
+figure is the smaller of the bound from the nearest approach to -1 and the attenuation at 1 GHz.
 
 The bias generator's diodes are built from parallel 1 uA units, so that its lines settle within BIAS with the hold
 buffers' tails on them (design review W2, design note 78). The bias bench loads each line with every gate it
 feeds, and `bias_start` reads 0.402 / 0.340 / 0.362 us (0.33 to 0.45 us at the crossings). The quiescent current is
-40.5 uA at tt (limit 45).
+43.5 uA at tt (limit 45), about 3 uA of it in the fall booster's replica and sink.
 
 The model is fitted at each corner by `scipy.optimize.least_squares` within bounds (design review V14) and agrees
-with the transistors' undershoot within 3.8 / 4.2 / 15.1 %. Its phase margin, with the loop broken at the pass
-drain as on the transistors, is 57.9 / 56.6 / 57.1 deg at 0.1 mA against the transistors' 57.7 / 59.1 / 54.5, and
-108.0 / 115.4 / 109.3 deg at 20 mA against 97.7 / 107.6 / 98.0: at full load it reads 7.7 to 11.4 deg high (design
-note 67). Output noise from 10 Hz to 10 MHz is 307.2 / 257.6 / 344.3 uVrms at 20 mA and 328.9 / 283.3 / 370.1 uVrms
+with the transistors' undershoot within 3.9 / 2.4 / 2.0 %. It has no part for the fall booster yet (open in
+`signoff/pending`). Its phase margin, with the loop broken at the pass
+drain as on the transistors, is 35.4 / 32.3 / 40.4 deg at 0.1 mA against the transistors' 56.6 / 58.6 / 53.1, and
+108.3 / 116.3 / 109.8 deg at 20 mA against 98.1 / 108.2 / 98.5: at full load it reads 8.0 to 11.3 deg high (design
+note 67). Output noise from 10 Hz to 10 MHz is 299.8 / 253.7 / 333.7 uVrms at 20 mA and 320.9 / 279.0 / 358.8 uVrms
 at 1 mA with the reference resistor in; the datasheet gives the densities and each block's share.
 
 Plots (generated by `scripts/plot_docs.py` from the same run, `make plots`): `docs/wake.png`, VOUT and both detector
@@ -265,11 +266,11 @@ machine's EDA tools (ngspice, Yosys, Icarus, OpenVAF, OpenROAD and its stock flo
 there, and runs `make test`.
 
 CI budget (design review R9 and V13; at most 30 minutes on 8 cores), from that run's log and run folders: `.ci/run`
-took 2338 s (39.0 min) on 8 cores, over the budget, of which `make test` 2334 s: the spec check of
-`signoff/ldo.toml` 1735 s, its planted faults 371 s, `signoff/ldo_ea.toml` (DRC, LVS, extraction, three loop runs)
-under two minutes, the stock flow (81 s) and pytest (68 s). The spec check's 104 ngspice and model runs (one
-thread each, 8 at a time, the longest benches first) add up to about 224 run-minutes timed from their run
-folders. The longest are startup (3 x 15.3 to 15.5 min) and func (3 x 12.0 to 13.3 min). The macro benches carry the
+took 2560 s (42.7 min) on 8 cores, over the budget, of which `make test` 2558 s: the spec check of
+`signoff/ldo.toml` 1893 s, its planted faults 446 s, `signoff/ldo_ea.toml` (DRC, LVS, extraction, three loop runs)
+under two minutes, the stock flow (84 s) and pytest (69 s). The spec check's 104 ngspice and model runs (one
+thread each, 8 at a time, the longest benches first) add up to about 247 run-minutes timed from their run
+folders. The longest are startup (3 x 15.6 to 16.1 min) and func (3 x 12.6 to 13.5 min). The macro benches carry the
 sequencer on the kit cells' transistors, and the 10 MHz clock's edges cost them about 4.5 times the rest of their
 run time; eight runs at once give about 4.3 times one run on this machine. The solver settings tried against that
 (design note 80) either let the sequencer's flops change state or moved figures, so none was kept. The CI time is

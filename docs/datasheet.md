@@ -8,10 +8,10 @@ about 0.4 uA with its clock running, and it is back in regulation about 2 us aft
 The error amplifier is a folded cascode with cascode (Ahuja) compensation and a Miller capacitor across the pass
 device. Quasi-floating-gate (QFG) detectors,
 coupled to the output through small capacitors, add tail current and gate drive only while the output moves, so
-the macro idles at about 41 uA and still answers a full load step.
+the macro idles at about 43 uA and still answers a full load step.
 
 <!-- generated: run -->
-Every figure of the run in this datasheet, in its tables and its text, is written by `scripts/datasheet.py` from `docs/datasheet.md.in` and the CI run of commit 25247ec (.ci/run on a clean clone beside a copy of shared/, empty HOME, 2026-12-25); signoff run ended SIGNOFF OPEN on `ldo` (45 of 48 rows met, 4 of 4 planted faults caught) and SIGNOFF PASS on `ldo_ea` (1 of 1 row met, 1 of 1 planted fault caught).
+Every figure of the run in this datasheet, in its tables and its text, is written by `scripts/datasheet.py` from `docs/datasheet.md.in` and the CI run of commit ec7a062 (.ci/run on a clean clone beside a copy of shared/, empty HOME, 2026-12-26); signoff run ended SIGNOFF OPEN on `ldo` (45 of 48 rows met, 4 of 4 planted faults caught) and SIGNOFF PASS on `ldo_ea` (1 of 1 row met, 1 of 1 planted fault caught).
 <!-- end: run -->
 
 ## Pins
@@ -71,7 +71,7 @@ the transistors of the kit's cells, with the fill and tap cells left out because
 
 ### Load transients
 
-With 100 ns edges the worst dip reaches 519 mV and a release peaks 423 mV
+With 100 ns edges the worst dip reaches 298 mV and a release peaks 426 mV
 above the settled output, against the 250 mV band. With 100 pF on VOUT such a dip is made within about 20 ns of the
 edge's start. The fall booster takes current from the pass gate within that time at tt and fast, and the table shows
 what it buys. At slow it turns on too late to lower the first step's dip by much. It has no rise side, so keep
@@ -86,12 +86,12 @@ the figure of merit of capacitor-less regulators, C_L dV I_Q / dI^2 (the respons
 <!-- generated: load transients -->
 | edges | corner | dip with detectors (mV) | dip without (mV) | benefit (%) | figure of merit (ps) |
 |---|---|---|---|---|---|
-| 1 us | tt | 143.8 | 140.6 | -2.3 | 1.47 |
-| 1 us | slow | 112.5 | 111.4 | -0.98 | - |
-| 1 us | fast | 201.2 | 198.2 | -1.5 | - |
-| 100 ns | tt | 508.7 | 492.7 | -3.2 | 5.21 |
-| 100 ns | slow | 237.5 | 234.4 | -1.3 | - |
-| 100 ns | fast | 519.1 | 478 | -8.6 | - |
+| 1 us | tt | 122.2 | 142.4 | 14 | 1.34 |
+| 1 us | slow | 102.7 | 112.5 | 8.7 | - |
+| 1 us | fast | 144.9 | 201.5 | 28 | - |
+| 100 ns | tt | 247.5 | 500.7 | 51 | 2.72 |
+| 100 ns | slow | 200.3 | 236.3 | 15 | - |
+| 100 ns | fast | 298 | 487.4 | 39 | - |
 <!-- end: load transients -->
 
 ### Circuit
@@ -135,37 +135,37 @@ are schematics with estimated wire loads, and the sequencer runs on the transist
 <!-- generated: characteristics -->
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| Output voltage | VIN 1.8 V, 0.1 mA | 1.3498 | 1.3498 | 1.3503 | V | dc bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Output error, worst | VIN 1.62 to 1.98 V, 0 to 20 mA | 0.624 | 0.624 | 4.43 | mV | dc bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Output error, mismatch | 30 samples, worst over VIN and load | 0.648 | 5.56 | 16.6 | mV | dc bench, tt, 30 samples; ldo_ea extracted, other blocks schematic |
-| Load regulation | 0.1 to 20 mA, VIN 1.8 V | 0.26 | 0.29 | 1.73 | mV | dc bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Line regulation | VIN 1.62 against 1.8 V, 20 mA, -40 and 100 C | 0.139 | - | 0.143 | mV | line bench, slow; ldo_ea extracted, other blocks schematic |
-| Quiescent current | enabled, no load, CLK running | 40.5 | 40.5 | 40.5 | uA | iq bench, tt; ldo_ea extracted, other blocks schematic |
-| Shutdown current | EN low, CLK running | 0.387 | 0.387 | 0.387 | uA | shutdown bench, tt; ldo_ea extracted, other blocks schematic |
-| Wake time | EN rising to VOUT within 2 %, 1 mA | 1.84 | 2.16 | 2.75 | us | wake bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Output voltage | VIN 1.8 V, 0.1 mA | 1.3510 | 1.3515 | 1.3523 | V | dc bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Output error, worst | VIN 1.62 to 1.98 V, 0 to 20 mA | 1.45 | 2.06 | 7.06 | mV | dc bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Output error, mismatch | 30 samples, worst over VIN and load | 1.21 | 7.32 | 15.9 | mV | dc bench, tt, 30 samples; ldo_ea extracted, other blocks schematic |
+| Load regulation | 0.1 to 20 mA, VIN 1.8 V | 0.46 | 0.57 | 2.06 | mV | dc bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Line regulation | VIN 1.62 against 1.8 V, 20 mA, -40 and 100 C | 0.152 | - | 0.509 | mV | line bench, slow; ldo_ea extracted, other blocks schematic |
+| Quiescent current | enabled, no load, CLK running | 43.5 | 43.5 | 43.5 | uA | iq bench, tt; ldo_ea extracted, other blocks schematic |
+| Shutdown current | EN low, CLK running | 0.39 | 0.39 | 0.39 | uA | shutdown bench, tt; ldo_ea extracted, other blocks schematic |
+| Wake time | EN rising to VOUT within 2 %, 1 mA | 1.81 | 2.17 | 2.75 | us | wake bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
 | EN to RDY | 10 MHz CLK | 4.03 | 4.03 | 4.03 | us | wake bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| VOUT after RDY | largest |VOUT - final| over 3 us, 1 mA | 0.523 | 0.523 | 0.564 | mV | wake bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Undershoot | 0.1 to 20 mA, 1 us edges, worst of four steps | 112 | 144 | 201 | mV | load bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Undershoot, detectors off | the same, Cq on VSS | 111 | 141 | 198 | mV | load bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Undershoot, 100 ns edges | 0.1 to 20 mA, worst of four steps, two soon after a release | 237 | 509 | 519 | mV | fastload bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Undershoot, 100 ns edges, detectors off | the same, Cq on VSS | 234 | 493 | 493 | mV | fastload bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Release peak, 100 ns edges | 20 to 0.1 mA, above the settled output | 263 | 383 | 423 | mV | fastload bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Release peak, 100 ns edges, detectors off | the same, Cq on VSS | 264 | 409 | 455 | mV | fastload bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Settling after a step | 0.1 to 20 mA, to 5 mV | 0.206 | 0.314 | 0.435 | us | settle bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Settling after a release | 20 to 0.1 mA, to 5 mV | 0.321 | 0.321 | 0.69 | us | settle bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Phase margin | 0.1 mA | 54.5 | 57.7 | 59.1 | deg | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Phase margin | 20 mA | 97.7 | 97.7 | 108 | deg | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Phase margin, worst load | 0.1, 0.3, 1, 3, 10 and 20 mA | 54.5 | 56.8 | 56.8 | deg | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Phase margin, worst load, detectors off | the same, Cq on VSS | 56.2 | 57.5 | 57.5 | deg | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Phase margin, worst load, mismatch | 10 samples, 0.1 to 20 mA | 55.4 | 56.6 | 58.5 | deg | loop bench, tt, 10 samples; ldo_ea extracted, other blocks schematic |
-| Gain margin | 0.1 mA (a bound, see the notes) | 14.4 | 14.8 | 14.8 | dB | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Gain margin | 20 mA (a bound, see the notes) | 24.7 | 24.7 | 25 | dB | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| PSRR | 1 kHz, 20 mA | 58.8 | 59.5 | 63.8 | dB | psrr bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| PSRR | 100 kHz, 20 mA | 21.9 | 24.7 | 26.9 | dB | psrr bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| PSRR | 1 MHz, 20 mA | 9.05 | 10.7 | 11.8 | dB | psrr bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Error after a VIN step | 1.62 to 1.98 V, 1 us edges, 10 us later, 20 mA | 0.625 | 0.625 | 1.48 | mV | linestep bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Output after start-up | VIN ramp 0 to VIN in 20 us, EN high | 1.3493 | 1.3497 | 1.3499 | V | startup bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Pass leakage | VG at the amplifier's top, VOUT 1.35 V | -1.78e-09 | 6.81e-05 | 0.179 | uA | passleak bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| VOUT after RDY | largest |VOUT - final| over 3 us, 1 mA | 0.527 | 0.682 | 0.841 | mV | wake bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Undershoot | 0.1 to 20 mA, 1 us edges, worst of four steps | 103 | 122 | 145 | mV | load bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Undershoot, detectors off | the same, Cq on VSS | 112 | 142 | 201 | mV | load bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Undershoot, 100 ns edges | 0.1 to 20 mA, worst of four steps, two soon after a release | 200 | 247 | 298 | mV | fastload bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Undershoot, 100 ns edges, detectors off | the same, Cq on VSS | 236 | 501 | 501 | mV | fastload bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Release peak, 100 ns edges | 20 to 0.1 mA, above the settled output | 262 | 385 | 426 | mV | fastload bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Release peak, 100 ns edges, detectors off | the same, Cq on VSS | 263 | 411 | 460 | mV | fastload bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Settling after a step | 0.1 to 20 mA, to 5 mV | 0.204 | 0.301 | 0.409 | us | settle bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Settling after a release | 20 to 0.1 mA, to 5 mV | 0.991 | 1.21 | 1.21 | us | settle bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Phase margin | 0.1 mA | 53.1 | 56.6 | 58.6 | deg | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Phase margin | 20 mA | 98.1 | 98.1 | 108 | deg | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Phase margin, worst load | 0.1, 0.3, 1, 3, 10 and 20 mA | 53.1 | 56.1 | 56.1 | deg | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Phase margin, worst load, detectors off | the same, Cq on VSS | 56.3 | 57.6 | 57.6 | deg | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Phase margin, worst load, mismatch | 10 samples, 0.1 to 20 mA | 54 | 55.8 | 57.7 | deg | loop bench, tt, 10 samples; ldo_ea extracted, other blocks schematic |
+| Gain margin | 0.1 mA (a bound, see the notes) | 13.9 | 14.4 | 14.4 | dB | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Gain margin | 20 mA (a bound, see the notes) | 24.8 | 24.8 | 25.1 | dB | loop bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| PSRR | 1 kHz, 20 mA | 54 | 56.6 | 57.4 | dB | psrr bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| PSRR | 100 kHz, 20 mA | 20.5 | 21.8 | 23.3 | dB | psrr bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| PSRR | 1 MHz, 20 mA | 8.86 | 10.6 | 11.7 | dB | psrr bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Error after a VIN step | 1.62 to 1.98 V, 1 us edges, 10 us later, 20 mA | 0.587 | 1.23 | 1.37 | mV | linestep bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Output after start-up | VIN ramp 0 to VIN in 20 us, EN high | 1.3507 | 1.3513 | 1.3516 | V | startup bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Pass leakage | VG at the amplifier's top, VOUT 1.35 V | 0 | 6.94e-05 | 0.182 | uA | passleak bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
 | Bias start-up | BIAS_EN rising to 5 % of the final current | 0.34 | 0.402 | 0.402 | us | bias bench, tt, slow, fast; schematic |
 | Testbench mismatches | sequencer against its reference model | 0 | 0 | 0 | count | rtl bench, one run; Icarus, RTL and synthesised gate netlist |
 | Unknown outputs after reset | sequencer, Icarus | 0 | 0 | 0 | count | rtl bench, one run; Icarus, RTL and synthesised gate netlist |
@@ -174,20 +174,20 @@ are schematics with estimated wire loads, and the sequencer runs on the transist
 | Hold slack | ss_n40C_1v60, 5 % derate | 0.895 | 0.895 | 0.895 | ns | flow bench, one run; routed database of the stock flow |
 | Setup slack | ff_100C_1v95, 5 % derate | 19.7 | 19.7 | 19.7 | ns | flow bench, one run; routed database of the stock flow |
 | Hold slack | ff_100C_1v95, 5 % derate | 0.237 | 0.237 | 0.237 | ns | flow bench, one run; routed database of the stock flow |
-| Output noise density | 1 kHz, 20 mA (.noise estimate) | 697 | 735 | 739 | nV/rtHz | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Output noise density | 100 kHz, 20 mA (.noise estimate) | 191 | 199 | 199 | nV/rtHz | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Output noise density | 1 kHz, 1 mA (.noise estimate) | 697 | 735 | 739 | nV/rtHz | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Output noise density | 100 kHz, 1 mA (.noise estimate) | 191 | 199 | 199 | nV/rtHz | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Output noise | 10 Hz to 10 MHz, 20 mA (.noise estimate) | 258 | 307 | 344 | uVrms | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Output noise, without VREF's resistor | the same, its share taken out | 252 | 300 | 334 | uVrms | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Output noise | 10 Hz to 10 MHz, 1 mA (.noise estimate) | 283 | 329 | 370 | uVrms | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Output noise, without VREF's resistor | the same, its share taken out | 277 | 321 | 360 | uVrms | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
-| Undershoot, model | the load bench's steps | 117 | 138 | 171 | mV | model bench, tt, slow, fast; model, fitted from block simulations |
-| Undershoot, model, detectors off | the same | 119 | 139 | 175 | mV | model bench, tt, slow, fast; model, fitted from block simulations |
-| Model against transistors | undershoot, same load sequence | 3.83 | 3.83 | 15.1 | % | model bench, tt, slow, fast; model, fitted from block simulations |
-| Phase margin, model | 0.1 mA, loop broken as on the transistors | 56.6 | 57.9 | 57.9 | deg | model bench, tt, slow, fast; model, fitted from block simulations |
-| Phase margin, model | 20 mA, loop broken as on the transistors | 108 | 108 | 115 | deg | model bench, tt, slow, fast; model, fitted from block simulations |
-| Undershoot over the long record | model, EN and load bursts | 117 | 139 | 171 | mV | model bench, tt, slow, fast; model, fitted from block simulations |
+| Output noise density | 1 kHz, 20 mA (.noise estimate) | 705 | 740 | 740 | nV/rtHz | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Output noise density | 100 kHz, 20 mA (.noise estimate) | 189 | 198 | 198 | nV/rtHz | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Output noise density | 1 kHz, 1 mA (.noise estimate) | 707 | 742 | 742 | nV/rtHz | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Output noise density | 100 kHz, 1 mA (.noise estimate) | 190 | 198 | 198 | nV/rtHz | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Output noise | 10 Hz to 10 MHz, 20 mA (.noise estimate) | 254 | 300 | 334 | uVrms | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Output noise, without VREF's resistor | the same, its share taken out | 248 | 292 | 324 | uVrms | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Output noise | 10 Hz to 10 MHz, 1 mA (.noise estimate) | 279 | 321 | 359 | uVrms | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Output noise, without VREF's resistor | the same, its share taken out | 273 | 313 | 349 | uVrms | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
+| Undershoot, model | the load bench's steps | 100 | 127 | 148 | mV | model bench, tt, slow, fast; model, fitted from block simulations |
+| Undershoot, model, detectors off | the same | 120 | 141 | 177 | mV | model bench, tt, slow, fast; model, fitted from block simulations |
+| Model against transistors | undershoot, same load sequence | 1.98 | 3.87 | 3.87 | % | model bench, tt, slow, fast; model, fitted from block simulations |
+| Phase margin, model | 0.1 mA, loop broken as on the transistors | 32.3 | 35.4 | 40.4 | deg | model bench, tt, slow, fast; model, fitted from block simulations |
+| Phase margin, model | 20 mA, loop broken as on the transistors | 108 | 108 | 116 | deg | model bench, tt, slow, fast; model, fitted from block simulations |
+| Undershoot over the long record | model, EN and load bursts | 99.8 | 127 | 148 | mV | model bench, tt, slow, fast; model, fitted from block simulations |
 <!-- end: characteristics -->
 
 The loop is broken between the pass drain and VOUT and measured by voltage and current injection at 0.1, 0.3, 1,
@@ -195,7 +195,7 @@ The loop is broken between the pass drain and VOUT and measured by voltage and c
 because the phase of the loop gain never reaches -180 deg below 1 GHz. Each figure is the smaller of the bound from
 the nearest approach of the loop gain to -1 and the attenuation at 1 GHz.
 
-The detectors change the worst undershoot by 1.1 to 3.2 mV, and it is deeper with them than without them at every corner, which the two undershoot rows show.
+The detectors lower the worst undershoot by 9.8 to 57 mV, which the two undershoot rows show.
 
 ## Noise
 
@@ -207,8 +207,8 @@ from the spectrum by `scripts/measure.py noise`, and ngspice's own integral of e
 table below gives each block's share of the integrated noise (10 Hz to 10 MHz) at each corner and load, as an rms
 and as a share of the power (the rms figures add in quadrature), and the devices that give the most.
 
-The density falls from about 730 nV/rtHz at 1 kHz to about 200 nV/rtHz at 100 kHz at tt, and most of
-the integral lies above 100 kHz, where the noise is thermal. The main contributors are bias lines that reach VG unrejected. In the extracted amplifier, x71 and x91
+The density falls from about 740 nV/rtHz at 1 kHz to about 200 nV/rtHz at 100 kHz at tt, and most of
+the integral lies above 100 kHz, where the noise is thermal. The main contributors are bias lines that reach VG unrejected. In the extracted amplifier, x88 and x111
 are XMB1 and XMCN of the schematic, the PMOS source (W 2, L 2) and the diode (W 0.42, L 8) that set the NMOS
 cascodes' gate VCN. In the bias generator, XM3 and XM1 are its mirror's diode-connected devices. Then come the
 18 kOhm reference resistor, the W 4.2, L 8 fingers on vbnw of the folding sinks XMS1 and XMS2, and the divider's
@@ -219,31 +219,31 @@ is still open (W5 in `signoff/pending`), and the plan's aim of 150 uVrms without
 <!-- generated: noise -->
 | block | tt, 20 mA | slow, 20 mA | fast, 20 mA | tt, 1 mA | slow, 1 mA | fast, 1 mA |
 |---|---|---|---|---|---|---|
-| xea | 253 uV, 68 % | 217 uV, 71 % | 277 uV, 65 % | 271 uV, 68 % | 239 uV, 71 % | 298 uV, 65 % |
-| xbias | 137 uV, 20 % | 108 uV, 17 % | 157 uV, 21 % | 149 uV, 20 % | 121 uV, 18 % | 172 uV, 22 % |
-| xdiv | 82.7 uV, 7.2 % | 66.8 uV, 6.7 % | 100 uV, 8.5 % | 86.3 uV, 6.9 % | 70.9 uV, 6.3 % | 105 uV, 8.1 % |
-| xrref | 67.8 uV, 4.9 % | 54.8 uV, 4.5 % | 82.2 uV, 5.7 % | 70.8 uV, 4.6 % | 58.2 uV, 4.2 % | 86.3 uV, 5.4 % |
-| xpass | 1.77 uV, 0.0033 % | 1.42 uV, 0.003 % | 2.07 uV, 0.0036 % | 3.74 uV, 0.013 % | 3.03 uV, 0.011 % | 4.57 uV, 0.015 % |
-| xpu | 0.302 uV, 9.6e-05 % | 0.108 uV, 1.8e-05 % | 4.4 uV, 0.016 % | 0.229 uV, 4.8e-05 % | 0.138 uV, 2.4e-05 % | 3.84 uV, 0.011 % |
-| xtie | 0.000523 uV, 2.9e-10 % | 0.000407 uV, 2.5e-10 % | 0.00056 uV, 2.6e-10 % | 0.00062 uV, 3.6e-10 % | 0.000519 uV, 3.4e-10 % | 0.000652 uV, 3.1e-10 % |
-| all | 307 uV | 258 uV | 344 uV | 329 uV | 283 uV | 370 uV |
+| xea | 251 uV, 70 % | 216 uV, 73 % | 273 uV, 67 % | 269 uV, 70 % | 238 uV, 73 % | 295 uV, 67 % |
+| xbias | 127 uV, 18 % | 102 uV, 16 % | 143 uV, 18 % | 137 uV, 18 % | 114 uV, 17 % | 156 uV, 19 % |
+| xdiv | 81.1 uV, 7.3 % | 66.1 uV, 6.8 % | 98 uV, 8.6 % | 84.6 uV, 7 % | 70.1 uV, 6.3 % | 103 uV, 8.2 % |
+| xrref | 66.6 uV, 4.9 % | 54.2 uV, 4.6 % | 80.4 uV, 5.8 % | 69.5 uV, 4.7 % | 57.6 uV, 4.3 % | 84.4 uV, 5.5 % |
+| xpass | 1.78 uV, 0.0035 % | 1.43 uV, 0.0032 % | 2.08 uV, 0.0039 % | 3.79 uV, 0.014 % | 3.07 uV, 0.012 % | 4.63 uV, 0.017 % |
+| xpu | 0.297 uV, 9.8e-05 % | 0.107 uV, 1.8e-05 % | 4.31 uV, 0.017 % | 0.226 uV, 5e-05 % | 0.137 uV, 2.4e-05 % | 3.75 uV, 0.011 % |
+| xtie | 0.000498 uV, 2.8e-10 % | 0.000389 uV, 2.4e-10 % | 0.000544 uV, 2.7e-10 % | 0.00059 uV, 3.4e-10 % | 0.000496 uV, 3.2e-10 % | 0.000636 uV, 3.1e-10 % |
+| all | 300 uV | 254 uV | 334 uV | 321 uV | 279 uV | 359 uV |
 
 The devices that give the most at tt, 20 mA (names as in the run's netlist; the error amplifier's are the extractor's):
 
 | device | what | rms | share of the power |
 |---|---|---|---|
-| xdut.xea.x71 | pfet_01v8 W 2 L 2, d vcn, g VBP, s VIN | 107 uV | 12 % |
-| xdut.xea.x91 | nfet_01v8 W 0.42 L 8, d vcn, g vcn, s VSS | 102 uV | 11 % |
-| xdut.xbias.xm1 | nfet_01v8 W 1 L 2, d VBN, g VBN, s VSS | 88.8 uV | 8.4 % |
-| xdut.xbias.xm3 | pfet_01v8 W 2 L 2, d VBP, g VBP, s VIN | 68.6 uV | 5 % |
-| xrref | res_high_po W 1 L 56, vrefs to vref | 67.8 uV | 4.9 % |
-| xdut.xea.x28 | nfet_01v8 W 4.2 L 8, d VSS, g vbnw, s x1 | 55.7 uV | 3.3 % |
-| xdut.xea.x49 | nfet_01v8 W 4.2 L 8, d x1, g vbnw, s VSS | 55.7 uV | 3.3 % |
-| xdut.xea.x23 | nfet_01v8 W 4.2 L 8, d x1, g vbnw, s VSS | 55.7 uV | 3.3 % |
-| xdut.xea.x244 | nfet_01v8 W 4.2 L 8, d VSS, g vbnw, s x1 | 55.7 uV | 3.3 % |
-| xdut.xea.x33 | nfet_01v8 W 4.2 L 8, d VSS, g vbnw, s x2 | 53.5 uV | 3 % |
-| xdut.xea.x36 | nfet_01v8 W 4.2 L 8, d x2, g vbnw, s VSS | 53.5 uV | 3 % |
-| xdut.xea.x217 | nfet_01v8 W 4.2 L 8, d x2, g vbnw, s VSS | 53.5 uV | 3 % |
+| xdut.xea.x88 | pfet_01v8 W 2 L 2, d vcn, g VBP, s VIN | 106 uV | 13 % |
+| xdut.xea.x111 | nfet_01v8 W 0.42 L 8, d vcn, g vcn, s VSS | 101 uV | 11 % |
+| xdut.xbias.xm1 | nfet_01v8 W 1 L 2, d VBN, g VBN, s VSS | 80.9 uV | 7.3 % |
+| xrref | res_high_po W 1 L 56, vrefs to vref | 66.6 uV | 4.9 % |
+| xdut.xbias.xm3 | pfet_01v8 W 2 L 2, d VBP, g VBP, s VIN | 64.6 uV | 4.6 % |
+| xdut.xea.x38 | nfet_01v8 W 4.2 L 8, d VSS, g vbnw, s x1 | 54.8 uV | 3.3 % |
+| xdut.xea.x63 | nfet_01v8 W 4.2 L 8, d x1, g vbnw, s VSS | 54.8 uV | 3.3 % |
+| xdut.xea.x32 | nfet_01v8 W 4.2 L 8, d x1, g vbnw, s VSS | 54.8 uV | 3.3 % |
+| xdut.xea.x293 | nfet_01v8 W 4.2 L 8, d VSS, g vbnw, s x1 | 54.8 uV | 3.3 % |
+| xdut.xea.x45 | nfet_01v8 W 4.2 L 8, d VSS, g vbnw, s x2 | 52.6 uV | 3.1 % |
+| xdut.xea.x48 | nfet_01v8 W 4.2 L 8, d x2, g vbnw, s VSS | 52.6 uV | 3.1 % |
+| xdut.xea.x259 | nfet_01v8 W 4.2 L 8, d x2, g vbnw, s VSS | 52.6 uV | 3.1 % |
 <!-- end: noise -->
 
 ## Plots
@@ -284,7 +284,7 @@ VOUT at the nine operating points of the dc bench, at each corner.
 
 ![layout](ea_core.png)
 
-The error amplifier's core as drawn by `layout/ea_core.py` (27401 um^2 in the sign-off run's LVS).
+The error amplifier's core as drawn by `layout/ea_core.py` (30645 um^2 in the sign-off run's LVS).
 
 ## Behavioural model
 
@@ -294,7 +294,7 @@ carries records too long for transistors, such as milliseconds of wakes, sleeps 
 fitted at each corner from simulations of the blocks in the same CI run, and the model is then run against the
 transistors on the load bench's sequence. The long record runs about 1 ms of ten wakes, each with a 20 mA step and
 bursts 0.2, 0.5 and 1 us after a release, with the sequencer's RTL in Icarus through ngspice's d_cosim. On the load
-bench's steps the model's undershoot is 3.8 % below the transistors' at tt, 4.2 % above at slow and 15.1 % below at fast. Its phase margin agrees within 2.5 deg at 0.1 mA and reads 7.7 to 11.4 deg high at 20 mA (design note 67). The
+bench's steps the model's undershoot is 3.9 % above the transistors' at tt, 2.4 % below at slow and 2.0 % above at fast. Its phase margin is up to 26.3 deg off at 0.1 mA and reads 8.0 to 11.3 deg high at 20 mA (design note 67). The
 model is fitted at each corner by `scipy.optimize.least_squares` within bounds, each of which has a reason that the
 bench prints when a fit ends on it. The fitted parameters of the run named above follow, as the model
 bench prints them (SI units), and then each fit's rms residual (relative to the data) and the bench's warnings.
@@ -304,11 +304,11 @@ bench prints them (SI units), and then each fit's rms residual (relative to the 
 |---|---|---|---|
 | `c_c_drawn` | 2.33e-12 | 2.62e-12 | 2.06e-12 |
 | `c_c_fitted` | 2.43e-12 | 2.71e-12 | 2.17e-12 |
-| `detector_ac_peak_ua_per_v` | 2.05 | 1.99 | 2.27 |
-| `detector_ac_share_pct` | 3.83 | 2.5 | 4.61 |
-| `detector_ac_pole_hz` | 8.91e+06 | 1.23e+07 | 1.12e+07 |
-| `detector_fall_gm_us` | 1.34 | 1.27 | 1.52 |
-| `detector_rise_gm_us` | 4.85 | 7.4 | 7.51 |
+| `detector_ac_peak_ua_per_v` | 3.1 | 2.45 | 3.62 |
+| `detector_ac_share_pct` | 6.32 | 3.92 | 7.35 |
+| `detector_ac_pole_hz` | 8.91e+06 | 1.78e+07 | 1.12e+07 |
+| `detector_fall_gm_us` | 49.4 | 62.6 | 37.9 |
+| `detector_rise_gm_us` | 1.92 | 1.55 | 0.525 |
 | `r_div` | 1.33e+05 | 1.46e+05 | 1.2e+05 |
 | `k_div` | 0.296 | 0.296 | 0.296 |
 | `p_is` | 0.0584 | 0.0766 | 0.0344 |
@@ -321,39 +321,39 @@ bench prints them (SI units), and then each fit's rms residual (relative to the 
 | `p_soff` | 0.0729 | 0.055 | 0.079 |
 | `i_tail` | 7.88e-06 | 5.56e-06 | 1.08e-05 |
 | `gm` | 6.73e-05 | 5.85e-05 | 8.15e-05 |
-| `v_os` | -0.000106 | 2.85e-05 | -0.000658 |
-| `r_out` | 5.52e+07 | 6.02e+07 | 7.58e+06 |
-| `vg_top` | 0.0721 | 0.0627 | 0.083 |
-| `vg_bottom` | 0.0763 | 0.0584 | 0.0996 |
-| `v_knee` | 0.0678 | 0.0527 | 0.0843 |
+| `v_os` | 0.000352 | 0.000307 | -6.76e-05 |
+| `r_out` | 3.15e+07 | 3.98e+07 | 6.65e+06 |
+| `vg_top` | 0.0725 | 0.063 | 0.0837 |
+| `vg_bottom` | 0.0761 | 0.0583 | 0.0993 |
+| `v_knee` | 0.0678 | 0.0527 | 0.0842 |
 | `p_cgs_off` | 1.3e-12 | 1.37e-12 | 1.28e-12 |
 | `p_cgd_off` | 1.45e-13 | 1.38e-13 | 1.87e-13 |
 | `p_cch` | 1.02e-12 | 1.05e-12 | 9.56e-13 |
-| `p_xd` | 0.401 | 0.428 | 0.357 |
+| `p_xd` | 0.4 | 0.428 | 0.357 |
 | `p_vcg` | 0.773 | 0.941 | 0.55 |
-| `p_vc` | 0.0844 | 0.01 | 0.111 |
+| `p_vc` | 0.0845 | 0.01 | 0.111 |
 | `c_m` | 8.12e-13 | 9.14e-13 | 7.16e-13 |
-| `f_pair` | 2.74e+07 | 2.51e+07 | 3.03e+07 |
-| `c_out` | 1.63e-13 | 1.64e-13 | 1.62e-13 |
+| `f_pair` | 2.75e+07 | 2.51e+07 | 3.03e+07 |
+| `c_out` | 1.95e-13 | 1.98e-13 | 1.94e-13 |
 | `c_c` | 2.43e-12 | 2.71e-12 | 2.17e-12 |
-| `f_mirror` | 8.91e+06 | 1.23e+07 | 1.12e+07 |
-| `i_cas` | 6.47e-06 | 5.26e-06 | 8.08e-06 |
-| `g_cas` | 0.000103 | 9.84e-05 | 0.00011 |
+| `f_mirror` | 8.91e+06 | 1.78e+07 | 1.12e+07 |
+| `i_cas` | 6.45e-06 | 5.25e-06 | 8.04e-06 |
+| `g_cas` | 0.000103 | 9.83e-05 | 0.000109 |
 | `c_x2` | 1e-15 | 1e-15 | 1e-15 |
 | `c_q` | 3.74e-13 | 4.24e-13 | 3.27e-13 |
-| `c_qf` | 1.29e-13 | 1.23e-13 | 1.36e-13 |
-| `c_qr` | 2.25e-13 | 2.23e-13 | 2.59e-13 |
-| `i_prf` | 3.94e-08 | 2.67e-08 | 5.33e-08 |
-| `i_prr` | 4.5e-07 | 4.23e-07 | 5.61e-07 |
-| `r_prf` | 3.31e+05 | 3.9e+05 | 3e+05 |
-| `r_prr` | 5.47e+04 | 7.47e+04 | 3.58e+04 |
-| `f_is` | 6.09e-06 | 9.25e-07 | 5.8e-06 |
-| `f_v0` | -0.3 | -0.122 | -0.3 |
-| `f_n` | 3 | 3 | 2.6 |
-| `r_is` | 0.000169 | 1.61e-06 | 0.00276 |
-| `r_v0` | -0.185 | -0.0379 | -0.3 |
+| `c_qf` | 1.82e-13 | 1.73e-13 | 1.92e-13 |
+| `c_qr` | 2.24e-13 | 2.22e-13 | 2.58e-13 |
+| `i_prf` | 3.84e-08 | 2.63e-08 | 5.16e-08 |
+| `i_prr` | 4.46e-07 | 4.21e-07 | 5.55e-07 |
+| `r_prf` | 2.94e+05 | 3.53e+05 | 2.59e+05 |
+| `r_prr` | 5.52e+04 | 7.58e+04 | 3.6e+04 |
+| `f_is` | 2.28e-05 | 1.44e-05 | 7.11e-05 |
+| `f_v0` | -0.0646 | -0.0392 | -0.124 |
+| `f_n` | 1 | 1 | 1 |
+| `r_is` | 0.00544 | 0.000149 | 0.000193 |
+| `r_v0` | -0.3 | -0.17 | -0.3 |
 | `r_n` | 1 | 1 | 1 |
-| `k_tail` | 0.348 | 0.406 | 0.33 |
+| `k_tail` | 0.00151 | 0.000854 | 0.00282 |
 | `g_hold` | 0.000157 | 0.0001 | 0.000184 |
 | `t_bias` | 6.29e-08 | 5.41e-08 | 5.67e-08 |
 | `g_pu` | 0.00113 | 0.000866 | 0.00133 |
@@ -365,24 +365,24 @@ bench prints them (SI units), and then each fit's rms residual (relative to the 
 | pass_above_0u1 | 10.9 | 7.95 | 12.6 |
 | pass | 5.67 | 7.06 | 4.33 |
 | pair | 0.114 | 0.169 | 0.27 |
-| r_out | 5.22 | 2.86 | 8.07 |
-| gate_charge | 3.04 | 8.64 | 2.53 |
-| pair_poles | 22.2 | 22.7 | 20.9 |
-| ahuja_ac | 0.0197 | 0.0397 | 0.01 |
-| detector_ac | 12.8 | 22.1 | 12.5 |
-| cascode | 2.94 | 2.73 | 3.13 |
-| fall_slew | 10.8 | 10 | 10.2 |
-| fall_detector | 3.17 | 3.46 | 2.73 |
-| rise_slew | 6.11 | 8.85 | 4.19 |
-| rise_detector | 0.384 | 0.713 | 0.839 |
-| fall_return | 3.11 | 4.17 | 2.73 |
-| rise_return | 1.81 | 2.32 | 1.49 |
+| r_out | 2.94 | 1.74 | 7.16 |
+| gate_charge | 3.04 | 8.63 | 2.53 |
+| pair_poles | 22.3 | 22.8 | 21 |
+| ahuja_ac | 0.0195 | 0.0397 | 0.0097 |
+| detector_ac | 12.6 | 18.6 | 12.3 |
+| cascode | 2.95 | 2.73 | 3.13 |
+| fall_slew | 11.2 | 10.6 | 10.5 |
+| fall_detector | 2.27 | 2.36 | 2.48 |
+| rise_slew | 6.14 | 8.89 | 4.3 |
+| rise_detector | 17.8 | 13.3 | 30.5 |
+| fall_return | 3.27 | 4.31 | 2.85 |
+| rise_return | 1.78 | 2.23 | 1.46 |
 
 What the model bench warned of at each corner, as it printed it:
 
-- tt: detector_ac: log_f_pole = 16 ends at its upper bound 16: above the dip coupling past the path takes over, so the pole is held there; the detectors' mirror pole ends at the top of its band, 8.91e+06 Hz; c_x2 fitted as -1.471e-13, held at its floor 1e-15; fall_detector: v0 = -0.3 ends at its lower bound -0.3: deep in weak inversion only i_s e^(v0 / n UT) is defined, so v0 goes down while gm holds; fall_detector: n = 3 ends at its upper bound 3: a slope of 3 UT per e-fold is beyond a bulk MOSFET; rise_detector: n = 1 ends at its lower bound 1: a slope factor is at least 1.
-- slow: pass_above_0u1: eta = 2.404e-22 ends at its lower bound 0: drain-induced barrier lowering raises the current with VSD; pass: eta = 1.248e-18 ends at its lower bound 0: drain-induced barrier lowering raises the current with VSD; gate_charge: width = 0.01 ends at its lower bound 0.01: sharper than 10 mV the step falls between the five points read; c_x2 fitted as -1.803e-13, held at its floor 1e-15; fall_detector: n = 3 ends at its upper bound 3: a slope of 3 UT per e-fold is beyond a bulk MOSFET; rise_detector: n = 1 ends at its lower bound 1: a slope factor is at least 1.
-- fast: detector_ac: log_f_pole = 16.23 ends at its upper bound 16.23: above the dip coupling past the path takes over, so the pole is held there; the detectors' mirror pole ends at the top of its band, 1.12e+07 Hz; c_x2 fitted as -9.502e-14, held at its floor 1e-15; fall_detector: v0 = -0.3 ends at its lower bound -0.3: deep in weak inversion only i_s e^(v0 / n UT) is defined, so v0 goes down while gm holds; rise_detector: v0 = -0.3 ends at its lower bound -0.3: deep in weak inversion only i_s e^(v0 / n UT) is defined, so v0 goes down while gm holds; rise_detector: n = 1 ends at its lower bound 1: a slope factor is at least 1.
+- tt: detector_ac: log_f_pole = 16 ends at its upper bound 16: above the dip coupling past the path takes over, so the pole is held there; the detectors' mirror pole ends at the top of its band, 8.91e+06 Hz; c_x2 fitted as -1.473e-13, held at its floor 1e-15; fall_detector: n = 1 ends at its lower bound 1: a slope factor is at least 1; rise_detector: v0 = -0.3 ends at its lower bound -0.3: deep in weak inversion only i_s e^(v0 / n UT) is defined, so v0 goes down while gm holds; rise_detector: n = 1 ends at its lower bound 1: a slope factor is at least 1.
+- slow: pass_above_0u1: eta = 2.404e-22 ends at its lower bound 0: drain-induced barrier lowering raises the current with VSD; pass: eta = 1.248e-18 ends at its lower bound 0: drain-induced barrier lowering raises the current with VSD; gate_charge: width = 0.01 ends at its lower bound 0.01: sharper than 10 mV the step falls between the five points read; detector_ac: log_f_pole = 16.69 ends at its upper bound 16.69: above the dip coupling past the path takes over, so the pole is held there; the detectors' mirror pole ends at the top of its band, 1.78e+07 Hz; c_x2 fitted as -1.803e-13, held at its floor 1e-15; fall_detector: n = 1 ends at its lower bound 1: a slope factor is at least 1; rise_detector: n = 1 ends at its lower bound 1: a slope factor is at least 1.
+- fast: detector_ac: log_f_pole = 16.23 ends at its upper bound 16.23: above the dip coupling past the path takes over, so the pole is held there; the detectors' mirror pole ends at the top of its band, 1.12e+07 Hz; c_x2 fitted as -9.539e-14, held at its floor 1e-15; fall_detector: n = 1 ends at its lower bound 1: a slope factor is at least 1; rise_detector: v0 = -0.3 ends at its lower bound -0.3: deep in weak inversion only i_s e^(v0 / n UT) is defined, so v0 goes down while gm holds; rise_detector: n = 1 ends at its lower bound 1: a slope factor is at least 1.
 <!-- end: fits -->
 
 ## Planted faults
@@ -393,10 +393,10 @@ fails.
 <!-- generated: faults -->
 | fault | slip | caught by |
 |---|---|---|
-| `tests/faults/divider_unit_miswired.patch` | the last divider unit below FB wired from the wrong node | output error (dc bench): `vout_accuracy` 140 mV at fast, 3 of 3 outside |
-| `tests/faults/pullup_gate_on_pre.patch` | the VG pull-up switch driven by PRE instead of its complement | no-load error (noload bench): `no_load` 3880 mV at slow, 3 of 3 outside |
+| `tests/faults/divider_unit_miswired.patch` | the last divider unit below FB wired from the wrong node | output error (dc bench): `vout_accuracy` 142 mV at fast, 3 of 3 outside |
+| `tests/faults/pullup_gate_on_pre.patch` | the VG pull-up switch driven by PRE instead of its complement | no-load error (noload bench): `no_load` 1530 mV at tt, 3 of 3 outside |
 | `tests/faults/pair_half_on_fb.patch` | one VREF half of the input pair drawn on FB | LVS of the drawn core (`ldo_ea` configuration) |
-| `tests/faults/pass_width_slip.patch` | the pass device drawn 200 um wide instead of 2000 um | the model's long-record undershoot, through its fitted pass parameters: `burst_undershoot` 409 mV at slow, 1 of 3 outside |
+| `tests/faults/pass_width_slip.patch` | the pass device drawn 200 um wide instead of 2000 um | the model's long-record undershoot, through its fitted pass parameters: `burst_undershoot` 407 mV at slow, 1 of 3 outside |
 | `tests/faults/seq_shutdown_one_step.patch` | the sequencer drops BIAS_EN on the same edge as the other outputs, skipping the two-step shutdown | the sequencer's testbench (rtl bench): `seq_bench` 678 at tt |
 <!-- end: faults -->
 
@@ -410,8 +410,8 @@ fails.
 - Noise is an estimate from `.noise` on the regulating circuit with its controls tied: the sequencer's switching,
   the clock and any periodic noise are not in it, and no row of the specification judges it.
 - The sequencer's gate netlist is not checked by LVS, because the stock flow's LVS step fails as installed.
-- The operating points of the func bench at slow, the smallstep bench at slow, the wake bench at slow and the wakeload bench at slow converged only through ngspice's transient fallback. The run starts from reset, so every flop starts known, but an analog node may start unsettled.
-- The model agrees with the transistors' undershoot within 20 % at every corner, with the least room at fast
-  (15.1 %). Its phase margin at 20 mA reads 7.7 to 11.4 deg above the transistors'. Its fault (the pass device ten times
-  too narrow) fails the long-record row at the slow corner only (409 mV).
-- Three rows of the sign-off are stretch goals, which gate nothing. The undershoot goal (150 mV) is missed at fast (201 mV), and met at tt (144 mV) and slow (112 mV). The PSRR goal (25 dB at 100 kHz) is missed at tt (24.7 dB) and slow (21.9 dB), and met at fast (26.9 dB). The noise goal (150 uV rms without VREF's resistor) is missed at every corner, with 252 to 334 uV.
+- The operating points of the func bench at slow, the wake bench at slow, the wakefull bench at slow and the wakeload bench at slow converged only through ngspice's transient fallback. The run starts from reset, so every flop starts known, but an analog node may start unsettled.
+- The model agrees with the transistors' undershoot within 20 % at every corner, with the least room at tt
+  (3.87 %). Its phase margin at 20 mA reads 8.0 to 11.3 deg above the transistors'. Its fault (the pass device ten times
+  too narrow) fails the long-record row at the slow corner only (407 mV).
+- Three rows of the sign-off are stretch goals, which gate nothing. The undershoot goal (150 mV) is met at every corner, with 103 to 145 mV. The PSRR goal (25 dB at 100 kHz) is missed at every corner, with 20.5 to 23.3 dB. The noise goal (150 uV rms without VREF's resistor) is missed at every corner, with 248 to 324 uV.

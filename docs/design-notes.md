@@ -676,3 +676,12 @@ read 287.9 mV on the first 100 ns step at tt, against 290.2 mV on the extracted 
     peak, QF ends 50 to 60 mV under its rest, because the fall pseudo-resistor refills it at about 50 nA, so the
     mirror keeps taking 1 to 2 uA from VG for about 1 us. The settle bench's release took 1.42 us with the detectors
     against 0.33 us without them (tt, diode at L 0.5; limit 3 us).
+
+    In the CI run of ec7a062, which carries the kept circuit, the worst 100 ns dip is 247.5 / 200.3 / 298.0 mV with
+    the detectors against 500.7 / 236.3 / 487.4 mV without them (tt / slow / fast; benefit 50.6 / 15.2 / 38.9 %),
+    the largest peak after a release 384.8 / 262.0 / 426.0 mV against 410.7 / 263.3 / 459.8 mV, and the 1 us step
+    dips 122.2 / 102.7 / 144.9 mV against 142.4 / 112.5 / 201.5 mV. The loop's worst margin is 56.1 / 55.5 / 53.1 deg
+    against 57.6 / 56.3 / 56.5 deg without the detectors, and 54.0 deg over 10 mismatch samples at tt. The quiescent
+    current is 43.5 uA at tt. Two figures moved the wrong way and are not studied yet: PSRR at 100 kHz fell to
+    21.9 / 20.5 / 23.3 dB from 24.7 / 21.9 / 26.9 dB, and the model's margin at 0.1 mA now reads 21 to 26 deg under
+    the transistors' (both in `signoff/pending`).

@@ -63,9 +63,9 @@ Figures at every corner are in the README's table, from the CI run it names.
 
 | finding | handled by | shown by | status |
 |---|---|---|---|
-| W1: the QFG detectors buy nothing; the datasheet asks for edges of 1 us or slower | `benches/fastload.sp`: 0.1 to 20 mA steps with 100 ns edges, two of them 0.2 and 0.5 us after a release, with and without the detectors; `measure.py benefit`; rows `undershoot_fast`, `overshoot_fast` (at most 250 mV) and `qfg_benefit_fast` (at least 25 %); the 1 us benefit (`qfg_benefit_pct`) printed by the load bench; the datasheet's load-transient table with the figure of merit C_L dV I_Q / dI^2 | pytest on a pair of waveforms with known dips (`tests/test_measure.py`); the fastload bench at every corner; seven attempts at a boost that reaches VG (design notes 70 to 77 and 82) | open: the three rows are missed and stand in `signoff/pending` with their figures |
+| W1: the QFG detectors buy nothing; the datasheet asks for edges of 1 us or slower | `benches/fastload.sp`: 0.1 to 20 mA steps with 100 ns edges, two of them 0.2 and 0.5 us after a release, with and without the detectors; `measure.py benefit`; rows `undershoot_fast`, `overshoot_fast` (at most 250 mV) and `qfg_benefit_fast` (at least 25 %); the 1 us benefit (`qfg_benefit_pct`) printed by the load bench; the datasheet's load-transient table with the figure of merit C_L dV I_Q / dI^2 | pytest on a pair of waveforms with known dips (`tests/test_measure.py`); the fastload bench at every corner; seven attempts at a boost that reaches VG (design notes 70 to 77 and 82), then the fall booster of design note 83 (read by a reviewer, `doc/design_review.rst`) | in part (CI run of ec7a062): the worst 100 ns dip is 247.5 / 200.3 / 298.0 mV with the detectors against 500.7 / 236.3 / 487.4 mV without (tt / slow / fast), a benefit of 50.6 / 15.2 / 38.9 %; the benefit misses at slow, the peak after a release (384.8 / 262.0 / 426.0 mV) at every corner, and the booster has no rise side (`signoff/pending`) |
 | W2: the bias generator started into half its real load (0.93 us in the macro against the 0.8 us row) | `benches/bias_load.sp` loads each line with every gate it feeds in BIAS and the amplifier's wiring, in the bias bench and the model's bias deck; the bias core's diodes built from parallel 1 uA units (design note 78) | row `bias_start` at every corner; the bias bench at the crossings (`docs/crossings.md`, ss, 1.62 V, 100 C among them) | done |
 | W3: the datasheet's prose contradicted the run it cites | `docs/datasheet.md.in` with fields, filled by `scripts/datasheet.py` from the run folder, which stops on a missing file or figure | `tests/test_datasheet.py`: the datasheet regenerated from the run recorded in `tests/cases/datasheet` matches the committed one figure for figure, a changed figure or word in a copy is caught, and the generator's formulas are checked on known cases | done |
 | W4: a newcomer's main job failed on a fresh machine (no set-up command; gdstk missing) | `requirements.txt` pins every Python package the project imports (numpy, scipy, matplotlib, gdstk, pytest); `.ci/run` installs from it; the README's set-up names it in both commands | `.ci/run` on a clean clone with an empty HOME; `make characterise` after the set-up in a new virtual environment with no packages (README) | done |
-| W5: output noise 361 uVrms, a fifth from the bias generator; no noise figure | `benches/noise.sp` (`.noise`, default solver) at 20 and 1 mA with VREF through its source resistor; `measure.py noise` for the density and the band's rms, with and without that resistor; every device's integral, summed by block in the datasheet | pytest on spectra with known integrals and on a lone res_high_po against 4kTR (`tests/test_measure_noise.py`); the noise bench at every corner; stretch row `noise_full` (the plan's 150 uVrms) | in part (design note 81): the folding sinks at W 16.8 L 8 halve their transconductance, and the noise at 20 mA, tt, without the resistor fell from 328.5 to 299.6 uVrms (CI run of 25247ec). VCN's path into VG is open: a twin of Cc on X1 closed it (230.4 uVrms) but made the wake with no load ring, so it was not kept (`signoff/pending`, W5) |
+| W5: output noise 361 uVrms, a fifth from the bias generator; no noise figure | `benches/noise.sp` (`.noise`, default solver) at 20 and 1 mA with VREF through its source resistor; `measure.py noise` for the density and the band's rms, with and without that resistor; every device's integral, summed by block in the datasheet | pytest on spectra with known integrals and on a lone res_high_po against 4kTR (`tests/test_measure_noise.py`); the noise bench at every corner; stretch row `noise_full` (the plan's 150 uVrms) | in part (design note 81): the folding sinks at W 16.8 L 8 halve their transconductance, and the noise at 20 mA, tt, without the resistor fell from 328.5 to 299.6 uVrms (CI run of 25247ec; 292.3 uVrms with the fall booster in the CI run of ec7a062). VCN's path into VG is open: a twin of Cc on X1 closed it (230.4 uVrms) but made the wake with no load ring, so it was not kept (`signoff/pending`, W5) |
 
