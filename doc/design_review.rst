@@ -234,7 +234,7 @@ read the designer's extracted runs. Each finding and what was done:
        NB, NG or NR. Extracted, the benefit was 15.3 % at slow, the worst dip 288.6 mV at fast, and the release peak
        at fast rose to 516 mV with the detectors against 461 mV without
      - blocking
-     - NB, NG and NR get their spines beside the last row (NB from 58 to 34 fF of wiring), the mirror is built at
+     - NB, NG and NR get their spines beside the last row (NB from 58 to 36 fF of wiring), the mirror is built at
        one length, and the variants were judged on the extracted core (design note 83). The benefit at slow and the
        dip at fast stay missed and stand in ``signoff/pending``. The largest peak after a release at fast is now
        lower with the detectors than without (426.0 against 459.8 mV in the variant runs)
@@ -266,11 +266,11 @@ read the designer's extracted runs. Each finding and what was done:
      - should fix
      - the local spines removed NB's coupling to HNS and NG's to VG and QF; the clamp now sits in the middle of its
        eight replica units. The detector stays in the last row, beside the rest of the booster
-     - the extracted netlist (NB 33.7 fF, none of it to HNS; NG 0.6 fF to VG and 0.8 fF to QF)
+     - the extracted netlist (NB 35.8 fF in the CI run of ec7a062, none of it to HNS; NG 0.6 fF to VG and 0.8 fF to QF)
    * - comments in the block claimed a rest level 0.1 V under the threshold, a detector at 60 % of its sink, a 1:20
        mirror and an unchanged idle loop
      - note
-     - the comments now give the measured rest level (about 0.2 V), the mirror's two ratios and no claim on the loop
+     - the comments now give the measured rest level (0.25 to 0.28 V under the threshold, operating points at every corner), the mirror's one ratio and no claim on the loop
      - the block in ``spice/ldo_ea.sp``
 
 The reviewer found nothing at these points: shutdown (in OFF, QF sits at VIN and the mirror leaks 0.39 nA), the wake

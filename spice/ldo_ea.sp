@@ -138,7 +138,7 @@ XMFB NB QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 
 XMFS NB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 * clamp
 XMFK VIN NG NB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* rest level: 1 uA through 8 clamp units and 36 diode units holds NB about 0.2 V under the diode's threshold
+* rest level: 1 uA through 8 clamp units and 36 diode units holds NB 0.25 to 0.28 V under the diode's threshold
 XMFRP NG VBP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFRK NG NG NR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8
 XMFRM NR NR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=36 mult=36

@@ -120,7 +120,7 @@ is small too. During a wake, two unity-gain hold buffers hold QF and QR at copie
 switched off 0.7 us before RDY.
 
 A fall booster takes current from VG itself. Its lvt detector on QF works against a sink of two unit currents. While
-the detector carries less than its sink, a clamp holds the booster's node NB about 0.2 V under the threshold of a
+the detector carries less than its sink, a clamp holds the booster's node NB about 0.25 V under the threshold of a
 mirror into VG, so the mirror idles at tens of nA. A dip that turns the detector past its sink lets NB float up
 within the edge, and the mirror then takes about 0.1 mA from VG. The clamp's gate comes from a replica of the clamp
 and the mirror's diode, so the rest level follows the corner.

@@ -634,7 +634,7 @@ read 287.9 mV on the first 100 ns step at tt, against 290.2 mV on the extracted 
 
 83. **Attempt 8: the booster's rest level from a replica.** The follower of note 82 gives way to an NMOS clamp
     (XMFK) whose gate NG comes from a replica: 1 uA from VBP through 8 clamp units (XMFRK) and 24 diode units
-    (XMFRM). NB then rests about 0.2 V under the mirror diode's threshold at every corner, and the mirror XMFX takes
+    (XMFRM). NB then rests 0.25 to 0.28 V under the mirror diode's threshold at every corner, and the mirror XMFX takes
     tens of nA from VG at rest. Variants were run on the schematic with the wire caps of the previous extraction
     (`signoff sim ... --schematic` in scratch clones; the new nets NB, NG and NR carried no wire caps there):
 
@@ -649,7 +649,7 @@ read 287.9 mV on the first 100 ns step at tt, against 290.2 mV on the extracted 
     The kept circuit lost 2.8 deg at 100 uA, tt, and 3.6 deg at fast against the loop without the detectors. On the
     extracted core it missed at slow. The first drawing ran NB, NG and NR to the column of spines across the core:
     NB carried 58 fF of wiring, 11 fF of it beside VG, which holds NB down while VG falls. Their spines are now
-    drawn beside the last row (`LOCAL` in `layout/ea_core.py`), and NB carries 34 fF. Figures on the extracted core
+    drawn beside the last row (`LOCAL` in `layout/ea_core.py`), and NB carries 34 to 36 fF (35.8 fF in the CI run of ec7a062). Figures on the extracted core
     (`signoff sim signoff/ldo.toml fastload|loop --corner C` in scratch clones):
 
     | mirror | qfg_benefit_fast, tt / slow / fast (%) | worst dip with / without, tt (mV) | largest peak after a release, fast, with / without (mV) | loop at 100 uA, fast, with / without (deg) |
@@ -669,7 +669,7 @@ read 287.9 mV on the first 100 ns step at tt, against 290.2 mV on the extracted 
     peak above the release's own at fast.
 
     At slow the worst dip is the first step's, made within 20 ns of the edge (note 70), and the booster turns on too
-    late to cut it by a quarter. The detector carries half its sink there (63 % at fast). A sink that tracks the
+    late to cut it by a quarter. The detector carries 54 % of its sink there (59 % at tt, 62 % at fast). A sink that tracks the
     detector (a replica detector on VQP, the sink at 1.5 times its current) gained 1 to 2 % at slow (16.6 to 18.2 %)
     and cost 0.6 uA (iq 44.1 uA against the 45 uA row), so it was not kept. qfg_benefit_fast stays missed at slow
     and undershoot_fast at fast. After a release the booster also holds VOUT high: while VOUT falls back from its
