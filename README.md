@@ -5,7 +5,8 @@ duty-cycled receive and clock-recovery domains of an optical-link transceiver. V
 load 0 to 20 mA on the domain's 100 pF of on-chip decoupling. It sleeps under 0.5 uA with its 10 MHz clock running
 and wakes into regulation within 5 us. Its error amplifier is a folded cascode with cascode (Ahuja) compensation
 and a Miller capacitor across the pass device; quasi-floating-gate (QFG) detectors coupled to the output add tail
-and pull-down current only during a load transient, so the quiescent current stays low.
+and pull-down current only during a load transient, so the quiescent current stays low, and a fall booster behind
+a dead band takes about 0.1 mA from the pass gate while a fast load edge lasts.
 
 Every block is on transistors. The error amplifier (with its QFG detectors, hold buffers and capacitors) is drawn
 by a gdstk script, passes DRC and LVS, and every bench simulates its extracted netlist; the other analog blocks are
