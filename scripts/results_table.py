@@ -37,6 +37,10 @@ def extracted(run, bench):
     return names
 
 
+def meets(spec, x):
+    return ("min" not in spec or x >= spec["min"]) and ("max" not in spec or x <= spec["max"])
+
+
 def pending(path):
     reasons = {}
     with open(path) as f:
@@ -95,9 +99,7 @@ def main():
         status = item.get("status", "not run")
         if spec.get("stretch"):
             # signoff reports a stretch row as a note, not an item, so its status is read from the figures
-            held = bool(worsts) and all(("min" not in spec or x >= spec["min"]) and ("max" not in spec or x <= spec["max"])
-                                        for x in worsts)
-            status = "stretch, " + ("met" if held else "unmet")
+            status = "stretch, " + ("met" if worsts and all(meets(spec, x) for x in worsts) else "unmet")
         elif status == "pass":
             status = "met"
         else:

@@ -134,6 +134,7 @@ XMPPU Y2 GP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * Dead band: at rest the detector carries less than its sink, the clamp holds NB and the mirror idles at tens of
 * nA. A dip that turns the detector past its sink lets NB float up within the edge, and the mirror then takes
 * about 0.1 mA from VG.
+* detector 54 to 62 % of its two-unit sink at rest; narrower ones left too wide a dead band at slow
 XMFB NB QF VIN VIN sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFS NB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 * clamp
