@@ -262,8 +262,10 @@ def characteristics(run):
     for parameter, conditions, bench, name, unit, corners in CHARACTERISTICS:
         least, typical, greatest, count = spread(run, bench, name, corners)
         typical = "-" if typical is None else fmt(typical, unit)
-        lines.append(f"| {parameter} | {conditions.format(samples=count)} | {fmt(least, unit)} | {typical} | "
-                     f"{fmt(greatest, unit)} | {unit} | {source(run, bench, corners, count)} |")
+        # one run bounds nothing: its figure stands as typical, min and max stay empty
+        least, greatest = ("", "") if count == 1 else (fmt(least, unit), fmt(greatest, unit))
+        lines.append(f"| {parameter} | {conditions.format(samples=count)} | {least} | {typical} | "
+                     f"{greatest} | {unit} | {source(run, bench, corners, count)} |")
     return lines
 
 

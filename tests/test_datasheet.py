@@ -79,6 +79,15 @@ def write_log(path, text):
         f.write(text)
 
 
+def test_rows_run_once_leave_min_and_max_empty(tmp_path):
+    out = tmp_path / "datasheet.md"
+    assert generate(RECORD, out).returncode == 0
+    rows = {line.split(" | ")[0]: line.split(" | ") for line in out.read_text().splitlines() if line.startswith("| ")}
+    for once in ("| Quiescent current", "| Shutdown current", "| Route violations"):
+        assert rows[once][2] == "" and rows[once][3] != "" and rows[once][4] == "", rows[once]
+    assert all(cell != "" for cell in rows["| Undershoot"][2:5])         # a row over three corners keeps its spread
+
+
 def test_comparison_catches_one_changed_figure(record_copy, tmp_path):
     log = record_copy / "ldo" / "spec" / "iq" / "tt" / "run.log"
     text = read_log(log)

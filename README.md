@@ -2,11 +2,12 @@
 
 A capacitor-less 1.35 V, 20 mA low-dropout regulator, a hard macro on SKY130 (sky130A, 1.8 V devices), for the
 duty-cycled receive and clock-recovery domains of an optical-link transceiver. VIN 1.62 to 1.98 V, -40 to 100 C,
-load 0 to 20 mA on the domain's 100 pF of on-chip decoupling. It sleeps under 0.5 uA with its 10 MHz clock running
-and wakes into regulation within 5 us. Its error amplifier is a folded cascode with cascode (Ahuja) compensation
-and a Miller capacitor across the pass device; quasi-floating-gate (QFG) detectors coupled to the output add tail
-and pull-down current only during a load transient, so the quiescent current stays low, and a fall booster behind
-a dead band takes about 0.1 mA from the pass gate while a fast load edge lasts.
+load 0 to 20 mA on the domain's 100 pF of on-chip decoupling. At typical it sleeps under 0.5 uA with its 10 MHz
+clock running, and it wakes into regulation within 5 us. Its error amplifier is a folded cascode with cascode (Ahuja)
+compensation and a Miller capacitor across the pass device; quasi-floating-gate (QFG) detectors coupled to the output
+add tail and pull-down current during a load transient, and also on a fast rise of VIN, which they read as a dip of
+VOUT. At rest they add almost nothing, so the quiescent current stays low, and a fall booster behind a dead band takes
+about 0.1 mA from the pass gate while a fast load edge lasts.
 
 Every block is on transistors. The error amplifier (with its QFG detectors, hold buffers and capacitors) is drawn
 by a gdstk script, passes DRC and LVS, and every bench simulates its extracted netlist; the other analog blocks are
@@ -181,7 +182,10 @@ shown in `docs/ea_core.png` (`make layout-png`, with KLayout's Python module).
 signoff's own tables say "on the schematic" for every run that has a schematic block in it, the extracted
 amplifier's runs included; the table's "from" is read from each run's netlist. `line` runs at slow, -40 and 100 C;
 `vout_mismatch` is the worst of 30 mismatch samples at tt, and `pm_min_mismatch` the lowest of 10. For a row that
-must stay under its limit the worst sample is shown, for one that must stay above it the lowest.
+must stay under its limit the worst sample is shown, for one that must stay above it the lowest. `vin_step_light`
+and `vin_step_full` are read from 10 us after each VIN edge, and VOUT leaves that 40 mV band during a 1 us edge: a
+rise of VIN across its range lifts it by a few hundred millivolts for several microseconds, because the detectors
+read QF's lag behind VIN as a dip of VOUT (the datasheet, "Electrical characteristics").
 
 The drawn core alone (`signoff/ldo_ea.toml`, same run): KLayout's and Magic's DRC clean, LVS matched, 30645 um^2,
 and the locked row `pm_full_extracted` met at tt, slow and fast; its planted fault (one input-pair half on FB in the

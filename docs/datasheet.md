@@ -2,13 +2,15 @@
 
 hasty-rail is a capacitor-less low-dropout regulator for SKY130 (sky130A, 1.8 V devices). It delivers 1.35 V at up
 to 20 mA from a 1.62 to 1.98 V supply into the 100 pF of on-chip decoupling that a receive or clock-recovery domain
-already carries, and needs no external capacitor. You can switch it off between bursts of traffic: asleep it draws
-about 0.4 uA with its clock running, and it is back in regulation about 2 us after you raise EN.
+already carries, and needs no external capacitor. You can switch it off between bursts of traffic: at typical it
+draws about 0.4 uA asleep with its clock running, and it is back in regulation about 2 us after
+you raise EN.
 
 The error amplifier is a folded cascode with cascode (Ahuja) compensation and a Miller capacitor across the pass
 device. Quasi-floating-gate (QFG) detectors,
-coupled to the output through small capacitors, add tail current and gate drive only while the output moves, so
-the macro idles at about 43 uA and still answers a full load step.
+coupled to the output through small capacitors, add tail current and gate drive while the output moves, and also
+on a fast rise of VIN, which they read as a dip of VOUT. At rest they add almost nothing, so the macro idles at about
+43 uA at typical and still answers a full load step.
 
 <!-- generated: run -->
 Every figure of the run in this datasheet, in its tables and its text, is written by `scripts/datasheet.py` from `docs/datasheet.md.in` and the CI run of commit ec7a062 (.ci/run on a clean clone beside a copy of shared/, empty HOME, 2026-12-26); signoff run ended SIGNOFF OPEN on `ldo` (45 of 48 rows met, 4 of 4 planted faults caught) and SIGNOFF PASS on `ldo_ea` (1 of 1 row met, 1 of 1 planted fault caught).
@@ -128,7 +130,10 @@ and the mirror's diode, so the rest level follows the corner.
 ## Electrical characteristics
 
 Each figure below is taken from the run named above. The minimum and maximum are over the three corners (or over
-the mismatch samples, where the row says so), and the typical value is at tt (the mean, for the mismatch samples).
+the mismatch samples or the temperatures, where the row says so), and the typical value is at tt (the mean, for the
+mismatch samples). A row run only once, at the one corner or by the one tool its source names, gives its figure as
+typical and leaves the minimum and maximum empty: the quiescent and shutdown currents are judged at tt alone and
+bound no other corner.
 The error amplifier is simulated from its extracted layout in every bench that contains it. The other analog blocks
 are schematics with estimated wire loads, and the sequencer runs on the transistors of the kit's standard cells.
 
@@ -140,8 +145,8 @@ are schematics with estimated wire loads, and the sequencer runs on the transist
 | Output error, mismatch | 30 samples, worst over VIN and load | 1.21 | 7.32 | 15.9 | mV | dc bench, tt, 30 samples; ldo_ea extracted, other blocks schematic |
 | Load regulation | 0.1 to 20 mA, VIN 1.8 V | 0.46 | 0.57 | 2.06 | mV | dc bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
 | Line regulation | VIN 1.62 against 1.8 V, 20 mA, -40 and 100 C | 0.152 | - | 0.509 | mV | line bench, slow; ldo_ea extracted, other blocks schematic |
-| Quiescent current | enabled, no load, CLK running | 43.5 | 43.5 | 43.5 | uA | iq bench, tt; ldo_ea extracted, other blocks schematic |
-| Shutdown current | EN low, CLK running | 0.39 | 0.39 | 0.39 | uA | shutdown bench, tt; ldo_ea extracted, other blocks schematic |
+| Quiescent current | enabled, no load, CLK running |  | 43.5 |  | uA | iq bench, tt; ldo_ea extracted, other blocks schematic |
+| Shutdown current | EN low, CLK running |  | 0.39 |  | uA | shutdown bench, tt; ldo_ea extracted, other blocks schematic |
 | Wake time | EN rising to VOUT within 2 %, 1 mA | 1.81 | 2.17 | 2.75 | us | wake bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
 | EN to RDY | 10 MHz CLK | 4.03 | 4.03 | 4.03 | us | wake bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
 | VOUT after RDY | largest |VOUT - final| over 3 us, 1 mA | 0.527 | 0.682 | 0.841 | mV | wake bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
@@ -167,13 +172,13 @@ are schematics with estimated wire loads, and the sequencer runs on the transist
 | Output after start-up | VIN ramp 0 to VIN in 20 us, EN high | 1.3507 | 1.3513 | 1.3516 | V | startup bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
 | Pass leakage | VG at the amplifier's top, VOUT 1.35 V | 0 | 6.94e-05 | 0.182 | uA | passleak bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
 | Bias start-up | BIAS_EN rising to 5 % of the final current | 0.34 | 0.402 | 0.402 | us | bias bench, tt, slow, fast; schematic |
-| Testbench mismatches | sequencer against its reference model | 0 | 0 | 0 | count | rtl bench, one run; Icarus, RTL and synthesised gate netlist |
-| Unknown outputs after reset | sequencer, Icarus | 0 | 0 | 0 | count | rtl bench, one run; Icarus, RTL and synthesised gate netlist |
-| Route violations | sequencer, stock flow | 0 | 0 | 0 | count | flow bench, one run; routed database of the stock flow |
-| Setup slack | ss_n40C_1v60, 5 % derate | 19 | 19 | 19 | ns | flow bench, one run; routed database of the stock flow |
-| Hold slack | ss_n40C_1v60, 5 % derate | 0.895 | 0.895 | 0.895 | ns | flow bench, one run; routed database of the stock flow |
-| Setup slack | ff_100C_1v95, 5 % derate | 19.7 | 19.7 | 19.7 | ns | flow bench, one run; routed database of the stock flow |
-| Hold slack | ff_100C_1v95, 5 % derate | 0.237 | 0.237 | 0.237 | ns | flow bench, one run; routed database of the stock flow |
+| Testbench mismatches | sequencer against its reference model |  | 0 |  | count | rtl bench, one run; Icarus, RTL and synthesised gate netlist |
+| Unknown outputs after reset | sequencer, Icarus |  | 0 |  | count | rtl bench, one run; Icarus, RTL and synthesised gate netlist |
+| Route violations | sequencer, stock flow |  | 0 |  | count | flow bench, one run; routed database of the stock flow |
+| Setup slack | ss_n40C_1v60, 5 % derate |  | 19 |  | ns | flow bench, one run; routed database of the stock flow |
+| Hold slack | ss_n40C_1v60, 5 % derate |  | 0.895 |  | ns | flow bench, one run; routed database of the stock flow |
+| Setup slack | ff_100C_1v95, 5 % derate |  | 19.7 |  | ns | flow bench, one run; routed database of the stock flow |
+| Hold slack | ff_100C_1v95, 5 % derate |  | 0.237 |  | ns | flow bench, one run; routed database of the stock flow |
 | Output noise density | 1 kHz, 20 mA (.noise estimate) | 705 | 740 | 740 | nV/rtHz | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
 | Output noise density | 100 kHz, 20 mA (.noise estimate) | 189 | 198 | 198 | nV/rtHz | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
 | Output noise density | 1 kHz, 1 mA (.noise estimate) | 707 | 742 | 742 | nV/rtHz | noise bench, tt, slow, fast; ldo_ea extracted, other blocks schematic |
@@ -196,6 +201,12 @@ because the phase of the loop gain never reaches -180 deg below 1 GHz. Each figu
 the nearest approach of the loop gain to -1 and the attenuation at 1 GHz.
 
 The detectors lower the worst undershoot by 9.8 to 57 mV, which the two undershoot rows show.
+
+The error after a VIN step is read from 10 us after each edge; VOUT does not stay within it during the edge. A 1 us
+rise of VIN across its range lifts VOUT by a few hundred millivolts for several microseconds: QF refills through its
+pseudo-resistor at about 50 nA and lags VIN, so the fall detectors and the fall booster, whose sources are at VIN,
+read the lag as a dip of VOUT and pull VG down until QF catches up. Large, fast ripple on VIN raises VOUT's mean for
+the same reason.
 
 ## Noise
 
