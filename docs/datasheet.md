@@ -202,11 +202,10 @@ the nearest approach of the loop gain to -1 and the attenuation at 1 GHz.
 
 The detectors lower the worst undershoot by 9.8 to 57 mV, which the two undershoot rows show.
 
-The error after a VIN step is read from 10 us after each edge; VOUT does not stay within it during the edge. A 1 us
-rise of VIN across its range lifts VOUT by a few hundred millivolts for several microseconds: QF refills through its
-pseudo-resistor at about 50 nA and lags VIN, so the fall detectors and the fall booster, whose sources are at VIN,
-read the lag as a dip of VOUT and pull VG down until QF catches up. Large, fast ripple on VIN raises VOUT's mean for
-the same reason.
+The error after a VIN step is read from 10 us after each edge, not during it. A 1 us rise of VIN across its range
+lifts VOUT by a few hundred millivolts for several microseconds: QF refills through its pseudo-resistor at about
+50 nA and lags VIN, so the fall detectors and the fall booster, whose sources are at VIN, read the lag as a dip of
+VOUT and pull VG down until QF catches up. Large, fast ripple on VIN raises VOUT's mean for the same reason.
 
 ## Noise
 
