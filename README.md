@@ -184,8 +184,9 @@ amplifier's runs included; the table's "from" is read from each run's netlist. `
 `vout_mismatch` is the worst of 30 mismatch samples at tt, and `pm_min_mismatch` the lowest of 10. For a row that
 must stay under its limit the worst sample is shown, for one that must stay above it the lowest. `vin_step_light`
 and `vin_step_full` are read from 10 us after each VIN edge, and VOUT leaves that 40 mV band during a 1 us edge: a
-rise of VIN across its range lifts it by a few hundred millivolts for several microseconds, because the detectors
-read QF's lag behind VIN as a dip of VOUT (the datasheet, "Electrical characteristics").
+rise of VIN across its range lifts it by a few hundred millivolts for several microseconds (seen outside this run,
+whose benches read VOUT during no VIN edge), because the detectors read QF's lag behind VIN as a dip of VOUT (the
+datasheet, "Electrical characteristics").
 
 The drawn core alone (`signoff/ldo_ea.toml`, same run): KLayout's and Magic's DRC clean, LVS matched, 30645 um^2,
 and the locked row `pm_full_extracted` met at tt, slow and fast; its planted fault (one input-pair half on FB in the

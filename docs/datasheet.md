@@ -203,9 +203,10 @@ the nearest approach of the loop gain to -1 and the attenuation at 1 GHz.
 The detectors lower the worst undershoot by 9.8 to 57 mV, which the two undershoot rows show.
 
 The error after a VIN step is read from 10 us after each edge, not during it. A 1 us rise of VIN across its range
-lifts VOUT by a few hundred millivolts for several microseconds: QF refills through its pseudo-resistor at about
-50 nA and lags VIN, so the fall detectors and the fall booster, whose sources are at VIN, read the lag as a dip of
-VOUT and pull VG down until QF catches up. Large, fast ripple on VIN raises VOUT's mean for the same reason.
+lifts VOUT by a few hundred millivolts for several microseconds (seen in a simulation of the macro outside the run
+named above, which reads VOUT during no VIN edge): QF refills through its pseudo-resistor at about 50 nA and lags
+VIN, so the fall detectors and the fall booster, whose sources are at VIN, read the lag as a dip of VOUT and pull VG
+down until QF catches up. Large, fast ripple on VIN raises VOUT's mean for the same reason.
 
 ## Noise
 

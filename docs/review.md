@@ -25,7 +25,7 @@ the error amplifier extracted from its layout), written tt / slow / fast, unless
 | case | what was run | result | status |
 |---|---|---|---|
 | 1: VIN moved while the detectors are live | linestep bench, 0.1 and 20 mA, every corner, project rows `vin_step_light`, `vin_step_full` | first circuit: 79 mV, 10 us after the ramp (tt run); now, with 1 us edges added, 3.9 / 3.7 / 3.0 mV (0.1 mA) and 4.2 / 4.1 / 4.9 mV (20 mA) | fixed |
-| 1, during the edge: a 1 us VIN rise | nothing in CI: the linestep windows start 10 us after each edge | VOUT lifted a few hundred mV for microseconds (QF lags VIN) | open; the README and datasheet say so |
+| 1, during the edge: a 1 us VIN rise | not in CI: linestep windows start 10 us after each edge | VOUT a few hundred mV high for microseconds, seen outside the recorded run | open; the README and datasheet say so |
 | 2: a loaded wake stuck low after the detectors' release | wakeload and wakefull benches, wakes at 0 and 20 mA, every corner, rows `wake_no_load`, `wake_full_load` | settled error after READY 3.0 / 0.9 / 4.7 mV at 0 mA and 3.5 / 1.7 / 5.2 mV at 20 mA | fixed in the benches (the bench was missing; the circuit did not stick: the hold lasts to READY, 4 us after EN, past the slowest wake) |
 | 3: shutdown current only from reset | shutdown bench measures from reset and again after a wake and EN falling, and prints the larger | first circuit: 0.82 uA after a run (fall detectors opened by VOUT's discharge through Cq; tt run); after parking the hold levels, 0.32 uA | fixed |
 | 4: no-load stability never simulated | noload bench: only the divider's 10 uA, a 1 mA kick, peak error over the last 10 us; every corner; row `no_load` | 2.5 / 0.8 / 4.7 mV | fixed in the benches (the bench was missing; the circuit did not ring) |
